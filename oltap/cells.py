@@ -1,0 +1,108 @@
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ROOT
+
+CELL_TABLE = ROOT / "cells.toml"
+
+FAMILIES = {
+    "threshold": {
+        "function": str, "inputs": list, "output": str, "n": int, "T": int, "weights": list,
+        "fingers": int, "wn": float, "wp": float, "sense_wn": float, "sense_wp": float,
+    },
+    "tap": {"sites": int},
+    "fill": {"sites": int},
+}
+
+
+class CellTableError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    family: str
+    row: dict = field(repr=False)
+
+    def __getattr__(self, key):
+        row = self.__dict__.get("row", {})
+        if key in row:
+            return row[key]
+        raise AttributeError(key)
+
+    @property
+    def ports(self):
+        if self.family == "threshold":
+            return [*self.inputs, self.output, "VDD", "VSS"]
+        return ["VDD", "VSS"]
+
+    def um_to_nm(self, key):
+        return int(round(self.row[key] * 1000))
+
+
+def check_row(name, row):
+    where = f"cell table row [{name}]"
+    if "family" not in row:
+        raise CellTableError(f"{where}: field family is missing")
+    family = row["family"]
+    if family not in FAMILIES:
+        raise CellTableError(f"{where}: field family has the unknown value {family!r} (known: {', '.join(sorted(FAMILIES))})")
+    for key, kind in FAMILIES[family].items():
+        if key not in row:
+            raise CellTableError(f"{where}: field {key} is missing")
+        value = row[key]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+            row[key] = value
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise CellTableError(f"{where}: field {key} must be {kind.__name__}, not {value!r}")
+        if kind in (int, float) and value <= 0:
+            raise CellTableError(f"{where}: field {key} must be positive, not {value!r}")
+    for key in row:
+        if key != "family" and key not in FAMILIES[family]:
+            raise CellTableError(f"{where}: field {key} is not a field of family {family}")
+    if family == "threshold":
+        inputs = row["inputs"]
+        if len(inputs) != row["n"]:
+            raise CellTableError(f"{where}: field inputs has {len(inputs)} pins but n = {row['n']}")
+        if len(row["weights"]) != row["n"]:
+            raise CellTableError(f"{where}: field weights has {len(row['weights'])} entries but n = {row['n']}")
+        if any(not isinstance(w, int) or w < 1 for w in row["weights"]):
+            raise CellTableError(f"{where}: field weights must hold positive integers")
+        if not 1 <= row["T"] <= sum(row["weights"]):
+            raise CellTableError(f"{where}: field T = {row['T']} is outside 1 to {sum(row['weights'])}")
+        pins = [*inputs, row["output"]]
+        if len(set(pins)) != len(pins) or any(not re.fullmatch(r"[A-Z][A-Z0-9_]*", p) for p in pins):
+            raise CellTableError(f"{where}: field inputs or output has a repeated or malformed pin name")
+        used = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", row["function"]))
+        if not used <= set(inputs):
+            raise CellTableError(f"{where}: field function names {sorted(used - set(inputs))}, which are not inputs")
+        if re.search(r"[^A-Z0-9_&|!() ]", row["function"]):
+            raise CellTableError(f"{where}: field function holds a character other than pins, & | ! and parentheses")
+    return Cell(name, family, row)
+
+
+def read_cells(path=CELL_TABLE):
+    path = Path(path)
+    if not path.is_file():
+        raise CellTableError(f"cell table missing: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CellTableError(f"cell table {path} cannot be read: {error}") from None
+    cells = {}
+    for name, row in data.items():
+        if not isinstance(row, dict):
+            raise CellTableError(f"cell table {path}: {name} is not a row")
+        cells[name] = check_row(name, dict(row))
+    return cells
+
+
+def evaluate(function, values):
+    """The function column under one input assignment (a dict of pin to 0 or 1)."""
+    expression = re.sub(r"[A-Z][A-Z0-9_]*", lambda m: str(int(values[m.group(0)])), function)
+    expression = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(expression, {"__builtins__": {}}, {})))

@@ -1,0 +1,58 @@
+from ..devices import Rules, Shapes
+from ..template import default_template
+
+
+class LayoutError(Exception):
+    pass
+
+
+class Context:
+    def __init__(self, kit=None, template=None):
+        self.template = template or default_template()
+        self.rules = Rules(kit)
+        self.kit = self.rules.kit
+
+    def t(self, table, key):
+        return self.template.nm(table, key)
+
+
+def frame(ctx, shapes, width, wells=True):
+    """Rails, pin shapes and labels of the supplies, the wells, the implant band and the boundary."""
+    height = ctx.template.height
+    half = ctx.t("rails", "width") // 2
+    for net, y in (("VSS", 0), ("VDD", height)):
+        shapes.add("Metal1", 0, y - half, width, y + half)
+        shapes.add("Metal1.pin", 0, y - half, width, y + half)
+        shapes.label("Metal1.text", net, width // 2, y)
+    if wells:
+        side = ctx.t("nwell", "side_overhang")
+        shapes.add("NWell", -side, ctx.t("nwell", "bottom"), width + side, height + ctx.t("nwell", "top_overhang"))
+        side = ctx.t("psd", "side_overhang")
+        shapes.add("pSD", -side, ctx.t("psd", "bottom"), width + side, ctx.t("psd", "top"))
+        shapes.add("pSD", *vss_strip(ctx, width))
+    shapes.add("prBoundary.boundary", 0, 0, width, height)
+
+
+def tracks(ctx, x0, x1):
+    """Pin-track x positions between x0 and x1."""
+    pitch = ctx.template.nm("tracks", ctx.template["pins"]["track_layer"])
+    offset = ctx.t("pins", "track_offset")
+    first = -(-(x0 - offset) // pitch)
+    return [offset + k * pitch for k in range(first, (x1 - offset) // pitch + 1)]
+
+
+def via_window(ctx):
+    """Half the Metal1 width that a Via1 on a track needs, with the side enclosure."""
+    r = ctx.rules
+    return r.via1 // 2 + r.m1_over_via1
+
+
+def round_up(value, step):
+    return -(-value // step) * step
+
+
+def vss_strip(ctx, width):
+    """The pSD strip under VSS that every cell carries, over the tap's P+ tie and merging with neighbours'."""
+    side = ctx.t("psd", "side_overhang")
+    overhang = ctx.t("ties", "vss_psd_overhang")
+    return (-side, ctx.t("ties", "vss_bottom") - overhang, width + side, ctx.t("ties", "vss_top") + overhang)
