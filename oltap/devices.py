@@ -43,7 +43,7 @@ class Rules:
         self.m1_endcap_via1 = n("V1.c1")
         self.m2_width = n("Mn.a")
         self.m2_over_via1 = n("Mn.c")
-        self.m2_endcap_via1 = n("M1.c1")
+        self.m2_endcap_via1 = round(kit.deck_rule("M2.c1") * 1000)
         self.gate_pitch = self.gate_length + 2 * self.contact_to_gate + self.contact
         self.contacted_width = self.contact + 2 * self.active_over_contact
         self.poly_pad = self.contact + 2 * self.poly_over_contact
@@ -145,13 +145,20 @@ def poly_contact(rules, shapes, x, y):
     return poly, cover
 
 
-def via1(rules, shapes, x, y):
+def via1(rules, shapes, x, y, metal1_endcap="y", metal2_endcap="y"):
+    """A Via1 with its Metal1 and Metal2 stubs, each taking its end caps on the named axis."""
     half = rules.via1 // 2
+
+    def stub(over, endcap, axis):
+        wide = half + endcap
+        narrow = half + over
+        if axis == "y":
+            return (x - narrow, y - wide, x + narrow, y + wide)
+        return (x - wide, y - narrow, x + wide, y + narrow)
+
     shapes.add("Via1", x - half, y - half, x + half, y + half)
-    m1 = shapes.add("Metal1", x - half - rules.m1_endcap_via1, y - half - rules.m1_over_via1,
-                    x + half + rules.m1_endcap_via1, y + half + rules.m1_over_via1)
-    m2 = shapes.add("Metal2", x - half - rules.m2_over_via1, y - half - rules.m2_endcap_via1,
-                    x + half + rules.m2_over_via1, y + half + rules.m2_endcap_via1)
+    m1 = shapes.add("Metal1", *stub(rules.m1_over_via1, rules.m1_endcap_via1, metal1_endcap))
+    m2 = shapes.add("Metal2", *stub(rules.m2_over_via1, rules.m2_endcap_via1, metal2_endcap))
     return m1, m2
 
 

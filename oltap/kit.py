@@ -1,4 +1,5 @@
 import json
+import re
 import os
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -6,6 +7,7 @@ from pathlib import Path
 KIT_NAME = "ihp-sg13g2"
 LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+DECK_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 
 
 class KitError(Exception):
@@ -87,6 +89,17 @@ class Kit:
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise KitError(f"rule file {self.rule_file}: rule {name} is not a number: {value!r}")
         return float(value)
+
+    def deck_rule(self, name):
+        """A rule that the rule file lacks, read from the value the full DRC deck prints for it."""
+        deck = self.root / DECK_FILE
+        if not deck.is_file():
+            raise KitError(f"DRC deck missing: {deck}")
+        pattern = re.compile(r'output\("' + re.escape(name) + r'",\s*"[^"]*=\s*([0-9.]+)\s*"\)')
+        found = pattern.findall(deck.read_text(errors="replace"))
+        if len(found) != 1:
+            raise KitError(f"DRC deck {deck} gives {'no' if not found else 'more than one'} value for rule {name}")
+        return float(found[0])
 
     def nm(self, name):
         """A rule value in integer nanometres, which must lie on the kit's grid."""

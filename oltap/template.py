@@ -140,8 +140,8 @@ class Template:
              f"VDD tie {ties['vdd_bottom']} < pSD top {psd['top']} + pSD.d1 {rule('pSD.d1')}")
         need(ties["vdd_top"] + rule("NW.e") <= nwell_top + eps,
              f"VDD tie top {ties['vdd_top']} + NW.e {rule('NW.e')} > NWell top {nwell_top}")
-        need(ties["vdd_top"] - ties["vdd_bottom"] >= tie_min - eps, f"VDD tie narrower than a contact with Cnt.c")
-        need(ties["vss_top"] - ties["vss_bottom"] >= tie_min - eps, f"VSS tie narrower than a contact with Cnt.c")
+        need(ties["vdd_top"] - ties["vdd_bottom"] >= tie_min - eps, f"VDD tie narrower ({ties['vdd_top'] - ties['vdd_bottom']:.3f}) than Cnt.a + 2 Cnt.c ({tie_min:.3f})")
+        need(ties["vss_top"] - ties["vss_bottom"] >= tie_min - eps, f"VSS tie narrower ({ties['vss_top'] - ties['vss_bottom']:.3f}) than Cnt.a + 2 Cnt.c ({tie_min:.3f})")
         need(ties["vss_top"] + rule("Act.b") <= bands["nmos_bottom"] + eps,
              f"VSS tie {ties['vss_top']} + Act.b {rule('Act.b')} > NMOS band {bands['nmos_bottom']}")
         need(ties["vdd_bottom"] - rule("Act.b") >= bands["pmos_top"] - eps,

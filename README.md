@@ -1,0 +1,42 @@
+# oltap
+
+oltap draws, characterises and signs off ganged-inverter threshold gates for the IHP SG13G2 process, with the flip-flop and delay cells around them, as pitch-matched slices on the kit's CoreSite row. The circuit is the (T/n) gate of "CMOS Threshold Gate and Networks for Order Statistic Filtering" (Lee and Jen), section II: n inverters wired to one node W, followed by a sense inverter. The plan is doc/architecture.md.
+
+## Use
+
+On a fresh machine, from a clone of this repository:
+
+    make
+    make check
+
+`make` sets up the project's Python environment in build/venv (installing python3-venv with apt-get where the system's Python lacks it, then the package and its dependencies with pip), draws every cell of the cell table and extracts the layouts. `make check` does the same, then runs the tests and the sign-off run.
+
+The project needs these tools of the machine image on PATH: ngspice, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout and `signoff`, the machine's sign-off command, and the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2. `make` stops with a message naming any that is missing.
+
+## Sign-off
+
+`signoff run signoff/oltap.toml` judges the library against the locked specification, signoff/oltap.limits.toml. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met yet, with a reason for each row, and `make check` accepts it. SIGNOFF FAIL fails `make check`.
+
+## Cells
+
+| Cell | Function | Size (um) |
+|---|---|---|
+| olt_tg3of5_1 | Y = 1 when at least 3 of A to E are 1 | 3.84 by 3.78 |
+| olt_tap | N+ tie under VDD in the NWell, P+ tie under VSS | 0.96 by 3.78 |
+| olt_fill | rails, NWell and implant continuity | 0.48 by 3.78 |
+
+The threshold gate is tapless, so a row needs an olt_tap (or a kit tap) at most 20 um from every cell.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| cells.toml | the cell table: each cell's function and structure |
+| oltap/ | the generator: kit reader, row template, device primitives, layout, schematic, LEF and Verilog writers, DC report |
+| cdl, lef, verilog | committed views, written by `oltap draw`; `make views` copies freshly built views over them |
+| benches/ | SPICE decks of the specification rows |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the plan, the design review and the reports |
+| tests/ | pytest tests, with tests/cases for inputs written here and tests/fixtures for files from elsewhere |
+
+GDS, extraction output and logs are written to build/ and never committed.

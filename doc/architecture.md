@@ -1,0 +1,240 @@
+# oltap architecture
+
+This is the project's working copy of the plan. It differs from the first plan in the row template's NMOS band and VSS implant strip, the definition of margin_mv and the patterns the gap bench applies, the start of the flip-flop ring, the Verilog models' ports and the benches that stand in for the logic check of olt_tap and olt_fill. The design review of these changes is recorded in doc/design_review.rst.
+
+oltap is a cell generator and cell library for IHP SG13G2. It draws ganged-inverter threshold gates and the flip-flop and delay cells around them, characterises them with its own ngspice runs, tiles them into pitch-matched slice rows that its own channel router wires, and assembles a padded test die. The circuit is the one described in "CMOS Threshold Gate and Networks for Order Statistic Filtering" (Lee and Jen), section II. The library is signed off by the machine's `signoff` command, and only its verdict SIGNOFF PASS counts as signed off.
+
+The project is written in Python with gdstk, numpy, networkx and pytest. KLayout is used through its Python module for layout reads and for the kit's PCells (seal ring, bond pads). OpenROAD, through OpenROAD-flow-scripts, places and routes the block that proves the cells route, and the top level of the die.
+
+## The threshold gate
+
+A (T/n) gate is n identical inverters whose outputs are wired to one node W, followed by a sense inverter. With k inputs high, k NMOS devices pull W down against n-k PMOS devices, so W falls in steps as k rises. The output Y is high when k >= T, so the gate is non-inverting. The width ratio r = Wp/Wn of the input inverters places the widest step of W between k = T-1 and k = T, and the sense inverter's trip point is placed inside that step with the largest margin at the worse of the two corners.
+
+A weighted input of weight w is one inverter of w times the width, as in section III.B of the paper. olt_wtg2111_1 is a (3/5) gate with four inputs, and its input A has weight 2.
+
+The gate draws static current whenever 0 < k < n. The current is measured for every input state, printed in the sizing report and the datasheet, and entered in Liberty as leakage power. It is not judged.
+
+## Cells
+
+| Cell | Function | Signal pins | Circuit |
+|---|---|---|---|
+| olt_tg1of5_1 | Y = 1 when at least 1 of A to E is 1 | A B C D E Y | five input inverters on W, sense inverter |
+| olt_tg2of5_1 | at least 2 | A B C D E Y | as above |
+| olt_tg3of5_1 | at least 3 (majority) | A B C D E Y | as above |
+| olt_tg4of5_1 | at least 4 | A B C D E Y | as above |
+| olt_tg5of5_1 | all 5 | A B C D E Y | as above |
+| olt_wtg2111_1 | 2A + B + C + D >= 3 | A B C D Y | as above, A's inverter at twice the width |
+| olt_inv_1 | Y = !A | A Y | inverter |
+| olt_dff_1 | Q takes D at the rising edge of CLK | D CLK Q | static master-slave flip-flop with transmission gates |
+| olt_dly2_1 | X = A after two delay units | A X | two delay units, the last inverter sized for drive |
+| olt_pdly4_1 | X = A after S+1 delay units, S = 2*S1 + S0 | A S0 S1 X | four delay units in series, a 4:1 transmission-gate multiplexer on the unit boundaries, an output buffer |
+| olt_tap | none | none | N+ tie under VDD in NWell, P+ tie under VSS |
+| olt_fill | none | none | rails, NWell and implant continuity only |
+
+olt_tap and olt_fill have no logic, so the bench rails, which measures the current between VDD and VSS through each of them at every corner, stands in for signoff's logic check.
+
+Every cell also has VDD and VSS. The four central cells are olt_tg3of5_1, olt_dff_1, olt_dly2_1 and olt_pdly4_1. They are fully proved, including the routed block, before any other cell is drawn.
+
+A delay unit is two inverters in series. In the first, the pull-up and the pull-down are each a stack of minimum-width devices at L = 0.13 um. A unit does not invert, and every path from A to X has an even number of inversions, so both cells are non-inverting at every select code. The stack height is fixed once, in the cell table, and is the same in olt_dly2_1 and olt_pdly4_1, so one delay unit means the same thing in both.
+
+## Process and corners
+
+Every device is sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um, and the supply is 1.2 V. No device of another length or kind is used. The kit's ngspice models are loaded as the kit's `.spiceinit` sets them up.
+
+| Corner | Process | VDD | Temperature | Role |
+|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 V | 25 C | typical |
+| slow_1p08V_125C | ss | 1.08 V | 125 C | slow |
+| fast_1p32V_m40C | ff | 1.32 V | -40 C | added after the first release |
+
+Corner names follow the kit's Liberty files, so every figure can be set beside the kit's own cell at the same corner. The two corners of the first release are fixed in the locked specification, signoff/oltap.limits.toml.
+
+## Sources and views
+
+Each cell has three sources that are written apart, so that a mistake in one shows up in LVS or in the logic check instead of being copied into the others.
+
+| Source | Where | Gives |
+|---|---|---|
+| Function | the cell table, cells.toml, column `function` | the Verilog model and the Liberty function |
+| Schematic | oltap/schematic.py | the CDL netlist |
+| Layout | oltap/layout/ | the GDS |
+
+The cell table also holds the structure (threshold, weights, stack height, finger counts) that the schematic and the layout read. The function column is written by hand as a Boolean expression and is never computed from the structure columns. The layout code gets device sizes and pin names, never the schematic's netlist, and the schematic is never derived from the layout.
+
+| View | File | Committed | Made by |
+|---|---|---|---|
+| Layout | build/gds/CELL.gds | no | oltap draw |
+| Schematic | cdl/CELL.cdl | yes | oltap draw |
+| Abstract | lef/CELL.lef | yes | oltap draw, from the drawn shapes |
+| Extracted netlist | build/extracted/CELL.spice | no | signoff extract |
+| Timing and power | lib/oltap_CORNER.lib | yes | oltap characterise |
+| Verilog | verilog/CELL.v | yes | oltap draw (the function, with signal ports only as in the kit's models), then oltap characterise (plus a specify block from the typical Liberty) |
+| Datasheet | doc/datasheets/CELL.md | yes | oltap datasheet |
+
+Every committed view is generated, names its generator in its first line, and is rebuilt in CI and compared by signoff's rebuilt check.
+
+## Flow
+
+| Step | Command | Tools | Output |
+|---|---|---|---|
+| Set-up | make setup | pip, apt-get | the package and its Python dependencies |
+| Sizing | oltap size | ngspice | build/sizing/*.json, doc/sizing.md |
+| Drawing | oltap draw | gdstk | build/gds, cdl, lef |
+| Extraction | signoff extract signoff/oltap.toml | Magic | build/extracted |
+| Characterisation | oltap characterise | ngspice | lib, verilog |
+| Routed block | make block | OpenROAD-flow-scripts | build/block |
+| Slice rows | oltap slices | gdstk, networkx | build/slices |
+| Test die | make die | oltap, OpenROAD-flow-scripts, KLayout | build/die |
+| Sign-off | signoff run signoff/oltap.toml, then signoff/oltap_die.toml | signoff | build/signoff |
+
+The README gives two commands. `make` runs set-up and every build step (the main job). `make check` runs set-up, the build, the tests and both sign-off runs. .ci/run calls `make check`, prints signoff/pending, and fails when a sign-off run ends in SIGNOFF FAIL or a test fails.
+
+Each ngspice run is single-threaded and has a run folder of its own. Runs go through one worker pool whose size is the number of cores, shared by sizing, characterisation and benches. Every search is bounded by a count of steps. Mismatch and pseudo-random streams use fixed seeds.
+
+## Sizing
+
+The sizing step follows section II.B of the paper for each T of n = 5.
+
+1. Fit the thresholds VTN and VTP and the mobility ratio un/up from ngspice DC sweeps of sg13_lv_nmos and sg13_lv_pmos at the sizes used in the gates, at each corner. VT is the linear-region extrapolation at the point of maximum transconductance with |VDS| = 50 mV, and un/up is the ratio of the fitted transconductance factors per square.
+2. Take VIH and VIL of the sense inverter from its DC transfer curve (the two points of slope -1), starting from a sense inverter of equal drive.
+3. Compute r_min from the (T-1)/(n-T+1) bound and r_max from the T/(n-T) bound, exactly as printed in section II.B. In the shared copy of the paper two symbols were damaged in transcription (the fraction T/(n-T) is set as a binomial, and VIH and VIL appear as V_TH and V_TL). The report states this reading. At T = 1 the lower bound is 0 and at T = 5 the upper bound is infinite. An open bound is closed by the drawable limit, the narrowest device (rule Act.a) or the widest that the template's finger count fits into the row, and the report prints both the paper's bound and the project's limit.
+4. Search r inside that range by DC simulation of the gate's schematic at both corners. For each r, the sense inverter is sized for the largest worst-corner margin, because an inverter at L = 0.13 um can only trip in a limited band (about 0.47 to 0.74 V at typ). The chosen r gives the largest worst-corner margin, and among values of r within 10 % of that margin the one with the least static current is taken.
+
+The report, doc/sizing.md, prints for each gate the fitted values, r_min, r_max, the chosen r, every level of W, each gap with its margin at both corners, and the static current for every k. Where the best r inside the bounds leaves no margin, the report says so, the gate's margin row stays failing, and the search over a wider range is reported beside it as a separate line. Each fitted figure is compared once with the same quantity found by a second method (the mobility ratio from linear-region currents at a fixed overdrive, VT at a constant current with the known offset between the two definitions stated), and r_min and r_max once with a hand calculation in the tests. The bounds are tested at T = 1, 3 and 5.
+
+After drawing, the bench gap_CELL measures the same levels on the extracted netlist and prints margin_mv and the static current. Because every input pattern uses different devices, and under local mismatch each gives a different W, the bench applies all C(n, T-1) patterns with T-1 inputs high and all C(n, T) patterns with T high, and takes the lowest W of the first set as W(T-1) and the highest W of the second as W(T). margin_mv is signed: it is the smaller of W(T-1) - Vtrip and Vtrip - W(T), where Vtrip is the sense inverter's own trip point in the same sample, so a trip point outside the gap gives a negative margin and the limit of 0 mV can fail. The arithmetic is tested with a trip point just outside each end of the gap. Its specification rows are in the locked limits file.
+
+## Row template
+
+The slice template is one table, oltap/template.toml, read by every layout generator, the tiler and the LEF writer. Design-rule values are read from the kit's rule file (libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json) and layer numbers from the kit's layer properties (sg13g2.lyp), never typed in.
+
+| Entry | Value | Reason |
+|---|---|---|
+| Slice height | 3.78 um | one CoreSite row, so every slice is also a row cell for OpenROAD |
+| Site | 0.48 um | CoreSite |
+| Bit pitch | the widest slice of the five-tap filter, in whole sites | fixed once olt_dff_1 is drawn |
+| VSS rail | Metal1, 0.44 um wide, centred on y = 0 | as the kit's cells, so they abut |
+| VDD rail | Metal1, 0.44 um wide, centred on y = 3.78 | as above |
+| Pin layer | Metal1, each signal pin covering at least one Metal2 track | the channel router and OpenROAD reach it with Via1 |
+| Track pitch | Metal2 vertical 0.48 um, Metal3 horizontal 0.42 um | the kit's technology LEF |
+| NWell | from y = 1.75 um to 0.39 um above the cell, 0.24 um past each side | merges with abutting and flipped rows and with kit cells |
+| pSD | a band across the whole cell width from y = 1.76 to 3.60 um, with every PMOS gate at least 0.30 um inside it | rules pSD.i and pSD.b; neighbours' bands merge |
+| Device bands | PMOS active area within y = 2.06 to 3.30 um, NMOS active area within y = 0.48 to 1.44 um | pSD.i, NWell spacing to N+ active area, and pSD.j and Gat.d toward the tie under VSS of an abutting or flipped neighbour (0.15 um tie, 0.03 um pSD overhang) |
+| VSS implant strip | pSD from y = -0.18 to 0.18 um across the cell, 0.07 um past each side, in every cell | the kit's cells have a tie under VSS whose pSD alone is under pSD.k, so it must merge with its neighbours' |
+| Taps | none inside logic cells; one olt_tap in every slice, at least two sites wide | rules LU.a (20 um), Act.d and pSD.k (least tie and implant areas) |
+
+The NWell and pSD edges above are starting values. They are confirmed by signoff's abutment check, which also places each cell beside kit cells, and any change is made in the table alone.
+
+## Threshold gate layout
+
+A threshold gate is one row of NMOS and one row of PMOS with shared diffusion. The sense inverter comes first, with its output Y on the left edge, and the input inverters follow in pairs that share a drain on W, so that a five-input gate has six gates at the contacted pitch (Gat.a + 2 Cnt.f + Cnt.a). Sources run straight to the rails. The drains on W are joined by one Metal1 strap above the NMOS and one below the PMOS, and the two straps are joined through the column over the sense gate's poly contact, so no Metal1 crosses between the NMOS and PMOS drains. The input poly contacts lie between the two straps in two staggered rows, which leaves each input pad room to reach a Metal2 track with a Via1. The cell width is whole sites, so a pin on a track stays on a track when the cell is mirrored. Y is a Metal1 bar left of the sense gate, widened over the PMOS to reach its track. The first diffusion's position is searched in grid steps, a bounded number of them, until every pin reaches a track.
+
+## Characterisation
+
+oltap characterise reads the netlists that `signoff extract` writes and never the schematic. Liberty uses the kit's units and thresholds (delay at 50 %, slew 20 to 80 %) and the kit's 7 by 7 index of input slew and output load, so that any table can be compared with a kit cell point by point.
+
+- Combinational arcs have no `when`, and each table entry is the slowest side state at that point. All side states are simulated at the four corners and the centre of the grid. The full grid is then run for the slowest state found there (for each such state where they differ, taking the larger value), and the spread between states is recorded in the datasheet.
+- Inputs are driven by one normalised gate-output waveform, the same one that signoff's [models] waveform is given, because a threshold gate's delay depends on the tail of its input edge and a straight ramp misses a ring's stage delay by about 7 %.
+- The load index is the kit's, with points added at the loads that the ring stages present.
+- Internal energy excludes the static current of the settled input states, which is in leakage_power. leakage_power is given for every input state. The exact convention is fixed by comparing one arc with signoff's own figure and with a hand calculation on a T = 5 gate, whose two static currents differ by five orders of magnitude.
+- olt_pdly4_1 has one A-to-X arc for each select code, with `when` and `sdf_cond`.
+- olt_dff_1 has clock-to-Q, setup and hold on D (bisection on a 10 % push-out of clock-to-Q, a fixed number of steps), and minimum pulse widths on CLK.
+- Pin capacitance is charge over swing.
+
+One ngspice process runs a whole table in a control loop, so the process count stays small. Each kind of figure that signoff does not simulate again (sizing figures, ring stage delays, the kit comparison) is compared once with a hand calculation or a second simulation in the tests, closely enough to catch a factor of 2 or a swapped edge.
+
+## Routed block
+
+The block olt_osf5 is an order statistic filter bank, and it grows with the library. In its full form a chain of olt_dff_1 holds a five-sample window, olt_tg1of5_1 to olt_tg5of5_1 give all five order statistics of it, olt_wtg2111_1 gives a centre-weighted median, olt_dly2_1 fixes hold on the data input, olt_pdly4_1 delays the median output under the control of two ports, and olt_inv_1 gives an inverted output. The Verilog instantiates the cells directly. At every step the block uses every row cell drawn so far, and kit cells stand in for cells not drawn yet (sg13g2_dfrbpq_1 for the window until olt_dff_1 exists), so signoff's routed check runs from the step after olt_tg3of5_1 gets its Liberty.
+
+OpenROAD-flow-scripts runs it on the ihp-sg13g2 platform, with oltap's LEF, typical and slow Liberty and GDS added, a tap script that inserts olt_tap, olt_fill among the fill cells, and a track script with the technology LEF's pitches (the platform's own puts Metal2 at 0.42 um). signoff's routed check judges the GDS and the database.
+
+## Slice rows and the channel router
+
+The tiler places slices left to right at the bit pitch in rows of the template. The five-tap filter slice row holds four olt_dff_1 slices, each with its olt_tap, and the olt_tg3of5_1 slice. Stacked rows (the 32-stage chain, the rings) alternate orientation so that rails are shared.
+
+The channel router is the left-edge algorithm. Horizontal trunks run on Metal3 tracks and vertical branches on Metal2 tracks, with Via1 onto the Metal1 pins and Via2 at each trunk. A channel with pins on both sides is ordered by its vertical constraint graph, and a cycle is an error that names the nets, never a silent overlap.
+
+Before LVS, the routed row's connectivity is read back from its drawn shapes (Metal1, Via1, Metal2, Via2, Metal3, pin labels) into a networkx graph and compared with the graph of the intended netlist. A patch that drops one channel segment must make that comparison fail. Each slice row is also listed as a cell in the sign-off configuration, so drc, lvs and pex judge it.
+
+## Test die
+
+| Block | Contents | Pads |
+|---|---|---|
+| Rings | a ring for each central cell, each with a divider of olt_dff_1 toggle stages to its own pad | one output each |
+| Shift register | 32 olt_dff_1 in a chain | data in, clock, data out |
+| Median filter | olt_tg3of5_1 on five consecutive taps of the chain | filter out |
+| Threshold array | olt_tg1of5_1 to olt_tg5of5_1 on shared inputs A to E | five in, five out |
+| Supplies | core and I/O | VDD, VSS, IOVDD, IOVSS |
+
+About 25 pads of 80 um by 180 um need a die of at least 1,120 um a side, so the die is planned at 1.25 mm square.
+
+A threshold gate's ring ties all inputs but one so that the free input is sensitive (T-1 tied high, the rest low), chains ten such gates and adds one olt_inv_1 as the inverting stage. The delay cells' rings chain their cells the same way, and olt_pdly4_1's ring takes its select code from pads. The flip-flop's ring is a toggle loop. An olt_dff_1 with D = !Q is clocked by an XOR edge detector on Q and its copy delayed by olt_dly2_1, AND(OR(Q, Qd), NAND(Q, Qd)), built from olt_tg3of5_1 gates with tied inputs (two tied high gives OR2, one high and two low gives AND2) and olt_inv_1. Its rest state does not oscillate, so a start input from a pad gives the first edge. A pad's level lasts many ring periods, so start is never ORed into CLK directly: with CLK held high the answering pulse makes no new rising edge, and the ring is dead again when start falls. Instead start's rising edge is turned into an on-chip pulse one olt_dly2_1 delay long, AND(start, NOT start delayed by olt_dly2_1), and that pulse is ORed into CLK. The olt_dly2_1 pulses must exceed the clock's minimum pulse width at both corners. The ring's transient drives start with a slow edge (as a pad would) that stays high for many ring periods, and it must keep oscillating after start has risen and after it has fallen. Each ring is shown to oscillate in an ngspice transient at both corners before it is drawn. For each ring, the ngspice period of its extracted netlist implies a stage delay (for the flip-flop, a loop delay) that must lie within 5 % of the value computed from Liberty at the ring's own slews and loads.
+
+The blocks are slice rows built by the tiler and the channel router and are placed as hard macros. OpenROAD-flow-scripts builds the top level with the ihp-sg13g2 pad ring (sg13g2_io cells and bond pads), the macros' power grid and the routes to the pads. The kit's seal ring PCell and the kit's metal fill are added in the top cell. The die is signed off in its own configuration, signoff/oltap_die.toml, whose limits file is locked when the die is built. The die step starts with the pad ring and one macro through DRC and LVS, because Magic's extraction of the sg13g2_io cells and OpenROAD's power grid over oltap's macros are not yet proved, and only then fills the core.
+
+An Icarus Verilog bench runs the filter's structural netlist, with the cells' Verilog models, against a Python rank-order model over a pseudo-random stream kept in tests/cases.
+
+## Verification
+
+| What | How |
+|---|---|
+| DRC, abutment, LVS, extraction, LEF, originality, routed block | signoff, drawn group |
+| Function after extraction at typ and slow, all input vectors | signoff, logic check |
+| Liberty against ngspice, Verilog and Liberty agreement | signoff, liberty and arcs checks |
+| Gap margins, ring stage delays | signoff, spec rows on the project's benches |
+| Committed views equal to rebuilt ones | signoff, rebuilt check |
+| Planted faults | signoff, faults check |
+| Sizing, template, router connectivity, pdly4 monotonicity, filter bench | pytest |
+
+The project writes no check that signoff makes and does not wrap or test signoff. Its own checks (connectivity, monotonicity, ring delay error, filter bench) are product code with tests: a case just past each limit, unequal values in both orders wherever a worst or least is picked, and a missing or garbled input, which must fail.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| wtg_heavy_swap | gives B the double-width inverter of olt_wtg2111_1 in schematic and layout | logic |
+| pdly4_select_swap | swaps S0 and S1 in olt_pdly4_1's schematic | lvs |
+| channel_segment_drop | drops one Metal3 trunk segment of the filter slice row | the connectivity test |
+
+Each fault is a patch under tests/faults/, applied by signoff to a copy, whose first lines say that it is a deliberate test bug. A fault is added with the part that it tests. signoff/pending lists every figure not yet met and every cell, row and fault of this plan that is not built yet, one row each with its reason, and is empty only when all are built and met.
+
+## Repository
+
+| Path | Holds |
+|---|---|
+| oltap/ | the Python package: kit, template, devices, layout, schematic, sizing, characterise, views, tiler, router, die |
+| cells.toml | the cell table |
+| cdl, lef, lib, verilog | committed views |
+| signoff/ | oltap.toml, oltap.limits.toml (locked), oltap_die.toml, pending |
+| benches/ | SPICE decks for the spec rows |
+| block/ | the OpenROAD-flow-scripts configuration of olt_osf5 |
+| die/ | the die's top-level Verilog, pad list and flow configuration |
+| doc/ | sizing.md, datasheets, design_review.rst |
+| tests/ | pytest; tests/cases for inputs written here, tests/fixtures for files from elsewhere, tests/faults for patches |
+
+GDS, extraction output, DEF, SPEF, waveforms and logs are never committed.
+
+## Order of work
+
+1. The package, the kit reader, the template, the device primitives, and olt_tg3of5_1 with olt_tap and olt_fill drawn, through signoff run in CI.
+2. The characteriser, Liberty and Verilog for olt_tg3of5_1, with the energy convention and the ring-waveform check settled.
+3. The routed block, first with olt_tg3of5_1 and kit flip-flops.
+4. The sizing study, the gap bench, and olt_tg3of5_1 re-sized from it.
+5. olt_dff_1 with its sequential arcs, added to the block.
+6. olt_dly2_1 and olt_pdly4_1, the monotonicity test, the kit comparison and the select-swap fault, added to the block. The central cells are then fully proved.
+7. olt_tg1of5_1, olt_tg2of5_1, olt_tg4of5_1, olt_tg5of5_1, olt_wtg2111_1 and olt_inv_1 with the heavy-input fault, the full olt_osf5, and the datasheets.
+8. The tiler, the channel router, the five-tap filter slice row and the connectivity check with its fault.
+9. The rings and their stage-delay rows.
+10. The shift register, the median filter and the Icarus bench.
+11. The padded die, its DRC and LVS.
+12. The next release: insertion-threshold-gate networks for an eight-input filter (the paper's m = 2, k' = 3 example), a bit-serial integer filter, and more delay lengths.
+
+## Budgets
+
+| Budget | Limit | Planned |
+|---|---|---|
+| CI run | 60 minutes on the project's machine, which may have 2 cores | about 25 CPU minutes of characterisation, 3 to 9 minutes of block, about 10 minutes of signoff on the cells and about 15 on the die; recorded at every landing on the machine that ran it |
+| Characterisation | about 6,100 transients at 0.13 to 0.24 s each on schematic netlists | measured on extracted netlists at step 2 |
+| Arc accuracy | 5 % or 2 ps, as signoff judges | characterise the same extracted netlist signoff simulates, with the same input waveform |
+| Rebuilt views | 1 % or 0.5 ps | deterministic ngspice runs, fixed seeds |
+| Static current on the die | supplied through the core VDD pads | about 1.5 mA for a ring of ten 3-of-5 gates |
+| Submission | no GDS or extraction output | build/ is ignored |
