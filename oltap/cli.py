@@ -40,6 +40,12 @@ def main(argv=None):
     p.add_argument("--table", default=str(ROOT / "cells.toml"))
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(run=draw)
+    p = commands.add_parser("dclevels", help="levels of W, trip points, margins and mismatch from ngspice DC runs of the schematic")
+    p.add_argument("--cell", default="olt_tg3of5_1")
+    p.add_argument("--out", default=str(ROOT / "doc" / "dc_levels.md"))
+    p.add_argument("--table", default=str(ROOT / "cells.toml"))
+    p.add_argument("--build", default=str(ROOT / "build"))
+    p.set_defaults(run=dclevels)
     args = parser.parse_args(argv)
     args.run(args)
     return 0

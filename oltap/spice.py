@@ -1,0 +1,122 @@
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+TIMEOUT = 60
+DECK = "deck.sp"
+OUTPUT = "ngspice.out"
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    models: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    corner.name: corner
+    for corner in (
+        Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0),
+        Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0),
+    )
+}
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit's ngspice models cannot be found")
+    kit = Path(root) / KIT
+    if not kit.is_dir():
+        raise SpiceError(f"PDK_ROOT={root} holds no {KIT}")
+    return kit
+
+
+def spiceinit():
+    path = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise SpiceError(f"the kit's ngspice set-up file is missing: {path}")
+    return path
+
+
+def run(deck, folder, timeout=TIMEOUT, ngspice="ngspice"):
+    """Run one deck in batch mode in its own folder and return what ngspice printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # ngspice starts two OpenMP threads per run whatever OMP_NUM_THREADS says, and a full pool of
+    # such runs spins several times slower, so the copy of the kit's set-up file sets num_threads to 1
+    (folder / ".spiceinit").write_text(spiceinit().read_text() + "\nset num_threads=1\n")
+    (folder / DECK).write_text(deck)
+    (folder / OUTPUT).unlink(missing_ok=True)
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run([ngspice, "-b", DECK], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SpiceError(f"{ngspice} is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice in {folder} did not finish within {timeout} s") from None
+    text = done.stdout + done.stderr
+    (folder / OUTPUT).write_text(text)
+    tail = "\n".join(text.strip().splitlines()[-5:])
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice in {folder} exited with {done.returncode}:\n{tail}")
+
+    # ngspice -b exits 0 after a failed .meas or an unknown vector, so its error lines count
+    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
+    if errors:
+        raise SpiceError(f"ngspice in {folder} reported: {errors[0]}")
+    return done.stdout
+
+
+LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def parse(text, names):
+    """The values of `name = value` lines for every wanted name; anything missing or garbled raises."""
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name, raw = match.group(1).lower(), match.group(2)
+        if name in found:
+            raise SpiceError(f"{name} is printed more than once")
+        try:
+            value = float(raw)
+        except ValueError:
+            raise SpiceError(f"{name} = {raw!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{name} = {raw} is not a finite number")
+        found[name] = value
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
+        raise SpiceError(f"ngspice printed no value for {shown}")
+    return {name: found[name.lower()] for name in names}
+
+
+def workers(jobs):
+    return max(1, min(os.cpu_count() or 1, jobs))
+
+
+def map_runs(function, items):
+    """function over items on a pool no larger than the core count, results in order."""
+    items = list(items)
+    if not items:
+        return []
+    with ThreadPoolExecutor(max_workers=workers(len(items))) as pool:
+        return list(pool.map(function, items))

@@ -3,13 +3,13 @@
 
 olt_tg3of5_1 is a (3/5) threshold gate. Its 5 input inverters (NMOS 0.30 um, PMOS 0.60 um, L = 0.13 um) drive the wired node W, and the sense inverter (NMOS 0.50 um, PMOS 1.20 um) drives Y from W. With k inputs high, k NMOS devices pull W down against 5-k PMOS devices, so W falls in steps as k rises. Y is high when W is below the sense inverter's trip point, which must lie in the gap between k = 2 and k = 3.
 
-Every figure here comes from ngspice DC runs made by `oltap dclevels` on the cell's schematic netlist, as the schematic writer of oltap draw gives it, with the kit's lv MOS models. The layout and the extracted netlist were not simulated.
+Each figure here comes from ngspice DC runs made by `oltap dclevels` on the schematic netlist of the cell, as the schematic writer of oltap gives it from the cell table, with the lv MOS models of the kit. The layout and the extracted netlist were not simulated.
 
 ## Method
 
 Each corner is one ngspice run. The inputs are set to each of the 32 patterns in turn, and an operating point gives W and the current drawn from VDD. The level at k = 2 is the lowest W over its 10 patterns and the level at k = 3 is the highest W over its 10 patterns, because these two limit the margin.
 
-The trip point is the input voltage at which the sense inverter's output equals its input. W is held by a voltage source through 1 mohm and swept from 0 to VDD in 1000 steps, and the crossing of V(Y) and V(W) is interpolated linearly. The input inverters stay connected during the sweep but cannot move W, so Y is the response of the sense inverter alone. While the levels are taken, the same source is connected through 1 Tohm instead.
+The trip point is the input voltage at which the sense inverter's output equals its input. W is held by a voltage source through 1 mOhm and swept from 0 to VDD in 1000 steps, and the crossing of V(Y) and V(W) is interpolated linearly. The input inverters stay connected during the sweep but cannot move W, so Y is the response of the sense inverter alone. While the levels are taken, the same source is connected through 1 TOhm instead.
 
 The margins are margin_low = W(2) - Vtrip and margin_high = Vtrip - W(3), and the margin is the smaller of the two. A trip point outside the gap gives a negative margin.
 
@@ -59,7 +59,7 @@ The smaller margin of the two corners is +250.1 mV.
 
 ## Merged devices
 
-At typ_1p20V_25C the levels at k = 2 and k = 3 are simulated a second time, without the devices that are off, in two ways. In the first, the k NMOS and the 5-k PMOS that are on are unit devices with the multiplier m = k and m = 5-k. In the second, they are merged into one NMOS of k times 0.30 um and one PMOS of 5-k times 0.60 um. A merged device is one device of the whole width, so its narrow-width effects differ from those of the unit devices and its level is not expected to match exactly. The tests hold the merged level at k = 2 within 5% of the schematic level, which catches a device count or a width that is wrong by a factor of 2.
+At typ_1p20V_25C the levels at k = 2 and k = 3 are simulated a second time, without the devices that are off, in two ways. In the first, the k NMOS and the 5-k PMOS that are on are unit devices with the multiplier m = k and m = 5-k. In the second, they are merged into one NMOS of k times 0.30 um and one PMOS of 5-k times 0.60 um. A merged device is one device of the whole width, so its narrow-width effects differ from those of the unit devices and its level is not expected to match exactly. The tests hold the merged level at k = 2 within 5 % of the schematic level, which catches a device count or a width that is wrong by a factor of 2.
 
 Figures from the ngspice DC runs of `oltap dclevels` on the schematic netlist and on the unit and merged devices, all at typ_1p20V_25C.
 
@@ -68,12 +68,11 @@ Figures from the ngspice DC runs of `oltap dclevels` on the schematic netlist an
 | 2 | 0.9011 | 0.9011 | 0.8858 | -15.3 | -1.70 |
 | 3 | 0.3104 | 0.3104 | 0.2769 | -33.5 | -10.78 |
 
-The unit devices differ from the schematic by at most 0.0 mV, so the difference in the last two columns comes from the width of the single merged device.
-At k = 3 the merged level differs by 10.8 %, which is outside the 5% held at k = 2.
+The unit devices give the same levels as the schematic (the largest difference is 0 uV), so the difference in the last two columns comes from the width of the single merged device. At k = 3 the merged level differs by 10.8 %, which is outside the 5 % held at k = 2.
 
 ## Mismatch
 
-30 samples are run at typ_1p20V_25C with the kit's section mos_tt_mismatch. In that section every device draws its own threshold offset, mobility factor, width and length from Gaussians when the netlist is read, with the threshold and mobility spreads scaled by 1/sqrt(W L). The draws are fixed by `.option seed` with seeds 1 to 30. Each sample is one ngspice run, so its 32 levels and its trip point share the same devices.
+30 samples are run at typ_1p20V_25C with the section mos_tt_mismatch of the kit's MOS corner library. In that section each device draws its own threshold offset, mobility factor, width and length from Gaussians when the netlist is read, with the threshold and mobility spreads scaled by 1/sqrt(W L). The draws are fixed by `.option seed` with seeds 1 to 30. Each sample is one ngspice run, so its 32 levels and its trip point share the same devices.
 
 Two margins are taken for each sample against its own trip point. Margin (a) uses one pattern pair only, W with A, B high against W with A, B, C high. Margin (b) uses the lowest W over all 10 patterns with 2 inputs high and the highest W over all 10 patterns with 3 inputs high. Margin (b) can never exceed margin (a), because the pair of (a) is among the patterns of (b).
 
@@ -85,6 +84,14 @@ Figures from the ngspice DC runs of `oltap dclevels` on the schematic netlist wi
 | Least margin (b), all patterns | +229.8 mV | 23 |
 | Samples with (b) smaller than (a) | 27 of 30 | |
 | Largest difference (a) - (b) | +31.3 mV | 6 |
+
+Figures from the ngspice DC runs of `oltap dclevels` on the schematic netlist with mismatch at typ_1p20V_25C. The mean and standard deviation are taken over all patterns of each k in all samples, and over the samples for the trip point.
+
+| Quantity | Without mismatch (V) | Mean (V) | Standard deviation (mV) |
+|---|---|---|---|
+| W at k = 2, one pattern | 0.9011 | 0.9026 | 14.4 |
+| W at k = 3, one pattern | 0.3104 | 0.3143 | 18.2 |
+| Vtrip | 0.6305 | 0.6302 | 7.8 |
 
 Figures from the ngspice DC runs of `oltap dclevels` on the schematic netlist with mismatch at typ_1p20V_25C, for each sample.
 
@@ -120,3 +127,18 @@ Figures from the ngspice DC runs of `oltap dclevels` on the schematic netlist wi
 | 28 | 0.6438 | 0.9008 | 0.3345 | +256.9 | +256.9 |
 | 29 | 0.6248 | 0.8903 | 0.3371 | +272.5 | +265.5 |
 | 30 | 0.6235 | 0.8810 | 0.3210 | +287.7 | +257.6 |
+
+## First sizes
+
+The first sizes of the cell table were chosen from this sweep of the input inverters' width ratio r = Wp/Wn, with the NMOS at 0.30 um and the sense inverter as in the cell table. The cell table's ratio is 2. A later sizing study replaces these sizes.
+
+Figures from the ngspice DC runs of `oltap dclevels` on the schematic netlist of each variant. The margin is the signed margin of the gap between k = 2 and k = 3, and the current is the highest static current over all input patterns.
+
+| r | Wp (um) | Margin at typ_1p20V_25C (mV) | Margin at slow_1p08V_125C (mV) | Worse margin (mV) | Current at typ_1p20V_25C | Current at slow_1p08V_125C |
+|---|---|---|---|---|---|---|
+| 1.6 | 0.480 | +162.2 | +197.6 | +162.2 | 215 uA | 115 uA |
+| 1.8 | 0.540 | +225.4 | +246.7 | +225.4 | 218 uA | 123 uA |
+| 2 | 0.600 | +270.7 | +250.1 | +250.1 | 237 uA | 134 uA |
+| 2.2 | 0.660 | +259.9 | +179.3 | +179.3 | 256 uA | 144 uA |
+| 2.4 | 0.720 | +192.1 | +103.3 | +103.3 | 273 uA | 154 uA |
+| 2.8 | 0.840 | +52.2 | -31.4 | -31.4 | 304 uA | 166 uA |
