@@ -257,25 +257,36 @@ def merged_counts(cell):
 
 def merged_deck(cell, corner):
     """Per count k, the k NMOS and n-k PMOS that are on as one device each of k and n-k times the width
-    (node Mk), and as unit devices with m = k and m = n-k (node Uk)."""
+    (node Mk), and as unit devices with m = k and m = n-k (node Uk), each pair on a supply of its own;
+    and the sense inverter alone (input SI, output SO) for its trip point."""
     n = sum(cell.weights)
+    vdd = corner.vdd
     lines = preamble(f"{cell.name} merged devices at {corner.name}", corner, corner.models)
     for k in merged_counts(cell):
         lines += [
-            "X" + schematic.device(f"MN{k}", f"M{k}", "VDD", "VSS", "VSS", schematic.NMOS, k * cell.wn),
-            "X" + schematic.device(f"MP{k}", f"M{k}", "VSS", "VDD", "VDD", schematic.PMOS, (n - k) * cell.wp),
-            "X" + schematic.device(f"UN{k}", f"U{k}", "VDD", "VSS", "VSS", schematic.NMOS, cell.wn) + f" m={k}",
-            "X" + schematic.device(f"UP{k}", f"U{k}", "VSS", "VDD", "VDD", schematic.PMOS, cell.wp) + f" m={n - k}",
+            f"VM{k} SM{k} 0 {vdd:g}", f"VU{k} SU{k} 0 {vdd:g}",
+            "X" + schematic.device(f"MN{k}", f"M{k}", f"SM{k}", "VSS", "VSS", schematic.NMOS, k * cell.wn),
+            "X" + schematic.device(f"MP{k}", f"M{k}", "VSS", f"SM{k}", f"SM{k}", schematic.PMOS, (n - k) * cell.wp),
+            "X" + schematic.device(f"UN{k}", f"U{k}", f"SU{k}", "VSS", "VSS", schematic.NMOS, cell.wn) + f" m={k}",
+            "X" + schematic.device(f"UP{k}", f"U{k}", "VSS", f"SU{k}", f"SU{k}", schematic.PMOS, cell.wp) + f" m={n - k}",
         ]
-    lines += [".control", "op"]
+    lines += [
+        "VSI SI 0 0",
+        "X" + schematic.device("SN", "SO", "SI", "VSS", "VSS", schematic.NMOS, cell.sense_wn),
+        "X" + schematic.device("SP", "SO", "SI", "VDD", "VDD", schematic.PMOS, cell.sense_wp),
+        ".control", "op",
+    ]
     for k in merged_counts(cell):
-        lines += [f"echo merged_{k} = $&v(M{k})", f"echo units_{k} = $&v(U{k})"]
-    lines += [".endc", ".end", ""]
+        lines += [f"echo merged_{k} = $&v(M{k})", f"echo units_{k} = $&v(U{k})",
+                  f"echo imerged_{k} = $&i(VM{k})", f"echo iunits_{k} = $&i(VU{k})"]
+    lines += [f"dc VSI 0 {vdd:g} {vdd / SWEEP_STEPS:g}", "meas dc vtrip_alone find v(SI) when v(SO)=v(SI)",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def merged_names(cell):
-    return tuple(f"{kind}_{k}" for k in merged_counts(cell) for kind in ("merged", "units"))
+    return tuple(f"{kind}_{k}" for k in merged_counts(cell) for kind in ("merged", "units", "imerged", "iunits")) \
+        + ("vtrip_alone",)
 
 
 # runs
@@ -466,6 +477,24 @@ def report(cell, results):
             notes.append(f"At k = {k} the merged level differs by {percent(difference)}, which is outside "
                          f"the {percent(TOLERANCE)} held at k = {held_count(cell)}.")
     lines += ["", " ".join(notes), ""]
+
+    typical = corners[TYPICAL]
+    groups = by_weight(typical.current, cell.weights)
+    lines += [
+        f"The static current and the trip point are simulated a second time in the same run. The current is "
+        f"taken from the supply of each pair alone, and the trip point from the sense inverter alone, with "
+        f"its input swept from 0 to VDD in {SWEEP_STEPS} steps and no input inverter on its input.", "",
+        "| Figure | Schematic | Unit devices | Merged devices | Merged - schematic (%) |",
+        "|---|---|---|---|---|",
+    ]
+    for k, level in rows:
+        current = max(groups[k])
+        one = -merged[f"imerged_{k}"]
+        lines.append(f"| Static current at k = {k} | {current_text(current)} | {current_text(-merged[f'iunits_{k}'])} | "
+                     f"{current_text(one)} | {100 * (one - current) / current:+.2f} |")
+    alone = merged["vtrip_alone"]
+    lines += [f"| Trip point | {typical.vtrip:.4f} V | | {alone:.4f} V (sense inverter alone) | "
+              f"{100 * (alone - typical.vtrip) / typical.vtrip:+.2f} |", ""]
 
     samples = []
     for seed, result in sorted(results["mismatch"].items()):

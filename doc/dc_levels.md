@@ -70,6 +70,14 @@ Figures from the ngspice DC runs of `oltap dclevels` on the schematic netlist an
 
 The unit devices give the same levels as the schematic (the largest difference is 0 uV), so the difference in the last two columns comes from the width of the single merged device. At k = 3 the merged level differs by 10.8 %, which is outside the 5 % held at k = 2.
 
+The static current and the trip point are simulated a second time in the same run. The current is taken from the supply of each pair alone, and the trip point from the sense inverter alone, with its input swept from 0 to VDD in 1000 steps and no input inverter on its input.
+
+| Figure | Schematic | Unit devices | Merged devices | Merged - schematic (%) |
+|---|---|---|---|---|
+| Static current at k = 2 | 220 uA | 220 uA | 219 uA | -0.49 |
+| Static current at k = 3 | 237 uA | 237 uA | 237 uA | +0.03 |
+| Trip point | 0.6305 V | | 0.6305 V (sense inverter alone) | +0.00 |
+
 ## Mismatch
 
 30 samples are run at typ_1p20V_25C with the section mos_tt_mismatch of the kit's MOS corner library. In that section each device draws its own threshold offset, mobility factor, width and length from Gaussians when the netlist is read, with the threshold and mobility spreads scaled by 1/sqrt(W L). The draws are fixed by `.option seed` with seeds 1 to 30. Each sample is one ngspice run, so its 32 levels and its trip point share the same devices.
