@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was reviewed before any cell was drawn. Each finding is listed here with the case that fails, its severity, what the project does about it and the test or run that covers it. A finding whose covering test belongs to a later step of the plan names that step and stands in signoff/pending under the key ``plan:review:R<number>`` until the test exists.
+Before any cell was drawn, three reviewers worked concrete cases through the first plan with short ngspice runs of schematic netlists. Their findings are R1 to R10 below. Each finding is listed here with the case that fails, its severity, what the project does about it and the test or run that covers it. A finding whose covering test belongs to a later step of the plan names that step and stands in signoff/pending under the key ``plan:review:R<number>`` until the test exists.
 
 First review of the plan
 ------------------------
@@ -95,3 +95,33 @@ These came from signoff's drawn checks on the first layouts and were fixed in th
      - The output's drain contact on the sense NMOS, with its Metal1 end caps on the ends of the column, came 0.16 um from the corner of the W strap (M1.b, 0.18 um).
      - minor
      - Source and output contacts on the NMOS take their end caps on the sides (M1.c1 allows two opposite sides), and the strap is placed from that cover.
+
+Second review of the plan
+-------------------------
+
+Three cases were found by reading the plan and the specification. Each was taken into the plan (doc/architecture.md) and is covered as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - A start level from a pad lasts many ring periods. ORed into CLK, it holds CLK high, so the flip-flop's answering pulse makes no new rising edge, and when start falls Q = Qd again and the ring is dead. A transient with a start pulse of a few hundred picoseconds would pass, although no pad can deliver one.
+     - serious
+     - Start's rising edge is turned into a pulse one olt_dly2_1 delay long, AND(start, NOT delayed start), and that pulse is ORed into CLK. The ring's transient drives start with a slow edge that stays high for many ring periods.
+     - the flip-flop ring's transient at both corners (step 9, pending as ``plan:case:ring_start``)
+   * - I2
+     - margin_mv was the unsigned distance from the trip point to the nearer level, so a limit of 0 mV could not fail. W(2) = 0.80 V, W(3) = 0.50 V and a trip point of 0.45 V gave +50 mV, although Y stays low with three inputs high.
+     - serious
+     - margin_mv is the smaller of W(T-1) - Vtrip and Vtrip - W(T), with sign. The DC report computes it so, and its tests put the trip point just outside each end of the gap (-50 mV and -10 mV).
+     - tests/test_dclevels.py (this step), then the gap bench (step 4, pending as ``oltap:spec:tg3of5_margin``)
+   * - I3
+     - Under mismatch every input pattern uses other devices and gives another W, so a bench that sweeps one free input sees one of ten patterns on each side of the gap and can report a margin that another pattern breaks.
+     - serious
+     - The margin is taken from the lowest W over all C(n, T-1) patterns and the highest W over all C(n, T) patterns, against the trip point of the same sample. In 30 samples of the schematic at typ_1p20V_25C, the margin over all patterns was smaller than that of one pattern pair in 27 samples, by up to 31.3 mV (doc/dc_levels.md, section Mismatch).
+     - the DC report's mismatch section (this step), then the stretch row tg3of5_margin_mismatch on the gap bench (step 4, pending as ``plan:spec:tg3of5_margin_mismatch``)

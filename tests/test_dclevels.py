@@ -302,11 +302,15 @@ def test_netlist_with_an_unexpected_line_fails(cell):
 
 # second simulation
 
-def typical_level(cell, folder):
+def typical_run(cell, folder):
     body = dclevels.devices(schematic.netlist(cell), cell.name)
     job = Job("corner", "typ", dclevels.gate_deck(cell, body, CORNERS["typ_1p20V_25C"]), folder / "gate",
               dclevels.gate_names(cell))
-    run = dclevels.gate_run(dclevels.simulate(job), cell)
+    return dclevels.gate_run(dclevels.simulate(job), cell)
+
+
+def typical_level(cell, folder):
+    run = typical_run(cell, folder)
     return dclevels.gap_levels(run.w, cell.weights, cell.T)
 
 
@@ -370,13 +374,6 @@ def test_collect_without_a_ratio_sweep_result_fails(cell):
     outputs = [values()] * len(CORNERS) + [{"merged_2": 0.8}] + samples
     with pytest.raises(DcLevelsError, match="ratio sweep"):
         dclevels.collect(cell, plan, outputs)
-
-
-def typical_run(cell, folder):
-    body = dclevels.devices(schematic.netlist(cell), cell.name)
-    job = Job("corner", "typ", dclevels.gate_deck(cell, body, CORNERS["typ_1p20V_25C"]), folder / "gate",
-              dclevels.gate_names(cell))
-    return dclevels.gate_run(dclevels.simulate(job), cell)
 
 
 def test_current_and_trip_point_agree_with_the_second_simulation(cell, tmp_path):
