@@ -113,7 +113,7 @@ Three cases were found by reading the plan and the specification. Each was taken
    * - I1
      - A start level from a pad lasts many ring periods. ORed into CLK, it holds CLK high, so the flip-flop's answering pulse makes no new rising edge, and when start falls Q = Qd again and the ring is dead. A transient with a start pulse of a few hundred picoseconds would pass, although no pad can deliver one.
      - serious
-     - Start's rising edge is turned into a pulse one olt_dly2_1 delay long, AND(start, NOT delayed start), and that pulse is ORed into CLK. The ring's transient drives start with a slow edge that stays high for many ring periods.
+     - Start's rising edge was to be turned into a pulse one olt_dly2_1 delay long and ORed into CLK. A simulation showed that this fix does not start the ring either, and the ring's clock was changed (S1 below).
      - the flip-flop ring's transient at both corners (step 9, pending as ``plan:case:ring_start``)
    * - I2
      - margin_mv was the unsigned distance from the trip point to the nearer level, so a limit of 0 mV could not fail. W(2) = 0.80 V, W(3) = 0.50 V and a trip point of 0.45 V gave +50 mV, although Y stays low with three inputs high.
@@ -125,3 +125,249 @@ Three cases were found by reading the plan and the specification. Each was taken
      - serious
      - The margin is taken from the lowest W over all C(n, T-1) patterns and the highest W over all C(n, T) patterns, against the trip point of the same sample. In 30 samples of the schematic at typ_1p20V_25C, the margin over all patterns was smaller than that of one pattern pair in 27 samples, by up to 31.3 mV (doc/dc_levels.md, section Mismatch).
      - the DC report's mismatch section (this step), then the stretch row tg3of5_margin_mismatch on the gap bench (step 4, pending as ``plan:spec:tg3of5_margin_mismatch``)
+
+Review of the changed plan
+--------------------------
+
+The working copy of the plan, after the repairs to the cell table, the draw and the LEF, was given with the requirements it serves to a reviewer who had no part in it. The reviewer read no other file of the repository, worked cases with short ngspice, netgen and OpenROAD-flow-scripts runs of its own, and found the cases below. Each was checked against the plan, and the plan was changed where the table says so. Cases on parts that are not built yet were worked from the plan, the flow's scripts, the kit's files and kit cells standing in, not from oltap cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Taking Vtrip where V(Y) equals V(W) in a sweep of one input across the gap moves W only between W(T-1) and W(T). With a sense inverter tripping at 0.419 V and W(3) = 0.431 V the curves never cross, so the bench finds no trip point in exactly the case where the margin should read -12 mV.
+     - serious
+     - Vtrip is found by sweeping W itself through a voltage source on the wired node, as the DC report already does. A sweep with no crossing fails the row.
+     - the gap bench with this case in tests/cases (step 4, pending as ``plan:case:gap_trip_outside``)
+   * - E2
+     - For olt_wtg2111_1 the sets "T-1 inputs high" and "T inputs high" are wrong. A+B has two inputs high but a weighted sum of 3, so a correct gate would show a negative margin, and the sum-3 patterns A+B, A+C and A+D would never be applied on the high side.
+     - serious
+     - The two sets are the input vectors whose weighted sum is exactly T-1 and exactly T. The DC report's code already grouped patterns by weighted sum. The plan's text is corrected.
+     - ``test_gap_patterns_of_the_weighted_gate_are_taken_by_weighted_sum`` in tests/test_dclevels.py
+   * - E3
+     - A positive margin against the trip point does not give a logic level at Y. With W 10 mV below a trip point of 0.621 V, V(Y) was 0.794 V at typ.
+     - minor
+     - The specification's rows stay on the trip point. The sizing report prints the margins against VIL and VIH beside them.
+     - the sizing report (step 4, pending as ``plan:sizing``)
+   * - E4
+     - ngspice joined a subcircuit port named w with the internal net W, and took a port named gnd as its global ground. netgen matched a net w against W.
+     - serious
+     - The cell table's reader compares pin names with the reserved nets without regard to case, and GND is reserved in every family. Lower case names, 0 and names with other characters are refused as malformed.
+     - ``test_pin_is_a_reserved_net`` (W, w, Vdd, VDD, VSS, GND as input and output) and ``test_reserved_nets_are_the_schematic_nets`` in tests/test_cells.py, and ``test_bad_table_draws_nothing`` through the command
+   * - E5
+     - The plan's tables had the draw write the committed cdl/ and lef/ folders. If the build rewrote them, signoff's rebuilt check would compare each view with itself.
+     - serious
+     - The build writes views under build/ only, and `make views` copies them after a change. The plan's tables are corrected. .ci/run fails when the build has changed a committed file (git status of cdl, lef, lib and verilog).
+     - .ci/run (this step)
+   * - E6
+     - verilog/CELL.v would have two generators once Liberty exists, the draw and the characteriser.
+     - minor
+     - From the step where a cell has Liberty, the characteriser alone writes its Verilog (function and specify block), and the draw no longer writes it.
+     - step 2, pending as ``plan:view:verilog_specify``
+   * - E7
+     - Replacing four view folders is four renames, so a kill between them can leave a new GDS beside an old LEF, and an old extracted netlist stays beside a new GDS.
+     - minor
+     - A successful draw removes the extracted netlists of the cells it drew. The four renames are kept and the plan says what an interruption leaves. `make` always draws every cell again.
+     - ``test_draw_removes_extracted_netlists_of_the_cells_drawn`` and ``test_failed_draw_keeps_extracted_netlists`` in tests/test_draw.py
+   * - E8
+     - OpenROAD counts a pin as a gate only when it is an input with a gate area, and adds the diffusion area of every pin on a net. A transmission-gate input of olt_dff_1 reaches diffusion, and an output fed back inside a cell reaches gates.
+     - minor
+     - The LEF writer gives every signal pin the gate area when its net reaches a gate and the diffusion area when it reaches diffusion, whatever its direction.
+     - tests/test_views.py, among them the writer's areas on kit cells against the kit's LEF
+   * - E9
+     - At the die OpenROAD reads the slice rows' LEF, which had no antenna areas in the plan, so antenna repair would see no gate behind a macro pin. The deck allows about 44 um2 of metal on a 0.221 um2 gate before a diffusion joins.
+     - serious
+     - The tiler writes each slice row's LEF with the summed areas of the cells behind each pin, and every slice row runs the kit's antenna deck at the step that builds it.
+     - steps 8 and 11, pending as ``plan:check:antenna``
+   * - E10
+     - The technology LEF's antenna ratios differ from the kit's deck, so a clean check_antennas does not mean the deck passes.
+     - minor
+     - The deck's result is the verdict and OpenROAD's report is information only.
+     - steps 8 and 11, pending as ``plan:check:antenna``
+   * - E11
+     - The antenna deck and the block's instance count were not listed among the project's own checks. The rails bench cannot see a tap whose ties are missing.
+     - minor
+     - Both are listed. The rails bench keeps its 1 nA rows, which fail on a short between the rails. signoff's own note says that a tap's ties are not judged in its own cell and that the routed check compares each transistor's body.
+     - the plan's Verification section, and signoff's routed check (step 3, pending as ``oltap:routed``)
+   * - E12
+     - The flow reads only the typical Liberty unless CORNERS is set, so the block's slack at the slow corner could not be reported.
+     - serious
+     - The block sets CORNERS to its typical and slow corners.
+     - step 3, pending as ``plan:case:block_corners``
+   * - E13
+     - Timing-driven global placement removed a kit delay cell placed between two flip-flops (RSZ-0026). olt_dly2_1 is a buffer by its function and would vanish from the block.
+     - serious
+     - Every olt_* instance is dont_touch before global placement and every olt_* cell is in DONT_USE_CELLS. The block script counts the instances of every olt_* master in the final database against the Verilog.
+     - steps 3 and 6, pending as ``plan:case:block_keeps_cells``
+   * - E14
+     - The platform's filler takes its widest fill cell first, so olt_fill need not appear in the block.
+     - minor
+     - FILL_CELLS holds olt_fill alone, which is one site wide.
+     - step 3, the instance count of E13
+   * - E15
+     - The sizing bounds are fitted per corner, and r_min at one corner can exceed r_max at the other.
+     - minor
+     - The search runs from the larger r_min to the smaller r_max, and an empty range is reported as its own line.
+     - the bound tests of the sizing study (step 4, pending as ``plan:review:R5``)
+   * - E16
+     - The budget had no line for the installs, pytest, the sizing study, the mismatch gap benches or the antenna deck.
+     - minor
+     - The Budgets section has a line for them, each recorded at every landing.
+     - the closing note of each landing
+
+The reviewer also found no fault in the reading of r_min and r_max, the core width for the TopMetal1 straps (a 40 um core failed with PDN-0185 and 60 um passed), the track pitches, the Liberty settings of the platform, the row template's bands and strips against the kit's cells, and the Verilog models' ports.
+
+Simulation of the second review's cases
+---------------------------------------
+
+The three cases of the second review were then run as the shortest simulation that shows each. Cases I2 and I3 are shown by the DC report (doc/dc_levels.md, made by ``oltap dclevels``) and its tests, which compute the signed margin over all patterns. Case I1 needs olt_dff_1 and olt_dly2_1, which are not drawn yet, so it was run with the kit's own cells standing in (rows S1 to S3, and rows S4 and S5 from a later study made for review finding F1 below), simulated from the kit's transistor netlists: sg13g2_dfrbpq_1 with D = !Q for olt_dff_1, sg13g2_dlygate4sd3_1 for olt_dly2_1, and the kit's OR, NAND, AND and inverter cells for the detector. Start rises over 2 ns and stays high for many periods, as from a pad. The deck is benches/studies/ring_start.sp, run by ``build/venv/bin/python benches/studies/ring_start.py BUILD`` (ngspice-45, both corners, about 23 minutes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the clock a detector on Q and Qd, the ring gave one toggle of Q and then stopped in every variant, at both corners: start ORed into the clock, start on a spare input of the detector's OR, the plan's fix (a start pulse one delay cell long, 0.449 ns at typ), and even a start pulse of 300 ps. The detector's pulse lasts until Qd catches up, so any start pulse merges with the answering pulse and only one transition goes round once.
+     - serious
+     - The clock is a detector on two taps after the loop delay, XOR(Qd1, Qd2), so each toggle of Q returns as one clock pulse one delay cell long. The start pulse is ORed into that clock. With the kit's cells this ring started and ran at one rate while start was high and after it fell: Q period 2.162 ns at typ (91 and 369 toggles) and 3.437 ns at slow (57 and 232 toggles), with the start pulse ending 0.708 ns (typ) and 1.124 ns (slow) before the first answering pulse.
+     - ring (d) of the study, then the flip-flop ring's transient at both corners (step 9, pending as ``plan:case:ring_start``)
+   * - S2
+     - A start level that is high from power-up gives no edge, and ring (d) gave no toggle in 500 ns.
+     - minor
+     - Start must be low at power-up. The die's description says so.
+     - ring (h) of the study, then the die's description (step 11)
+   * - S3
+     - A second rising edge of start while ring (d) runs can cut a clock low time into two pulses (91 to 169 ps) shorter than the flip-flop's minimum low pulse, so neither edge toggles Q and the one transition is lost. In a sweep of the second edge's phase over 60 steps of 30 ps the ring stopped at 2 phases at each corner. Lowering and raising start again restarts it.
+     - minor
+     - Superseded by the gated detector of F1 below, with which a second rising edge of start needs a fall first, and the fall stops the ring. A restart after a short low time on start is measured instead (S5 below).
+     - ``build/venv/bin/python benches/studies/ring_restart.py BUILD`` (ring (d), about 45 minutes), then step 9 (pending as ``plan:case:ring_restart``)
+   * - S4
+     - Without a gate on the detector, the ring started by itself after a supply ramp of 1 or 10 ns with start held low, at both corners (15 rising edges of Q in 31 ns at typ, 9 at slow), and kept running after start fell, so a transient from the rest state alone would not show it (review finding F1).
+     - serious
+     - The detector is gated by the buffered start level (F1). The gated ring (e) gave no edge of Q while start was low after either ramp and from each of the eight states of Q, Qd1 and Qd2 set by ``.ic``, ran with one transition while start was high (Q period 2.213 ns at typ and 3.529 ns at slow, 2.5 % and 2.7 % longer than without the gate) and gave no edge after start fell.
+     - ``build/venv/bin/python benches/studies/ring_powerup.py BUILD`` (benches/studies/ring_powerup.sp, about 29 minutes), then step 9 (pending as ``plan:case:ring_powerup``)
+   * - S5
+     - After start falls the gated loop drains in 1.168 ns at typ and 2.044 ns at slow. A low time of 0.5 ns on start at slow left two transitions in the loop, and the ring ran at half its period (1.767 ns).
+     - minor
+     - Start must stay low for longer than the loop takes to drain before it rises again. Low times of 5 ns restarted the ring with one transition at both corners, and at typ every tested low time from 0.2 ns did. The phase of the low time against the ring was not swept.
+     - the same run, then step 9 (pending as ``plan:case:ring_restart``)
+
+The stand-in cells are slower than olt_dly2_1 will be, the runners' own classification of the waveforms has no tests (the edge and period measurement they import from oltap/rings.py has), and the clock pulses were compared with the kit flip-flop's minimum pulse widths only at the smallest slew of its Liberty table (0.093 ns high and 0.131 ns low at typ), not at the ring's own clock slew. Both are left to the ring's transient with oltap's own cells.
+
+Review of the ring and the other changes
+----------------------------------------
+
+The changes made after the review above (the flip-flop ring's clock and start, the gap bench's patterns and trip point, the sizing range, the block's settings, the antenna deck and the views) were given, with the requirements, to a second reviewer who had no part in the plan and read no other file of the repository. Its ring runs used kit cells standing in for olt_dff_1 (sg13g2_dfrbpq_1), olt_dly2_1 (sg13g2_dlygate4sd1_1) and the threshold gates, so they show mechanisms, not the drawn cells' figures. The runs were made in the reviewer's own folder and are not kept in the repository, except where a row names a study under benches/studies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A supply ramp can leave a transition in the flip-flop's ring. At slow, a 10 ns ramp with start held low left Q = Qd1 = 1 and Qd2 = 0, and Q toggled 29 times in 30 ns. A ring that starts by itself also passes a start transient with a broken start path.
+     - serious
+     - The detector is gated by the buffered start level, so the clock stays low and the loop drains while start is low, and the ring runs only while start is high. The AND becomes a three-input AND, one olt_tg3of5_1 with two inputs tied low.
+     - the power-up study benches/studies/ring_powerup.sp (S4 above), then the ring's transient from a supply ramp in each of the eight states of Q, Qd1 and Qd2 (step 9, pending as ``plan:case:ring_powerup``)
+   * - F2
+     - A loop delay implied by the flip-flop ring's period takes Liberty's clock-to-Q and detector delays as exact. The loop was 40 % of the half-period at typ, so with every arc within 5 % the implied loop delay could be 12.5 % off, and an error of olt_dff_1 would be put on olt_dly2_1.
+     - serious
+     - The period is compared with the Liberty sum of every arc in the loop for each edge of Q, with the arcs printed beside it.
+     - the ring error check (step 9, pending as ``plan:check:ring_delay_error``)
+   * - F3
+     - The NAND path of the detector has one gate more than the OR path, so the clock pulses after a rising and after a falling Q differ (192.5 and 158.2 ps at typ, 303.8 and 246.4 ps at slow).
+     - minor
+     - The pulse conditions are stated on the narrower pulse, and the Liberty sum is taken for each edge of Q.
+     - step 9, pending as ``plan:case:ring_start``
+   * - F4
+     - The pulse conditions listed only the clock's high time. A second start edge left 47 ps of clock low time at slow.
+     - minor
+     - The clock low time against the minimum low pulse width and the hold time on D are listed too. With the gated detector a second rising edge of start needs a fall first, which stops the ring.
+     - step 9, pending as ``plan:case:ring_start`` and ``plan:case:ring_restart``
+   * - F5
+     - The plan's sweep of a second start edge had no pass criterion, and with the reviewer's stand-in the ring never stopped, while the study of S3 stopped at 2 of 60 phases.
+     - minor
+     - With the gated detector the case becomes a stop and a restart after a short low time on start, whose least length is measured.
+     - S5 above, then step 9 (pending as ``plan:case:ring_restart``)
+   * - F6
+     - The plan gave no division ratio, output pad or enable for the rings. Q runs at 767 MHz at typ in the stand-in, while sg13g2_IOPadOut16mA rises in 3.55 ns into 15 pF.
+     - minor
+     - The ratio and the pad are chosen from the pad's Liberty at the tester's load, the divider's clock pin is counted in the ring's loads, the divided period must be exactly 2^N ring periods, and every ring has an enable from a pad.
+     - steps 9 and 11, pending as ``plan:row:rings``
+   * - F7
+     - The same ring's half-period was 651.4 ps at a 2 ps step and 642 ps at 10 ps, 1.4 % apart.
+     - minor
+     - Every ring bench fixes its maximum step at 2 ps or less, and the same ring at half the step must agree within 0.2 %.
+     - step 9, pending as ``plan:check:ring_delay_error``
+   * - F8
+     - The kit's antenna deck decides whether a net has a diode only after every metal layer is joined, so a gate whose driver is reached only through a higher metal is judged at the diode limit (Ant.e, 20000) on the lower layers, not at Ant.b (200). Found by reading the deck.
+     - serious
+     - Both the deck and OpenROAD's check_antennas after repair must be clean, for every slice row and the die.
+     - steps 8 and 11, pending as ``plan:check:antenna``
+   * - F9
+     - A slice row's LEF with gate and diffusion areas alone leaves out the row's own wiring on each pin's net, which the die's antenna repair then does not count.
+     - minor
+     - The slice row's LEF carries its metal and cut areas on each pin's net, layer by layer (ANTENNAPARTIALMETALAREA, ANTENNAPARTIALCUTAREA).
+     - step 8, pending as ``plan:check:antenna``
+   * - F10
+     - The flow reads [string toupper $corner]_LIB_FILES, so CORNERS must name the flow's keys typ and slow, not the kit's corner names.
+     - minor
+     - The plan says CORNERS = typ slow.
+     - step 3, pending as ``plan:case:block_corners``
+   * - F11
+     - The floorplan step runs repair_timing before global placement, so dont_touch set before global placement may come too late. A small run showed no removal.
+     - minor
+     - dont_touch is set right after the synthesised netlist is loaded.
+     - step 3, pending as ``plan:case:block_keeps_cells``
+   * - F12
+     - "One rename for each view folder" cannot be built, because a rename onto a folder that holds files fails.
+     - minor
+     - The plan says two renames a folder, as the draw does, and what an interruption between them leaves.
+     - ``test_failed_draw_keeps_previous_views`` and ``test_draw_of_some_cells`` in tests/test_draw.py
+   * - F13
+     - Once a cell's Verilog comes from the characteriser, a draw that replaces build/verilog whole would drop it.
+     - minor
+     - The draw no longer writes or replaces build/verilog for a cell with Liberty.
+     - step 2, pending as ``plan:view:verilog_specify``
+   * - F14
+     - The LEF writer stops on an input that reaches no gate, and a flip-flop whose D enters a transmission gate reaches diffusion only.
+     - minor
+     - olt_dff_1's D enters through an inverter, as the kit's sg13g2_dfrbpq_1 does.
+     - step 5, pending as ``plan:cell:olt_dff_1``
+   * - F15
+     - The sizing range came from the equal-drive sense inverter, the 10 % rule had no meaning for a negative margin, and the r drawn after an empty range was not named.
+     - minor
+     - The bounds are computed again with the chosen sense inverter, the 10 % rule applies to a positive margin only, and the wider search names the r drawn.
+     - step 4, pending as ``plan:sizing``
+   * - F16
+     - The search of r ignored the VIL and VIH margins that the report prints.
+     - minor
+     - The chosen r must leave positive VIL and VIH margins at both corners, or the report says it cannot.
+     - step 4, pending as ``plan:sizing``
+   * - F17
+     - How the gap bench takes its W source off during the patterns was not said.
+     - minor
+     - Through a resistor that ``alter`` sets to 1 mOhm for the sweep and 1 TOhm for the patterns, with no reset between them, as the DC report does.
+     - step 4, pending as ``plan:case:gap_trip_outside``
+   * - F18
+     - The budget said 21 operating points where the gap bench has 20, and left out the die's flow run, the ring benches, the antenna deck and the static current of the flip-flop ring's five threshold gates (about 0.75 mA).
+     - minor
+     - The Budgets section is corrected.
+     - the closing note of each landing
+
+The second reviewer found no fault in the start pulse's timing against the first answering pulse, the tied-input uses of olt_tg3of5_1, the divider's toggle stages, the filler's use of a cell in DONT_USE_CELLS, the CORNERS variable across the flow's steps, the signed margin and the weighted pattern sets, the intersection of the two corners' sizing ranges, and the LEF's antenna form.

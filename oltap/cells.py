@@ -6,6 +6,11 @@ from pathlib import Path
 from . import ROOT
 
 CELL_TABLE = ROOT / "cells.toml"
+SUPPLIES = ("VDD", "VSS")
+WIRED_NODE = "W"
+
+# ngspice takes a node named gnd, in any case, as its ground node 0
+GROUND_ALIASES = ("GND",)
 
 FAMILIES = {
     "threshold": {
@@ -16,9 +21,16 @@ FAMILIES = {
     "fill": {"sites": int},
 }
 
+# nets that the schematic writer and the layout generators use inside a cell of each family
+INTERNAL_NETS = {"threshold": (WIRED_NODE,), "tap": (), "fill": ()}
+
 
 class CellTableError(Exception):
     pass
+
+
+def reserved_nets(family):
+    return (*SUPPLIES, *GROUND_ALIASES, *INTERNAL_NETS[family])
 
 
 @dataclass
@@ -26,6 +38,7 @@ class Cell:
     name: str
     family: str
     row: dict = field(repr=False)
+    table: Path = field(default=None, repr=False)
 
     def __getattr__(self, key):
         row = self.__dict__.get("row", {})
@@ -34,17 +47,25 @@ class Cell:
         raise AttributeError(key)
 
     @property
+    def where(self):
+        return row_where(self.name, self.table)
+
+    @property
     def ports(self):
         if self.family == "threshold":
-            return [*self.inputs, self.output, "VDD", "VSS"]
-        return ["VDD", "VSS"]
+            return [*self.inputs, self.output, *SUPPLIES]
+        return list(SUPPLIES)
 
     def um_to_nm(self, key):
         return int(round(self.row[key] * 1000))
 
 
-def check_row(name, row):
-    where = f"cell table row [{name}]"
+def row_where(name, table=None):
+    return f"cell table {table} row [{name}]" if table else f"cell table row [{name}]"
+
+
+def check_row(name, row, table=None):
+    where = row_where(name, table)
     if "family" not in row:
         raise CellTableError(f"{where}: field family is missing")
     family = row["family"]
@@ -74,15 +95,22 @@ def check_row(name, row):
             raise CellTableError(f"{where}: field weights must hold positive integers")
         if not 1 <= row["T"] <= sum(row["weights"]):
             raise CellTableError(f"{where}: field T = {row['T']} is outside 1 to {sum(row['weights'])}")
+        reserved = {net.upper(): net for net in reserved_nets(family)}
+        for key, pins in (("inputs", inputs), ("output", [row["output"]])):
+            for pin in pins:
+                # CDL and SPICE merge names that differ only in case
+                if isinstance(pin, str) and pin.upper() in reserved:
+                    raise CellTableError(f"{where}: field {key} names the pin {pin}, which clashes with the {family} "
+                                         f"family's own net {reserved[pin.upper()]} (reserved: {', '.join(reserved_nets(family))})")
         pins = [*inputs, row["output"]]
-        if len(set(pins)) != len(pins) or any(not re.fullmatch(r"[A-Z][A-Z0-9_]*", p) for p in pins):
+        if any(not isinstance(p, str) or not re.fullmatch(r"[A-Z][A-Z0-9_]*", p) for p in pins) or len(set(pins)) != len(pins):
             raise CellTableError(f"{where}: field inputs or output has a repeated or malformed pin name")
         used = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", row["function"]))
         if not used <= set(inputs):
             raise CellTableError(f"{where}: field function names {sorted(used - set(inputs))}, which are not inputs")
         if re.search(r"[^A-Z0-9_&|!() ]", row["function"]):
             raise CellTableError(f"{where}: field function holds a character other than pins, & | ! and parentheses")
-    return Cell(name, family, row)
+    return Cell(name, family, row, table)
 
 
 def read_cells(path=CELL_TABLE):
@@ -97,7 +125,7 @@ def read_cells(path=CELL_TABLE):
     for name, row in data.items():
         if not isinstance(row, dict):
             raise CellTableError(f"cell table {path}: {name} is not a row")
-        cells[name] = check_row(name, dict(row))
+        cells[name] = check_row(name, dict(row), path)
     return cells
 
 

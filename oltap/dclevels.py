@@ -2,7 +2,6 @@ import itertools
 import statistics
 import time
 from dataclasses import dataclass
-from math import comb
 from pathlib import Path
 
 from . import ROOT, schematic
@@ -145,13 +144,37 @@ def summarise(samples):
     )
 
 
+def alike(weights, k):
+    """The patterns of weight k, grouped by the weights of their high inputs, so that the patterns of
+    a group switch on the same devices but for the order of the pins."""
+    groups = {}
+    for pattern in all_patterns(len(weights)):
+        if weight(pattern, weights) == k:
+            key = tuple(sorted(w for bit, w in zip(pattern, weights) if bit == "1"))
+            groups.setdefault(key, []).append(pattern)
+    return list(groups.values())
+
+
 def check_spread(runs, weights, threshold):
-    """Mismatch that was not switched on leaves every T-1 pattern at one level in every sample."""
+    """Mismatch that was not switched on leaves alike patterns on either side of the gap at one level in every sample."""
+    runs = list(runs)
+    if not runs:
+        raise DcLevelsError("no mismatch runs to take a spread from")
     for run_ in runs:
-        levels = by_weight(run_.w, weights)[threshold - 1]
-        if max(levels) > min(levels):
-            return
-    raise DcLevelsError("the mismatch runs show no spread between input patterns, so mismatch is not switched on")
+        by_weight(run_.w, weights)
+    groups = [group for k in (threshold - 1, threshold) for group in alike(weights, k) if len(group) > 1]
+
+    # at T = 1 and T = n one side of the gap has a single pattern, so only the other side can show a spread
+    if not groups:
+        raise DcLevelsError(f"no two input patterns of weight {threshold - 1} or {threshold} switch on alike "
+                            f"devices, so the spread between patterns cannot be checked")
+    for group in groups:
+        for run_ in runs:
+            levels = [run_.w[pattern] for pattern in group]
+            if max(levels) > min(levels):
+                return
+    raise DcLevelsError(f"the mismatch runs show no spread between input patterns of weight {threshold - 1} "
+                        f"or {threshold}, so mismatch is not switched on")
 
 
 def spread(runs, weights, k):
@@ -246,13 +269,67 @@ def gate_run(values, cell):
     )
 
 
-def held_count(cell):
-    return cell.T - 1 if cell.T > 1 else cell.T
-
-
 def merged_counts(cell):
+    """The counts of the gap that have both an NMOS and a PMOS on; k = 0 and k = n have not."""
     n = sum(cell.weights)
-    return [k for k in (cell.T - 1, cell.T) if 0 < k < n]
+    counts = [k for k in (cell.T - 1, cell.T) if 0 < k < n]
+    if not counts:
+        raise DcLevelsError(f"neither k = {cell.T - 1} nor k = {cell.T} has devices on to merge")
+    return counts
+
+
+def held_count(cell):
+    """k = T-1, or k = T at T = 1."""
+    counts = merged_counts(cell)
+    return cell.T - 1 if cell.T - 1 in counts else counts[0]
+
+
+def unmerged_text(cell):
+    """Why a count of the gap is left out of the merged devices, or nothing at T = 2 to n-1."""
+    n = sum(cell.weights)
+    if cell.T - 1 == 0:
+        return "The level at k = 0 is not, because no NMOS is on there and the PMOS alone hold W at VDD. "
+    if cell.T == n:
+        return f"The level at k = {n} is not, because no PMOS is on there and the NMOS alone hold W at VSS. "
+    return ""
+
+
+def pattern_count(weights, k):
+    return sum(1 for pattern in all_patterns(len(weights)) if weight(pattern, weights) == k)
+
+
+def level_text(weights, k, extreme):
+    """The level of one side of the gap, as words."""
+    count = pattern_count(weights, k)
+    return f"the {extreme} W over its {count} patterns" if count > 1 else "W of its one pattern"
+
+
+def side_text(weights, k, extreme):
+    """The W of margin (b) on one side of the gap, as words."""
+    count = pattern_count(weights, k)
+    high = "input" if k == 1 else "inputs"
+    if count > 1:
+        return f"the {extreme} W over all {count} patterns with {k} {high} high"
+    if k == 0:
+        return "W of the one pattern with no input high"
+    return f"W of the one pattern with {k} {high} high"
+
+
+def gap_text(weights, threshold):
+    below, at = (pattern_count(weights, k) for k in (threshold - 1, threshold))
+    if below > 1 and at > 1:
+        return f"W({threshold - 1}) is the lowest level over its patterns and W({threshold}) the highest."
+    lowest = "the lowest level over its patterns" if below > 1 else "the level of its one pattern"
+    highest = "the highest level over its patterns" if at > 1 else "the level of its one pattern"
+    return f"W({threshold - 1}) is {lowest} and W({threshold}) is {highest}."
+
+
+def best_ratio(worse):
+    """The ratio of the sweep with the largest worse-corner margin; worse maps each ratio to that margin."""
+    if not worse:
+        raise DcLevelsError("no ratio sweep results to pick from")
+    ratio = max(worse, key=lambda r: worse[r])
+    return ratio, worse[ratio]
 
 
 def merged_deck(cell, corner):
@@ -376,7 +453,7 @@ def report(cell, results):
     pins = cell.inputs
 
     def high(pattern):
-        return ", ".join(pin for pin, bit in zip(pins, pattern) if bit == "1")
+        return ", ".join(pin for pin, bit in zip(pins, pattern) if bit == "1") or "no input"
 
     source = "Figures from the ngspice DC runs of `oltap dclevels` on the schematic netlist"
 
@@ -398,9 +475,9 @@ def report(cell, results):
         "## Method",
         "",
         f"Each corner is one ngspice run. The inputs are set to each of the {2 ** len(pins)} patterns in turn, "
-        f"and an operating point gives W and the current drawn from VDD. The level at k = {T - 1} is the lowest W "
-        f"over its {comb(len(pins), T - 1)} patterns and the level at k = {T} is the highest W over its "
-        f"{comb(len(pins), T)} patterns, because these two limit the margin.",
+        f"and an operating point gives W and the current drawn from VDD. The level at k = {T - 1} is "
+        f"{level_text(cell.weights, T - 1, 'lowest')} and the level at k = {T} is "
+        f"{level_text(cell.weights, T, 'highest')}, because these two limit the margin.",
         "",
         f"The trip point is the input voltage at which the sense inverter's output equals its input. "
         f"W is held by a voltage source through 1 mOhm and swept from 0 to VDD in {SWEEP_STEPS} steps, "
@@ -433,7 +510,7 @@ def report(cell, results):
 
     lines += [
         "## Trip points and margins", "",
-        f"{source} at each corner. W({T - 1}) is the lowest level over its patterns and W({T}) the highest.", "",
+        f"{source} at each corner. {gap_text(cell.weights, T)}", "",
         f"| Corner | W({T - 1}) (V) | W({T}) (V) | Vtrip (V) | margin_low (mV) | margin_high (mV) | Margin (mV) |",
         "|---|---|---|---|---|---|---|",
     ]
@@ -450,10 +527,14 @@ def report(cell, results):
     upper, lower = gap_levels(typical.w, cell.weights, T)
     merged = results["merged"]
     rows = [(k, level) for k, level in zip((T - 1, T), (upper, lower)) if k in merged_counts(cell)]
+    if len(rows) > 1:
+        simulated = f"the levels at k = {T - 1} and k = {T} are"
+    else:
+        simulated = f"the level at k = {rows[0][0]} is"
     lines += [
         "## Merged devices", "",
-        f"At {TYPICAL} the levels at k = {T - 1} and k = {T} are simulated a second time, without the devices "
-        f"that are off, in two ways. In the first, the k NMOS and the {n}-k PMOS that are on are unit devices "
+        f"At {TYPICAL} {simulated} simulated a second time, without the devices that are off, in two ways. "
+        f"{unmerged_text(cell)}In the first, the k NMOS and the {n}-k PMOS that are on are unit devices "
         f"with the multiplier m = k and m = {n}-k. In the second, they are merged into one NMOS of k times "
         f"{cell.wn:.2f} um and one PMOS of {n}-k times {cell.wp:.2f} um. A merged device is one device of the "
         f"whole width, so its narrow-width effects differ from those of the unit devices and its level is not "
@@ -473,7 +554,12 @@ def report(cell, results):
              f"so the difference in the last two columns comes from the width of the single merged device."]
     for k, level in rows:
         difference = relative_difference(level, merged[f"merged_{k}"])
-        if k != held_count(cell) and difference > TOLERANCE:
+        if difference <= TOLERANCE:
+            continue
+        if k == held_count(cell):
+            notes.append(f"At k = {k} the merged level differs by {percent(difference)}, which is outside "
+                         f"the {percent(TOLERANCE)} held there, so this comparison fails for the cell at these sizes.")
+        else:
             notes.append(f"At k = {k} the merged level differs by {percent(difference)}, which is outside "
                          f"the {percent(TOLERANCE)} held at k = {held_count(cell)}.")
     lines += ["", " ".join(notes), ""]
@@ -502,6 +588,9 @@ def report(cell, results):
                         all_pattern_margin(result.w, result.vtrip, cell.weights, T)))
     summary = summarise(samples)
     nominal = margins(upper, lower, typical.vtrip).least
+    single = ""
+    if min(pattern_count(cell.weights, k) for k in (T - 1, T)) == 1:
+        single = " One side of the gap has a single pattern, so (a) and (b) differ only on the other side."
     lines += [
         "## Mismatch", "",
         f"{summary.samples} samples are run at {TYPICAL} with the section {MISMATCH_MODELS} of the kit's MOS corner "
@@ -510,10 +599,9 @@ def report(cell, results):
         f"`.option seed` with seeds {FIRST_SEED} to {FIRST_SEED + SAMPLES - 1}. Each sample is one ngspice run, "
         f"so its {2 ** len(pins)} levels and its trip point share the same devices.", "",
         f"Two margins are taken for each sample against its own trip point. Margin (a) uses one pattern pair only, "
-        f"W with {high(below)} high against W with {high(at)} high. Margin (b) uses the lowest W over all "
-        f"{comb(len(pins), T - 1)} patterns with {T - 1} inputs high and the highest W over all "
-        f"{comb(len(pins), T)} patterns with {T} inputs high. Margin (b) can never exceed margin (a), because "
-        f"the pair of (a) is among the patterns of (b).", "",
+        f"W with {high(below)} high against W with {high(at)} high. Margin (b) uses "
+        f"{side_text(cell.weights, T - 1, 'lowest')} and {side_text(cell.weights, T, 'highest')}. "
+        f"Margin (b) can never exceed margin (a), because the pair of (a) is among the patterns of (b).{single}", "",
         f"{source} with mismatch at {TYPICAL}. The margin without mismatch at this corner is {mv(nominal)} mV.", "",
         "| Figure | Value | Seed |",
         "|---|---|---|",
@@ -549,28 +637,51 @@ def report(cell, results):
 
 
 def ratio_section(cell, sweep):
-    """The DC sweep of the input inverters' width ratio that chose the cell's first sizes."""
+    """The DC sweep of the input inverters' width ratio, and where its best ratio lies."""
     T = cell.T
+    rows, worse = [], {}
+    for ratio in RATIOS:
+        wp = ratio_variant(cell, ratio).wp
+        found = [margins(*gap_levels(sweep[(ratio, c)].w, cell.weights, T), sweep[(ratio, c)].vtrip).least
+                 for c in CORNERS]
+        currents = [max(sweep[(ratio, c)].current.values()) for c in CORNERS]
+        worse[ratio] = min(found)
+        rows.append(f"| {ratio:g} | {wp:.3f} | " + " | ".join(mv(m) for m in found) + f" | {mv(min(found))} | "
+                    + " | ".join(current_text(i) for i in currents) + " |")
+    best, best_margin = best_ratio(worse)
+
+    sweep_text = (f"this sweep of the input inverters' width ratio r = Wp/Wn, with the NMOS at {cell.wn:.2f} um "
+                  f"and the sense inverter as in the cell table")
+    if best == cell_ratio(cell):
+        opening = (f"The first sizes of the cell table were chosen from {sweep_text}. "
+                   f"The cell table's ratio is {cell_ratio(cell):g}. A later sizing study replaces these sizes.")
+    else:
+        opening = (f"The margin of the cell is shown against {sweep_text}. "
+                   f"The cell table's ratio is {cell_ratio(cell):g}, and the largest worse margin of the sweep "
+                   f"is at r = {best:g}, so the cell table's sizes were not chosen from it. "
+                   f"A later sizing study replaces these sizes.")
     lines = [
         "## First sizes", "",
-        f"The first sizes of the cell table were chosen from this sweep of the input inverters' width ratio "
-        f"r = Wp/Wn, with the NMOS at {cell.wn:.2f} um and the sense inverter as in the cell table. "
-        f"The cell table's ratio is {cell_ratio(cell):g}. A later sizing study replaces these sizes.", "",
+        opening, "",
         f"Figures from the ngspice DC runs of `oltap dclevels` on the schematic netlist of each variant. "
         f"The margin is the signed margin of the gap between k = {T - 1} and k = {T}, and the current is the "
         f"highest static current over all input patterns.", "",
         "| r | Wp (um) | " + " | ".join(f"Margin at {c} (mV)" for c in CORNERS) + " | Worse margin (mV) | "
         + " | ".join(f"Current at {c}" for c in CORNERS) + " |",
         "|---|---|" + "---|" * (2 * len(CORNERS) + 1),
+        *rows,
+        "",
     ]
-    for ratio in RATIOS:
-        wp = ratio_variant(cell, ratio).wp
-        found = [margins(*gap_levels(sweep[(ratio, c)].w, cell.weights, T), sweep[(ratio, c)].vtrip).least
-                 for c in CORNERS]
-        currents = [max(sweep[(ratio, c)].current.values()) for c in CORNERS]
-        lines.append(f"| {ratio:g} | {wp:.3f} | " + " | ".join(mv(m) for m in found) + f" | {mv(min(found))} | "
-                     + " | ".join(current_text(i) for i in currents) + " |")
-    lines.append("")
+
+    # at T = 1 and T = n the paper's bound on r is open on one side, so the best r can lie past the sweep
+    notes = []
+    if best_margin <= 0:
+        notes.append("No ratio of the sweep gives a positive margin at both corners.")
+    if best in (min(RATIOS), max(RATIOS)):
+        notes.append(f"The largest worse margin ({mv(best_margin)} mV) is at r = {best:g}, the end of the swept "
+                     f"range, so a larger one may lie outside it.")
+    if notes:
+        lines += [" ".join(notes), ""]
     return lines
 
 

@@ -182,12 +182,14 @@ class MosRow:
             raise DeviceError("a row of m fingers needs m + 1 diffusion nets")
         for finger in fingers:
             if finger.width < rules.active_width:
-                raise DeviceError(f"{kind} width {finger.width / 1000} um on {finger.gate} is under Act.a {rules.active_width / 1000} um")
+                raise DeviceError(f"{kind} finger with gate net {finger.gate} is {finger.width / 1000} um wide, "
+                                  f"under Act.a {rules.active_width / 1000} um")
             if finger.width < rules.contacted_width:
-                raise DeviceError(f"{kind} width {finger.width / 1000} um on {finger.gate} is under a contact with Cnt.c "
-                                  f"({rules.contacted_width / 1000} um)")
+                raise DeviceError(f"{kind} finger with gate net {finger.gate} is {finger.width / 1000} um wide, "
+                                  f"under a contact with Cnt.c ({rules.contacted_width / 1000} um)")
             if finger.width % rules.grid:
-                raise DeviceError(f"{kind} width {finger.width} nm on {finger.gate} is off the grid")
+                raise DeviceError(f"{kind} finger with gate net {finger.gate} is {finger.width} nm wide, "
+                                  f"off the grid of {rules.grid} nm")
         self.rules = rules
         self.kind = kind
         self.fingers = fingers

@@ -109,8 +109,15 @@ def parse(text, names):
     return {name: found[name.lower()] for name in names}
 
 
+def cores():
+    """The cores this process may run on, which is fewer than the machine has when it is pinned."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
+
+
 def workers(jobs):
-    return max(1, min(os.cpu_count() or 1, jobs))
+    return max(1, min(cores(), jobs))
 
 
 def map_runs(function, items):

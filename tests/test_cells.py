@@ -1,27 +1,20 @@
 import itertools
-import json
 import tomllib
+from pathlib import Path
 
 import pytest
 
+from oltap import cells as cell_table
+from oltap import schematic
 from oltap.cells import CELL_TABLE, CellTableError, evaluate, read_cells
+from helpers import write_table
 
-PINS = ["A", "B", "C", "D", "E"]
+CASES = Path(__file__).with_name("cases")
 
 
 @pytest.fixture(scope="module")
 def table():
     return tomllib.loads(CELL_TABLE.read_text())
-
-
-def write_table(path, rows):
-    lines = []
-    for name, row in rows.items():
-        lines.append(f"[{name}]")
-        lines += [f"{key} = {json.dumps(value)}" for key, value in row.items()]
-        lines.append("")
-    path.write_text("\n".join(lines))
-    return path
 
 
 def read_with(tmp_path, table, **changes):
@@ -48,10 +41,33 @@ def test_written_copy_reads_alike(tmp_path, table):
     assert {name: cell.row for name, cell in cells.items()} == {name: cell.row for name, cell in read_cells().items()}
 
 
-def test_function_is_three_of_five(table):
-    function = table["olt_tg3of5_1"]["function"]
-    for bits in itertools.product((0, 1), repeat=5):
-        assert evaluate(function, dict(zip(PINS, bits))) == int(sum(bits) >= 3), bits
+def structure_disagrees(row):
+    """Input vectors on which the function column differs from sum of the high inputs' weights >= T."""
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(row["inputs"])):
+        wired = int(sum(w for bit, w in zip(bits, row["weights"]) if bit) >= row["T"])
+        if evaluate(row["function"], dict(zip(row["inputs"], bits))) != wired:
+            found.append(bits)
+    return found
+
+
+def test_function_matches_structure(table):
+    rows = {name: row for name, row in table.items() if row["family"] == "threshold"}
+    assert rows
+    for name, row in rows.items():
+        assert structure_disagrees(row) == [], name
+
+
+def test_function_comparison_catches_a_missing_term():
+    cells = read_cells(CASES / "cells_wrong_function.toml")
+    assert structure_disagrees(cells["olt_tg3of5_1"].row) == [(0, 0, 1, 1, 1)]
+
+
+def test_function_comparison_takes_weights():
+    row = {"inputs": ["A", "B", "C", "D"], "weights": [2, 1, 1, 1], "T": 3,
+           "function": "(A&B) | (A&C) | (A&D) | (B&C&D)"}
+    assert structure_disagrees(row) == []
+    assert structure_disagrees({**row, "weights": [1, 1, 1, 1]}) == [(1, 0, 0, 1), (1, 0, 1, 0), (1, 1, 0, 0)]
 
 
 def test_unknown_family(tmp_path):
@@ -161,6 +177,37 @@ def test_function_foreign_character(tmp_path, table):
 def test_pin_repeated(tmp_path, table):
     with pytest.raises(CellTableError, match=r"\[olt_tg3of5_1\]: field inputs or output"):
         read_with(tmp_path, table, output="A")
+
+
+@pytest.mark.parametrize("key, value, pin, net", [
+    ("inputs", ["A", "B", "W", "D", "E"], "W", "W"),
+    ("inputs", ["A", "B", "C", "D", "VSS"], "VSS", "VSS"),
+    ("inputs", ["A", "B", "C", "D", "Vdd"], "Vdd", "VDD"),
+    ("output", "W", "W", "W"),
+    ("output", "w", "w", "W"),
+    ("output", "VDD", "VDD", "VDD"),
+    ("output", "VSS", "VSS", "VSS"),
+    ("output", "GND", "GND", "GND"),
+    ("inputs", ["A", "B", "C", "GND", "E"], "GND", "GND"),
+])
+def test_pin_is_a_reserved_net(tmp_path, table, key, value, pin, net):
+    function = "A&B" if key == "output" else " | ".join(p for p in value if p.isupper())
+    with pytest.raises(CellTableError, match=rf"\[olt_tg3of5_1\]: field {key} names the pin {pin}\b.* net {net}\b") as error:
+        read_with(tmp_path, table, **{key: value, "function": function})
+    assert str(tmp_path / "cells.toml") in str(error.value)
+
+
+def test_pin_beside_a_reserved_net(tmp_path, table):
+    cell = read_with(tmp_path, table, inputs=["A", "B", "WW", "VDD1", "GND1"], output="VS",
+                     function="A | B | WW | VDD1 | GND1")["olt_tg3of5_1"]
+    assert cell.ports == ["A", "B", "WW", "VDD1", "GND1", "VS", "VDD", "VSS"]
+
+
+def test_reserved_nets_are_the_schematic_nets():
+    cell = read_cells()["olt_tg3of5_1"]
+    nodes = {word for line in schematic.netlist(cell).splitlines() if line[:1] in ("M", "m")
+             for word in line.split()[1:5]}
+    assert nodes - set(cell.ports) == set(cell_table.INTERNAL_NETS["threshold"])
 
 
 def test_evaluate_operators():

@@ -1,15 +1,19 @@
-import os
+import threading
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from oltap import dclevels, schematic, spice
+from oltap import cli, dclevels, schematic, spice
 from oltap.cells import check_row, read_cells
 from oltap.dclevels import DcLevelsError, Job
 from oltap.spice import CORNERS, SpiceError
 
+CASES = Path(__file__).with_name("cases")
 WEIGHTS = [1, 1, 1, 1, 1]
 NOMINAL = {0: 1.20, 1: 1.10, 2: 0.80, 3: 0.50, 4: 0.10, 5: 0.0}
 UNIT_TOLERANCE = 0.001
+HOLD = 0.2
 
 
 def levels(changes=None):
@@ -149,6 +153,185 @@ def test_spread_over_patterns_and_samples():
 def test_spread_of_a_single_level_fails():
     with pytest.raises(DcLevelsError):
         dclevels.spread([dclevels.GateRun(levels(), {}, 0.6)], WEIGHTS, 0)
+
+
+# the open ends, T = 1 and T = 5
+
+def gate_at(cell, threshold):
+    return check_row(f"olt_tg{threshold}of5_1", dict(cell.row, family=cell.family, T=threshold))
+
+
+def flat_runs(count):
+    return [dclevels.GateRun(levels(), {}, 0.6) for _ in range(count)]
+
+
+@pytest.mark.parametrize("threshold", [1, 3, 5])
+def test_no_spread_at_either_side_means_mismatch_is_off(threshold):
+    with pytest.raises(DcLevelsError, match="no spread"):
+        dclevels.check_spread(flat_runs(3), WEIGHTS, threshold)
+
+
+@pytest.mark.parametrize("threshold, k", [(1, 1), (3, 2), (3, 3), (5, 4)])
+@pytest.mark.parametrize("place", [0, -1])
+def test_least_spread_on_a_side_of_many_patterns_passes(threshold, k, place):
+    runs = flat_runs(2)
+    runs.insert(place % 3, dclevels.GateRun(levels({patterns_of(k)[2]: NOMINAL[k] + 1e-6}), {}, 0.6))
+    dclevels.check_spread(runs, WEIGHTS, threshold)
+
+
+@pytest.mark.parametrize("threshold, single", [(1, 0), (5, 5)])
+def test_a_single_pattern_moving_between_samples_is_no_spread(threshold, single):
+    pattern = patterns_of(single)[0]
+    runs = [dclevels.GateRun(levels({pattern: NOMINAL[single] + shift}), {}, 0.6) for shift in (0.0, 0.01)]
+    with pytest.raises(DcLevelsError, match="no spread"):
+        dclevels.check_spread(runs, WEIGHTS, threshold)
+
+
+def test_spread_is_taken_between_inputs_of_the_same_weights():
+    weights = [2, 1, 1, 1]
+    values = {p: 1.2 - 0.3 * dclevels.weight(p, weights) for p in dclevels.all_patterns(4)}
+
+    # the weight-2 input is one inverter of twice the width, so it sits apart from two unit inputs without mismatch
+    values["1000"] -= 0.015
+    with pytest.raises(DcLevelsError, match="no spread"):
+        dclevels.check_spread([dclevels.GateRun(values, {}, 0.6)], weights, 3)
+    values["0011"] -= 0.001
+    dclevels.check_spread([dclevels.GateRun(values, {}, 0.6)], weights, 3)
+
+
+def test_spread_check_without_two_alike_patterns_fails():
+    with pytest.raises(DcLevelsError, match="cannot be checked"):
+        dclevels.check_spread([dclevels.GateRun({"0": 1.2, "1": 0.0}, {}, 0.6)], [1], 1)
+
+
+def test_spread_check_of_no_runs_or_a_missing_pattern_fails():
+    with pytest.raises(DcLevelsError):
+        dclevels.check_spread([], WEIGHTS, 1)
+    values = levels({patterns_of(1)[0]: 1.0})
+    del values[patterns_of(1)[3]]
+    with pytest.raises(DcLevelsError, match="missing"):
+        dclevels.check_spread([dclevels.GateRun(values, {}, 0.6)], WEIGHTS, 1)
+
+
+@pytest.mark.parametrize("threshold, counts, held", [(1, [1], 1), (2, [1, 2], 1), (3, [2, 3], 2), (5, [4], 4)])
+def test_merged_and_held_counts(cell, threshold, counts, held):
+    gate = gate_at(cell, threshold)
+    assert dclevels.merged_counts(gate) == counts
+    assert dclevels.held_count(gate) == held
+    assert dclevels.merged_names(gate)[:-1] == tuple(f"{kind}_{k}" for k in counts
+                                                     for kind in ("merged", "units", "imerged", "iunits"))
+
+
+def test_a_gate_with_no_count_to_merge_fails(cell):
+    row = dict(cell.row, family=cell.family, function="A", inputs=["A"], n=1, weights=[1], T=1)
+    gate = check_row("olt_tg1of1", row)
+    with pytest.raises(DcLevelsError, match="merge"):
+        dclevels.merged_counts(gate)
+    with pytest.raises(DcLevelsError, match="merge"):
+        dclevels.held_count(gate)
+
+
+def test_pattern_pair_at_the_top_end():
+    assert dclevels.pair_patterns(WEIGHTS, 5) == ("11110", "11111")
+
+
+@pytest.mark.parametrize("index", [0, -1])
+def test_gap_at_t1_takes_the_highest_level_of_one_input_high(index):
+    assert dclevels.gap_levels(levels({patterns_of(1)[index]: 1.15}), WEIGHTS, 1) == (1.20, 1.15)
+
+
+@pytest.mark.parametrize("index", [0, -1])
+def test_gap_at_t5_takes_the_lowest_level_of_four_inputs_high(index):
+    assert dclevels.gap_levels(levels({patterns_of(4)[index]: 0.05}), WEIGHTS, 5) == (0.05, 0.0)
+
+
+def test_spread_of_a_single_pattern_is_taken_over_samples():
+    runs = [dclevels.GateRun(levels({"00000": 1.19}), {}, 0.6), dclevels.GateRun(levels(), {}, 0.6)]
+    mean, deviation = dclevels.spread(runs, WEIGHTS, 0)
+    assert mean == pytest.approx(1.195)
+    assert deviation == pytest.approx(0.00707, abs=1e-5)
+
+
+def test_best_ratio_in_both_orders():
+    for worse in ({1.6: -0.2, 2.0: 0.1, 2.8: 0.05}, {1.6: 0.3, 2.0: 0.1, 2.8: -0.1}):
+        best = max(worse, key=worse.get)
+        assert dclevels.best_ratio(worse) == (best, worse[best])
+        assert dclevels.best_ratio(dict(reversed(worse.items()))) == (best, worse[best])
+    with pytest.raises(DcLevelsError):
+        dclevels.best_ratio({})
+
+
+def sweep_with(trips):
+    currents = {p: 1e-6 for p in levels()}
+    return {(ratio, name): dclevels.GateRun(levels(), currents, trips.get(ratio, 0.79))
+            for ratio in dclevels.RATIOS for name in CORNERS}
+
+
+def test_first_sizes_chosen_from_the_sweep(cell):
+    text = "\n".join(dclevels.ratio_section(cell, sweep_with({2.0: 0.65})))
+    assert "The first sizes of the cell table were chosen from this sweep" in text
+    assert "end of the swept range" not in text
+    assert "No ratio" not in text
+
+
+@pytest.mark.parametrize("end", [min(dclevels.RATIOS), max(dclevels.RATIOS)])
+def test_best_ratio_at_an_end_of_the_sweep_is_said(cell, end):
+    text = "\n".join(dclevels.ratio_section(cell, sweep_with({end: 0.65})))
+    assert f"is at r = {end:g}, so the cell table's sizes were not chosen from it" in text
+    assert f"The largest worse margin (+150.0 mV) is at r = {end:g}, the end of the swept range" in text
+    assert "chosen from this sweep" not in text
+
+
+def test_sweep_without_a_positive_margin_is_said(cell):
+    text = "\n".join(dclevels.ratio_section(cell, sweep_with({r: 0.80 for r in dclevels.RATIOS})))
+    assert "No ratio of the sweep gives a positive margin at both corners." in text
+    text = "\n".join(dclevels.ratio_section(cell, sweep_with({**{r: 0.80 for r in dclevels.RATIOS}, 2.0: 0.7999})))
+    assert "No ratio" not in text
+    assert "+0.1 |" in text
+
+
+def made_up_results(gate, merged_change=0.0):
+    currents = {p: 1e-6 for p in levels()}
+    k = gate.T - 1 if gate.T > 1 else gate.T
+    trip = (NOMINAL[gate.T - 1] + NOMINAL[gate.T]) / 2
+    corners = {name: dclevels.GateRun(levels(), currents, trip) for name in CORNERS}
+    samples = {seed: dclevels.GateRun(levels({patterns_of(k)[seed]: NOMINAL[k] - 0.01}), currents, trip)
+               for seed in (1, 2)}
+    merged = {"vtrip_alone": trip}
+    for count in dclevels.merged_counts(gate):
+        merged.update({f"merged_{count}": NOMINAL[count] * (1 + merged_change), f"units_{count}": NOMINAL[count],
+                       f"imerged_{count}": -1e-6, f"iunits_{count}": -1e-6})
+    return {"corner": corners, "merged": merged, "mismatch": samples, "sweep": sweep_with({})}
+
+
+@pytest.mark.parametrize("threshold", [1, 5])
+def test_report_at_an_open_end_names_its_single_pattern(cell, threshold):
+    gate = gate_at(cell, threshold)
+    text = dclevels.report(gate, made_up_results(gate))
+    assert "over its 1 patterns" not in text and "over all 1 patterns" not in text
+    assert f"The level at k = {threshold - 1} is " in text and "W of its one pattern" in text
+    assert "levels at k =" not in text
+    if threshold == 1:
+        assert "W with no input high against W with A high" in text
+        assert "W(0) is the level of its one pattern and W(1) is the highest level over its patterns." in text
+        assert "The level at k = 0 is not, because no NMOS is on there" in text
+        assert "| typ_1p20V_25C | 1.2000 | 1.1000 | 1.1500 | +50.0 | +50.0 | +50.0 |" in text
+    else:
+        assert "W with A, B, C, D high against W with A, B, C, D, E high" in text
+        assert "W(4) is the lowest level over its patterns and W(5) is the level of its one pattern." in text
+        assert "The level at k = 5 is not, because no PMOS is on there" in text
+        assert "| typ_1p20V_25C | 0.1000 | 0.0000 | 0.0500 | +50.0 | +50.0 | +50.0 |" in text
+    assert "One side of the gap has a single pattern" in text
+
+
+@pytest.mark.parametrize("threshold", [1, 3, 5])
+@pytest.mark.parametrize("change, said", [(0.049, False), (-0.049, False), (0.051, True), (-0.051, True)])
+def test_report_says_when_the_held_count_is_outside_tolerance(cell, threshold, change, said):
+    gate = gate_at(cell, threshold)
+    text = dclevels.report(gate, made_up_results(gate, change))
+    held = dclevels.held_count(gate)
+    sentence = f"At k = {held} the merged level differs by 5.1 %, which is outside the 5 % held there"
+    assert (sentence in text) == said
 
 
 # agreement of the second simulation
@@ -354,9 +537,35 @@ def test_mismatch_is_repeatable_and_differs_between_seeds(cell, tmp_path):
     dclevels.check_spread([first], cell.weights, cell.T)
 
 
-def test_pool_is_no_larger_than_the_core_count():
-    assert spice.workers(1000) == (os.cpu_count() or 1)
-    assert spice.workers(3) == min(3, os.cpu_count() or 1)
+def test_pool_runs_no_more_calls_than_cores_and_keeps_the_order(monkeypatch):
+    monkeypatch.setattr(spice, "cores", lambda: 2)
+    items = list(range(7))
+    state = {"in_flight": 0, "peak": 0}
+    changed = threading.Condition()
+    done = {item: threading.Event() for item in items}
+    finished = []
+
+    def call(item):
+        with changed:
+            state["in_flight"] += 1
+            state["peak"] = max(state["peak"], state["in_flight"])
+            changed.notify_all()
+
+            # every call is held until a third is in flight, which a pool of two never allows
+            changed.wait_for(lambda: state["in_flight"] > 2, timeout=HOLD)
+
+        # an even item waits for the odd one after it, so the calls end out of input order
+        if item % 2 == 0 and item + 1 in done:
+            done[item + 1].wait(timeout=10 * HOLD)
+        with changed:
+            state["in_flight"] -= 1
+            finished.append(item)
+        done[item].set()
+        return item * item
+
+    assert spice.map_runs(call, items) == [item * item for item in items]
+    assert state["peak"] == 2
+    assert finished != items
 
 
 def test_collect_without_a_ratio_sweep_result_fails(cell):
@@ -390,3 +599,106 @@ def test_a_sense_inverter_of_another_size_moves_the_trip_point_alone(cell, tmp_p
     row = dict(cell.row, family=cell.family, sense_wp=cell.sense_wp / 2)
     merged = merged_levels(check_row(cell.name, row), tmp_path)
     assert not dclevels.agrees(run.vtrip, merged["vtrip_alone"], UNIT_TOLERANCE)
+
+
+# the command at the open ends, on the real ngspice output of one run each
+
+@pytest.fixture(scope="module", params=[1, 5], ids=["tg1of5", "tg5of5"])
+def open_end(request, tmp_path_factory):
+    threshold = request.param
+    name = f"olt_tg{threshold}of5_1"
+    table = CASES / f"dclevels_tg{threshold}of5.toml"
+    folder = tmp_path_factory.mktemp(f"dclevels_tg{threshold}of5")
+    out = folder / "dc_levels.md"
+    try:
+        code = cli.main(["dclevels", "--cell", name, "--table", str(table), "--out", str(out), "--build", str(folder)])
+    except SystemExit as error:
+        raise AssertionError(f"the command exited: {error}") from None
+    assert code == 0
+    gate = read_cells(table)[name]
+
+    def values(run, names):
+        return spice.parse((folder / "dclevels" / f"{name}_{run}" / spice.OUTPUT).read_text(), names)
+
+    def gate_run(run):
+        return dclevels.gate_run(values(run, dclevels.gate_names(gate)), gate)
+
+    return SimpleNamespace(cell=gate, text=out.read_text(), gate_run=gate_run,
+                           merged=values("merged", dclevels.merged_names(gate)))
+
+
+def test_open_end_report_is_written(open_end):
+    text = open_end.text
+    assert text.splitlines()[0] == "<!-- generated by oltap dclevels; do not edit -->"
+    for heading in ("## Levels of W", "## Trip points and margins", "## Merged devices", "## Mismatch", "## First sizes"):
+        assert heading in text
+    assert "W of its one pattern" in text
+    assert "over its 1 patterns" not in text and "over all 1 patterns" not in text
+
+
+def test_open_end_margins_are_those_of_the_ngspice_output(open_end):
+    T = open_end.cell.T
+    for name in CORNERS:
+        result = open_end.gate_run(name)
+        upper, lower = dclevels.gap_levels(result.w, open_end.cell.weights, T)
+        m = dclevels.margins(upper, lower, result.vtrip)
+        row = (f"| {name} | {upper:.4f} | {lower:.4f} | {result.vtrip:.4f} | {dclevels.mv(m.low)} | "
+               f"{dclevels.mv(m.high)} | {dclevels.mv(m.least)} |")
+        assert row in open_end.text
+
+
+def test_open_end_mismatch_runs_show_spread_and_runs_without_mismatch_none(open_end):
+    weights, T = open_end.cell.weights, open_end.cell.T
+    samples = [open_end.gate_run(f"mismatch_{seed:02d}")
+               for seed in range(dclevels.FIRST_SEED, dclevels.FIRST_SEED + dclevels.SAMPLES)]
+    dclevels.check_spread(samples, weights, T)
+    for name in CORNERS:
+        without = open_end.gate_run(name)
+        with pytest.raises(DcLevelsError, match="no spread"):
+            dclevels.check_spread([without] * dclevels.SAMPLES, weights, T)
+
+
+def test_open_end_merged_level_is_held_within_tolerance(open_end, request):
+    gate = open_end.cell
+    if gate.T == 5:
+        # a listed miss: the merged level at k = 4 is 6.9 % off the schematic's, outside 5 %
+        request.applymarker(pytest.mark.xfail(strict=True, reason="listed in signoff/pending as plan:case:dclevels_tg5of5_merged"))
+    k = dclevels.held_count(gate)
+    typical = open_end.gate_run(dclevels.TYPICAL)
+    upper, lower = dclevels.gap_levels(typical.w, gate.weights, gate.T)
+    level = upper if k == gate.T - 1 else lower
+    assert dclevels.agrees(level, open_end.merged[f"units_{k}"], UNIT_TOLERANCE)
+    assert dclevels.agrees(level, open_end.merged[f"merged_{k}"]), \
+        f"merged level {open_end.merged[f'merged_{k}']:.4f} V against {level:.4f} V at k = {k}"
+
+
+def test_open_end_sweep_says_where_its_best_ratio_lies(open_end):
+    gate = open_end.cell
+    worse = {}
+    for ratio in dclevels.RATIOS:
+        found = []
+        for name in CORNERS:
+            result = open_end.gate_run(f"ratio_{ratio:.2f}_{name}")
+            found.append(dclevels.margins(*dclevels.gap_levels(result.w, gate.weights, gate.T), result.vtrip).least)
+        worse[ratio] = min(found)
+    best, margin = dclevels.best_ratio(worse)
+    at_end = f"is at r = {best:g}, the end of the swept range" in open_end.text
+    assert at_end == (best in (min(dclevels.RATIOS), max(dclevels.RATIOS)))
+    assert ("No ratio of the sweep gives a positive margin" in open_end.text) == (margin <= 0)
+
+
+def test_gap_patterns_of_the_weighted_gate_are_taken_by_weighted_sum():
+    weights = [2, 1, 1, 1]
+    values = {p: 0.1 * int(p, 2) / 15 + 0.5 for p in dclevels.all_patterns(4)}
+    groups = {}
+    for pattern in sorted(values):
+        groups.setdefault(dclevels.weight(pattern, weights), []).append(pattern)
+    assert groups[2] == ["0011", "0101", "0110", "1000"]
+    assert groups[3] == ["0111", "1001", "1010", "1100"]
+
+    # the lowest W of weight 2 and the highest of weight 3, each moved in turn
+    for low, high in (("1000", "0111"), ("0011", "1100")):
+        moved = dict(values)
+        moved[low] = 0.2
+        moved[high] = 0.9
+        assert dclevels.gap_levels(moved, weights, 3) == (0.2, 0.9)

@@ -1,6 +1,11 @@
+import math
+
 import pytest
 
+from oltap.cells import read_cells
 from oltap.devices import DeviceError, Finger, MosRow, Rules, Shapes, poly_contact, tie
+from oltap.layout import Context, draw
+from helpers import ShiftedKit
 
 
 @pytest.fixture(scope="module")
@@ -46,11 +51,47 @@ def test_gate_to_contact_is_cnt_f(rules, kind):
     assert gate_to_contact(shapes) == rules.kit.nm("Cnt.f")
 
 
-def test_contact_moved_one_step_breaks_cnt_f(rules):
-    row, shapes = drawn_row(rules)
-    x0, y0, x1, y1 = shapes.rects["Cont"][0]
-    shapes.rects["Cont"][0] = (x0 + 5, y0, x1 + 5, y1)
-    assert gate_to_contact(shapes) == rules.kit.nm("Cnt.f") - 5
+def overlaps(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def contacts_to_gates(shapes):
+    """The Euclidean space from every Cont on Activ to every GatPoly shape, as ((contact, poly), nm)."""
+    on_active = [c for c in shapes.rects["Cont"] if any(overlaps(c, a) for a in shapes.rects["Activ"])]
+    spaces = []
+    for c in on_active:
+        for g in shapes.rects["GatPoly"]:
+            dx = max(0, c[0] - g[2], g[0] - c[2])
+            dy = max(0, c[1] - g[3], g[1] - c[3])
+            spaces.append(((c, g), math.hypot(dx, dy)))
+    return on_active, spaces
+
+
+@pytest.fixture(scope="module")
+def gate_cell():
+    return read_cells()["olt_tg3of5_1"]
+
+
+def test_drawn_gate_keeps_cnt_f(gate_cell):
+    ctx = Context()
+    least = ctx.kit.nm("Cnt.f")
+    shapes, width = draw(gate_cell, ctx)
+    on_active, spaces = contacts_to_gates(shapes)
+    assert len(on_active) >= 2 * (len(gate_cell.inputs) + 2)
+    assert [pair for pair, space in spaces if space < least] == []
+    assert min(space for pair, space in spaces) == least
+
+
+def test_drawn_gate_one_step_near_breaks_cnt_f(gate_cell):
+    ctx = Context()
+    least = ctx.kit.nm("Cnt.f")
+    ctx.rules = Rules(ShiftedKit(ctx.kit, {"Cnt.f": -ctx.rules.grid}))
+    assert ctx.rules.contact_to_gate == least - 5
+    shapes, width = draw(gate_cell, ctx)
+    on_active, spaces = contacts_to_gates(shapes)
+    near = [pair for pair, space in spaces if space < least]
+    assert near
+    assert min(space for pair, space in spaces) == least - 5
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])

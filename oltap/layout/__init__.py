@@ -1,7 +1,9 @@
+import datetime
 from pathlib import Path
 
 import gdstk
 
+from ..devices import DeviceError
 from .common import Context, LayoutError
 from .threshold import draw_threshold
 from .ties import draw_fill, draw_tap
@@ -12,8 +14,11 @@ GENERATORS = {"threshold": draw_threshold, "tap": draw_tap, "fill": draw_fill}
 def draw(cell, ctx=None):
     ctx = ctx or Context()
     if cell.family not in GENERATORS:
-        raise LayoutError(f"{cell.name}: no layout generator for family {cell.family}")
-    return GENERATORS[cell.family](ctx, cell)
+        raise LayoutError(f"{cell.where}: field family {cell.family} has no layout generator")
+    try:
+        return GENERATORS[cell.family](ctx, cell)
+    except DeviceError as error:
+        raise LayoutError(f"{cell.where}: {error}") from error
 
 
 def write_gds(cell, folder, ctx=None):
@@ -24,5 +29,5 @@ def write_gds(cell, folder, ctx=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell.name}.gds"
-    library.write_gds(path, timestamp=__import__("datetime").datetime(2000, 1, 1))
+    library.write_gds(path, timestamp=datetime.datetime(2000, 1, 1))
     return path, shapes, width

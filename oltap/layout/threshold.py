@@ -1,7 +1,9 @@
-from ..devices import DeviceError, Finger, MosRow, Shapes, poly_contact
+from ..cells import WIRED_NODE
+from ..devices import Finger, MosRow, Shapes, poly_contact
 from .common import LayoutError, frame, round_up, tracks, via_window
 
 TRY_STEPS = 96
+WIDTH_FIELDS = ("wn", "wp", "sense_wn", "sense_wp")
 
 
 def input_fingers(cell):
@@ -10,6 +12,36 @@ def input_fingers(cell):
     for pin, weight in zip(cell.inputs, cell.weights):
         gates += [pin] * (weight * cell.fingers)
     return gates
+
+
+def finger_width(cell, key):
+    """The drawn width of one finger of a width field, in nanometres, unrounded."""
+    per_finger = cell.fingers if key in ("wn", "wp") else 1
+    return cell.row[key] * 1000 / per_finger
+
+
+def check_widths(ctx, cell):
+    """Every width field against the kit's narrowest device, its narrowest contacted device and its grid."""
+    r = ctx.rules
+    for key in WIDTH_FIELDS:
+        width = finger_width(cell, key)
+        given = f"field {key} = {cell.row[key]:g} um"
+        if key in ("wn", "wp") and cell.fingers > 1:
+            given += f" over {cell.fingers} fingers gives {width / 1000:g} um a finger, which"
+        if width < r.active_width:
+            raise LayoutError(f"{cell.where}: {given} is under Act.a {r.active_width / 1000:g} um")
+        if width < r.contacted_width:
+            raise LayoutError(f"{cell.where}: {given} is under the contacted width Cnt.a + 2 Cnt.c "
+                              f"{r.contacted_width / 1000:g} um")
+        # 1e-6 nm absorbs the binary error of a decimal width in um
+        steps = round(width / r.grid)
+        if abs(width - steps * r.grid) > 1e-6:
+            raise LayoutError(f"{cell.where}: {given} is off the {r.grid} nm grid")
+
+
+def tallest(cell, keys):
+    """The width field of the widest finger among keys, the first of them on a tie."""
+    return max(keys, key=lambda key: finger_width(cell, key))
 
 
 def plan_pads(ctx, row, count, width_limit):
@@ -62,15 +94,18 @@ def draw_threshold(ctx, cell):
 
     gates = input_fingers(cell)
     if len(set(gates)) != len(gates):
-        raise LayoutError(f"{cell.name}: weighted or multi-finger inputs are not drawn yet")
+        raise LayoutError(f"{cell.where}: field weights or fingers asks for weighted or multi-finger inputs, "
+                          f"which are not drawn yet")
+    check_widths(ctx, cell)
     sense = cell.output
-    n_unit = [Finger(g, round(cell.wn * 1000 / cell.fingers)) for g in gates]
-    p_unit = [Finger(g, round(cell.wp * 1000 / cell.fingers)) for g in gates]
-    n_fingers = [Finger("W", round(cell.sense_wn * 1000))] + n_unit
-    p_fingers = [Finger("W", round(cell.sense_wp * 1000))] + p_unit
-    nets = [sense, "SUPPLY"] + ["W" if i % 2 == 0 else "SUPPLY" for i in range(len(gates))]
-    n_nets = [n.replace("SUPPLY", "VSS") for n in nets]
-    p_nets = [n.replace("SUPPLY", "VDD") for n in nets]
+    n_unit = [Finger(g, round(finger_width(cell, "wn"))) for g in gates]
+    p_unit = [Finger(g, round(finger_width(cell, "wp"))) for g in gates]
+    n_fingers = [Finger(WIRED_NODE, round(finger_width(cell, "sense_wn")))] + n_unit
+    p_fingers = [Finger(WIRED_NODE, round(finger_width(cell, "sense_wp")))] + p_unit
+    n_nets = [sense, "VSS"] + [WIRED_NODE if i % 2 == 0 else "VSS" for i in range(len(gates))]
+    p_nets = [sense, "VDD"] + [WIRED_NODE if i % 2 == 0 else "VDD" for i in range(len(gates))]
+    n_field = tallest(cell, ["sense_wn", "wn"])
+    p_field = tallest(cell, ["sense_wp", "wp"])
 
     # vertical plan
     n_edge = max(t("bands", "nmos_bottom"), rail_half + r.m1_space + r.m1_endcap_contact - r.active_over_contact)
@@ -78,9 +113,11 @@ def draw_threshold(ctx, cell):
     n_tallest = max(f.width for f in n_fingers)
     p_tallest = max(f.width for f in p_fingers)
     if n_edge + n_tallest > t("bands", "nmos_top"):
-        raise LayoutError(f"{cell.name}: NMOS width {n_tallest / 1000} um leaves the NMOS band")
+        raise LayoutError(f"{cell.where}: field {n_field} = {cell.row[n_field]:g} um leaves the NMOS band, "
+                          f"which holds {(t('bands', 'nmos_top') - n_edge) / 1000:g} um")
     if p_edge - p_tallest < t("bands", "pmos_bottom"):
-        raise LayoutError(f"{cell.name}: PMOS width {p_tallest / 1000} um leaves the PMOS band")
+        raise LayoutError(f"{cell.where}: field {p_field} = {cell.row[p_field]:g} um leaves the PMOS band, "
+                          f"which holds {(p_edge - t('bands', 'pmos_bottom')) / 1000:g} um")
 
     source_top = n_edge + r.active_over_contact + r.contact + r.m1_over_contact
     n_strap = (source_top + r.m1_space, source_top + r.m1_space + r.m1_width)
@@ -89,15 +126,17 @@ def draw_threshold(ctx, cell):
     p_strap = (high[1] + r.m1_space, high[1] + r.m1_space + r.m1_width)
     source_bottom = p_edge - r.active_over_contact - r.contact - r.m1_over_contact
     if source_bottom < p_strap[1] + r.m1_space:
-        raise LayoutError(f"{cell.name}: the PMOS sources cannot clear the W strap")
+        raise LayoutError(f"{cell.where}: the row template leaves the PMOS sources no room to clear the {WIRED_NODE} strap")
     rows_y = [(low[0] + low[1]) // 2, (high[0] + high[1]) // 2]
     half_pad = r.poly_pad // 2
     if rows_y[0] - half_pad - (n_edge + n_tallest) < r.poly_to_active or \
             rows_y[0] - r.contact // 2 - (n_edge + n_tallest) < r.poly_contact_to_active:
-        raise LayoutError(f"{cell.name}: the lower poly contacts come too near the NMOS")
+        raise LayoutError(f"{cell.where}: field {n_field} = {cell.row[n_field]:g} um brings the NMOS too near "
+                          f"the lower poly contacts")
     if (p_edge - p_tallest) - (rows_y[1] + half_pad) < r.poly_to_active or \
             (p_edge - p_tallest) - (rows_y[1] + r.contact // 2) < r.poly_contact_to_active:
-        raise LayoutError(f"{cell.name}: the upper poly contacts come too near the PMOS")
+        raise LayoutError(f"{cell.where}: field {p_field} = {cell.row[p_field]:g} um brings the PMOS too near "
+                          f"the upper poly contacts")
     y_bar_piece = p_strap[1] + r.m1_space
 
     # horizontal plan: the first diffusion is pushed right until every pin reaches a track
@@ -129,7 +168,8 @@ def draw_threshold(ctx, cell):
         if plan is not None:
             break
     else:
-        raise LayoutError(f"{cell.name}: no placement in {TRY_STEPS} steps lets every pin reach a Metal2 track")
+        raise LayoutError(f"{cell.where}: field inputs has {len(gates)} pins, and no placement in {TRY_STEPS} "
+                          f"steps lets every pin reach a Metal2 track")
 
     shapes = Shapes()
     frame(ctx, shapes, width)
@@ -152,7 +192,7 @@ def draw_threshold(ctx, cell):
             shapes.add("Metal1", x0, y0, x1, height + rail_half)
 
     # W: drains to the two straps, the straps joined through the sense gate's column
-    w_columns = [i for i, net in enumerate(n_nets) if net == "W"]
+    w_columns = [i for i, net in enumerate(n_nets) if net == WIRED_NODE]
     x_sense = n_row.x_gate[0]
     for i in w_columns:
         x0, y0, x1, y1 = n_row.contacts(shapes, i, toward_edge=True)

@@ -1,9 +1,12 @@
 from ..devices import Shapes, tie
-from .common import frame, vss_strip
+from .common import LayoutError, frame, vss_strip
 
 
 def draw_tap(ctx, cell):
     """An N+ tie under VDD in the NWell and a P+ tie under VSS, each the full cell width."""
+    least = ctx.template["tap"]["min_sites"]
+    if cell.sites < least:
+        raise LayoutError(f"{cell.where}: field sites = {cell.sites} is under the row template's {least} sites of a tap")
     width = cell.sites * ctx.template.site
     shapes = Shapes()
     frame(ctx, shapes, width)

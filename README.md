@@ -11,6 +11,8 @@ On a fresh machine, from a clone of this repository:
 
 `make` sets up the project's Python environment in build/venv (installing python3-venv with apt-get where the system's Python lacks it, then the package and its dependencies with pip), draws every cell of the cell table and extracts the layouts. `make check` does the same, then runs the tests and the sign-off run.
 
+`oltap draw` (run by `make` as `build/venv/bin/python -m oltap draw`) writes every view into a fresh folder and moves them into build/ only when every cell has been drawn, so a failed draw leaves the previous views as they were. A bad row of the cell table stops it with one line that names the file, the row and the field, and `--debug` adds the traceback. `oltap draw CELL ...` redraws the named cells alone and leaves the other cells' views in place.
+
 The project needs these tools of the machine image on PATH: ngspice, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout and `signoff`, the machine's sign-off command, and the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2. `make` stops with a message naming any that is missing.
 
 ## Sign-off
@@ -34,7 +36,7 @@ The threshold gate is tapless, so a row needs an olt_tap (or a kit tap) at most 
 | cells.toml | the cell table: each cell's function and structure |
 | oltap/ | the generator: kit reader, row template, device primitives, layout, schematic, LEF and Verilog writers, DC report |
 | cdl, lef, verilog | committed views, written by `oltap draw`; `make views` copies freshly built views over them |
-| benches/ | SPICE decks of the specification rows |
+| benches/ | SPICE decks of the specification rows, and under benches/studies the decks and runners of studies of parts not built yet |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the plan, the design review and the reports |
 | tests/ | pytest tests, with tests/cases for inputs written here and tests/fixtures for files from elsewhere |

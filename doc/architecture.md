@@ -1,6 +1,6 @@
 # oltap architecture
 
-This is the project's working copy of the plan. It differs from the first plan in the row template's NMOS band and VSS implant strip, the definition of margin_mv and the patterns the gap bench applies, the start of the flip-flop ring, the Verilog models' ports and the benches that stand in for the logic check of olt_tap and olt_fill. The design review of these changes is recorded in doc/design_review.rst.
+This is the project's working copy of the plan. It differs from the first plan in the row template's NMOS band and VSS implant strip, the pin names a cell table may use, the views a failed draw leaves and where the build writes them, the antenna areas of the LEF and the antenna deck on slice rows, the definition of margin_mv, the patterns and the trip point of the gap bench, the sizing range over both corners, the block's corners, fill cell and kept instances, the flip-flop ring's clock and start, the Verilog models' ports and the benches that stand in for the logic check of olt_tap and olt_fill. The design review of these changes is recorded in doc/design_review.rst.
 
 oltap is a cell generator and cell library for IHP SG13G2. It draws ganged-inverter threshold gates and the flip-flop and delay cells around them, characterises them with its own ngspice runs, tiles them into pitch-matched slice rows that its own channel router wires, and assembles a padded test die. The circuit is the one described in "CMOS Threshold Gate and Networks for Order Statistic Filtering" (Lee and Jen), section II. The library is signed off by the machine's `signoff` command, and only its verdict SIGNOFF PASS counts as signed off.
 
@@ -25,7 +25,7 @@ The gate draws static current whenever 0 < k < n. The current is measured for ev
 | olt_tg5of5_1 | all 5 | A B C D E Y | as above |
 | olt_wtg2111_1 | 2A + B + C + D >= 3 | A B C D Y | as above, A's inverter at twice the width |
 | olt_inv_1 | Y = !A | A Y | inverter |
-| olt_dff_1 | Q takes D at the rising edge of CLK | D CLK Q | static master-slave flip-flop with transmission gates |
+| olt_dff_1 | Q takes D at the rising edge of CLK | D CLK Q | static master-slave flip-flop with transmission gates, D entering through an inverter so that its pin reaches a gate |
 | olt_dly2_1 | X = A after two delay units | A X | two delay units, the last inverter sized for drive |
 | olt_pdly4_1 | X = A after S+1 delay units, S = 2*S1 + S0 | A S0 S1 X | four delay units in series, a 4:1 transmission-gate multiplexer on the unit boundaries, an output buffer |
 | olt_tap | none | none | N+ tie under VDD in NWell, P+ tie under VSS |
@@ -59,19 +59,23 @@ Each cell has three sources that are written apart, so that a mistake in one sho
 | Schematic | oltap/schematic.py | the CDL netlist |
 | Layout | oltap/layout/ | the GDS |
 
-The cell table also holds the structure (threshold, weights, stack height, finger counts) that the schematic and the layout read. The function column is written by hand as a Boolean expression and is never computed from the structure columns. The layout code gets device sizes and pin names, never the schematic's netlist, and the schematic is never derived from the layout.
+The cell table also holds the structure (threshold, weights, stack height, finger counts) that the schematic and the layout read. The function column is written by hand as a Boolean expression and is never computed from the structure columns. The layout code gets device sizes and pin names, never the schematic's netlist, and the schematic is never derived from the layout. A pin may not take the name of a net that the family uses inside the cell (W in a threshold gate), of a supply, or of ngspice's ground (GND), because the schematic, the layout and the simulator would join the two silently. Names are compared without regard to case, because ngspice and netgen fold it, and a pin name must be upper case letters, digits and underscores. The cell table's reader refuses any other row.
+
+`oltap draw` writes every view of every cell into a fresh folder and replaces the views in build/ only when all of them were drawn, so a failed draw leaves the previous views in place and never a layout without its LEF. The extracted netlists of the cells drawn are removed at the same time, because they belong to the earlier layouts. A draw of named cells replaces those cells' files alone. The replacement takes two renames for each view folder (the old folder aside, the new one in), so a draw killed between renames (not a drawing error) can leave a view folder missing or old and new views side by side, and `make` always draws every cell again. A bad cell-table row stops the command with one line that names the file, the row and the field.
+
+The LEF gives every signal pin the gate area on its net (ANTENNAMODEL OXIDE1 and ANTENNAGATEAREA) when the net reaches a gate, and the diffusion area (ANTENNADIFFAREA) when it reaches source or drain diffusion, whatever the pin's direction, in the form of the kit's own LEF (its sg13g2_sighold carries both on one pin). OpenROAD counts a pin as a gate only when it is an input with a gate area, and adds up the diffusion areas of every pin on a net. Both areas are computed from the drawn shapes by following each pin's net through Metal1, Cont, GatPoly and Activ, so that OpenROAD's antenna repair sees the gates behind oltap's inputs. An input that reaches no gate, or a signal pin that reaches neither, stops the LEF writer.
 
 | View | File | Committed | Made by |
 |---|---|---|---|
 | Layout | build/gds/CELL.gds | no | oltap draw |
-| Schematic | cdl/CELL.cdl | yes | oltap draw |
-| Abstract | lef/CELL.lef | yes | oltap draw, from the drawn shapes |
+| Schematic | cdl/CELL.cdl | yes | oltap draw (build/cdl) |
+| Abstract | lef/CELL.lef, with each pin's antenna gate or diffusion area | yes | oltap draw, from the drawn shapes (build/lef) |
 | Extracted netlist | build/extracted/CELL.spice | no | signoff extract |
-| Timing and power | lib/oltap_CORNER.lib | yes | oltap characterise |
-| Verilog | verilog/CELL.v | yes | oltap draw (the function, with signal ports only as in the kit's models), then oltap characterise (plus a specify block from the typical Liberty) |
+| Timing and power | lib/oltap_CORNER.lib | yes | oltap characterise (build/lib) |
+| Verilog | verilog/CELL.v | yes | oltap draw (build/verilog, the function with signal ports only, as in the kit's models) until the cell has Liberty; from then on oltap characterise alone, which writes the function and a specify block from the typical Liberty, and the draw no longer writes or replaces build/verilog for that cell |
 | Datasheet | doc/datasheets/CELL.md | yes | oltap datasheet |
 
-Every committed view is generated, names its generator in its first line, and is rebuilt in CI and compared by signoff's rebuilt check.
+Every committed view is generated and names its generator in its first line. The build writes views under build/ only. `make views` copies them into the committed folders after a change, and neither `make` nor `make check` runs it, so in CI signoff's rebuilt check compares freshly built views with the committed ones, and .ci/run fails when the build has changed a committed file.
 
 ## Flow
 
@@ -79,9 +83,9 @@ Every committed view is generated, names its generator in its first line, and is
 |---|---|---|---|
 | Set-up | make setup | pip, apt-get | the package and its Python dependencies |
 | Sizing | oltap size | ngspice | build/sizing/*.json, doc/sizing.md |
-| Drawing | oltap draw | gdstk | build/gds, cdl, lef |
+| Drawing | oltap draw | gdstk | build/gds, build/cdl, build/lef, build/verilog |
 | Extraction | signoff extract signoff/oltap.toml | Magic | build/extracted |
-| Characterisation | oltap characterise | ngspice | lib, verilog |
+| Characterisation | oltap characterise | ngspice | build/lib, build/verilog |
 | Routed block | make block | OpenROAD-flow-scripts | build/block |
 | Slice rows | oltap slices | gdstk, networkx | build/slices |
 | Test die | make die | oltap, OpenROAD-flow-scripts, KLayout | build/die |
@@ -97,12 +101,12 @@ The sizing step follows section II.B of the paper for each T of n = 5.
 
 1. Fit the thresholds VTN and VTP and the mobility ratio un/up from ngspice DC sweeps of sg13_lv_nmos and sg13_lv_pmos at the sizes used in the gates, at each corner. VT is the linear-region extrapolation at the point of maximum transconductance with |VDS| = 50 mV, and un/up is the ratio of the fitted transconductance factors per square.
 2. Take VIH and VIL of the sense inverter from its DC transfer curve (the two points of slope -1), starting from a sense inverter of equal drive.
-3. Compute r_min from the (T-1)/(n-T+1) bound and r_max from the T/(n-T) bound, exactly as printed in section II.B. In the shared copy of the paper two symbols were damaged in transcription (the fraction T/(n-T) is set as a binomial, and VIH and VIL appear as V_TH and V_TL). The report states this reading. At T = 1 the lower bound is 0 and at T = 5 the upper bound is infinite. An open bound is closed by the drawable limit, the narrowest device (rule Act.a) or the widest that the template's finger count fits into the row, and the report prints both the paper's bound and the project's limit.
-4. Search r inside that range by DC simulation of the gate's schematic at both corners. For each r, the sense inverter is sized for the largest worst-corner margin, because an inverter at L = 0.13 um can only trip in a limited band (about 0.47 to 0.74 V at typ). The chosen r gives the largest worst-corner margin, and among values of r within 10 % of that margin the one with the least static current is taken.
+3. Compute r_max from the T/(n-T) bound as printed in section II.B, and r_min from the (T-1)/(n-T+1) bound. In the shared copy of the paper r_max has two damaged symbols (the fraction T/(n-T) is set as a binomial, and VIL appears as V_TL), and r_min is not printed. Both bounds equate the linear-region currents of the conducting NMOS and PMOS with the wired node at the sense inverter's input limit, r_max at VIL with T inputs high and r_min at VIH with T-1 inputs high. The report states this reading. At T = 1 the lower bound is 0 and at T = 5 the upper bound is infinite. An open bound is closed by the drawable limit, the narrowest device (rule Act.a) or the widest that the template's finger count fits into the row, and the report prints both the paper's bound and the project's limit.
+4. Search r inside the range that both corners allow, from the larger of the two r_min to the smaller of the two r_max. An empty range is reported as its own line, and the wider search then gives the r that is drawn. Search it by DC simulation of the gate's schematic at both corners. For each r, the sense inverter is sized for the largest worst-corner margin, because an inverter at L = 0.13 um can only trip in a limited band (about 0.47 to 0.74 V at typ). The chosen r gives the largest worst-corner margin, and where that margin is positive, among values of r within 10 % of it the one with the least static current is taken. Where the best margin is not positive, the r of the largest margin is taken and the report says so. Once the sense inverter is chosen, r_min and r_max are computed again with its VIL and VIH, and the report prints both sets. The chosen r must also leave positive margins against VIL and VIH at both corners, or the report says that it cannot.
 
-The report, doc/sizing.md, prints for each gate the fitted values, r_min, r_max, the chosen r, every level of W, each gap with its margin at both corners, and the static current for every k. Where the best r inside the bounds leaves no margin, the report says so, the gate's margin row stays failing, and the search over a wider range is reported beside it as a separate line. Each fitted figure is compared once with the same quantity found by a second method (the mobility ratio from linear-region currents at a fixed overdrive, VT at a constant current with the known offset between the two definitions stated), and r_min and r_max once with a hand calculation in the tests. The bounds are tested at T = 1, 3 and 5.
+The report, doc/sizing.md, prints for each gate the fitted values, r_min, r_max, the chosen r, every level of W, each gap with its margin at both corners, and the static current for every k. Beside each margin it prints the margins against the sense inverter's VIL and VIH, because a trip point a few millivolts inside the gap leaves Y far from a logic level (W 10 mV below a trip point of 0.621 V gave V(Y) = 0.794 V at typ). The specification's rows judge the margin against the trip point. Where the best r inside the bounds leaves no margin, the report says so, the gate's margin row stays failing, and the search over a wider range is reported beside it as a separate line. Each fitted figure is compared once with the same quantity found by a second method (the mobility ratio from linear-region currents at a fixed overdrive, VT at a constant current with the known offset between the two definitions stated), and r_min and r_max once with a hand calculation in the tests. The bounds are tested at T = 1, 3 and 5.
 
-After drawing, the bench gap_CELL measures the same levels on the extracted netlist and prints margin_mv and the static current. Because every input pattern uses different devices, and under local mismatch each gives a different W, the bench applies all C(n, T-1) patterns with T-1 inputs high and all C(n, T) patterns with T high, and takes the lowest W of the first set as W(T-1) and the highest W of the second as W(T). margin_mv is signed: it is the smaller of W(T-1) - Vtrip and Vtrip - W(T), where Vtrip is the sense inverter's own trip point in the same sample, so a trip point outside the gap gives a negative margin and the limit of 0 mV can fail. The arithmetic is tested with a trip point just outside each end of the gap. Its specification rows are in the locked limits file.
+After drawing, the bench gap_CELL measures the same levels on the extracted netlist and prints margin_mv and the static current. Because every input pattern uses different devices, and under local mismatch each gives a different W, the bench applies every input vector whose weighted sum (from the structure columns) is exactly T-1 and every one whose sum is exactly T, and takes the lowest W of the first set as W(T-1) and the highest W of the second as W(T). For a gate of unit weights these are the C(n, T-1) and C(n, T) patterns. For olt_wtg2111_1 they are {A, B+C, B+D, C+D} and {A+B, A+C, A+D, B+C+D}. margin_mv is signed: it is the smaller of W(T-1) - Vtrip and Vtrip - W(T), so a trip point outside the gap gives a negative margin and the limit of 0 mV can fail. Vtrip is the point where V(Y) equals V(W) in the same sample, found by sweeping W itself from 0 to VDD through a voltage source on the wired node, with the input inverters connected. The source is joined to W through a resistor that `alter` sets to 1 mOhm for the sweep and to 1 TOhm while the patterns are applied, with no reset between them, so the mismatch draw is kept. A sweep of one input across the gap moves W only between W(T-1) and W(T), so it finds no crossing in exactly the case where the trip point lies outside the gap (a trip point of 0.419 V against W(3) = 0.431 V gave none). A sweep that finds no crossing fails the row. Every pattern and the sweep of one sample run in one ngspice circuit, so they share the mismatch draw. The arithmetic is tested with a trip point just outside each end of the gap. Its specification rows are in the locked limits file.
 
 ## Row template
 
@@ -147,7 +151,7 @@ One ngspice process runs a whole table in a control loop, so the process count s
 
 The block olt_osf5 is an order statistic filter bank, and it grows with the library. In its full form a chain of olt_dff_1 holds a five-sample window, olt_tg1of5_1 to olt_tg5of5_1 give all five order statistics of it, olt_wtg2111_1 gives a centre-weighted median, olt_dly2_1 fixes hold on the data input, olt_pdly4_1 delays the median output under the control of two ports, and olt_inv_1 gives an inverted output. The Verilog instantiates the cells directly. At every step the block uses every row cell drawn so far, and kit cells stand in for cells not drawn yet (sg13g2_dfrbpq_1 for the window until olt_dff_1 exists), so signoff's routed check runs from the step after olt_tg3of5_1 gets its Liberty.
 
-OpenROAD-flow-scripts runs it on the ihp-sg13g2 platform, with oltap's LEF, typical and slow Liberty and GDS added, a tap script that inserts olt_tap, olt_fill among the fill cells, and a track script with the technology LEF's pitches (the platform's own puts Metal2 at 0.42 um). signoff's routed check judges the GDS and the database.
+OpenROAD-flow-scripts runs it on the ihp-sg13g2 platform, with oltap's LEF and GDS added (ADDITIONAL_LEFS, ADDITIONAL_GDS) and its typical and slow Liberty (ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS; on this platform ADDITIONAL_LIBS alone is not read), a tap script that inserts olt_tap within the latch-up distance of every cell (the platform's own inserts none), olt_fill in FILL_CELLS in place of sg13g2_fill_1, a track script with the technology LEF's pitches (the platform's own puts Metal2 at 0.42 um), a core origin on the site grid, and a core wide enough for the platform's TopMetal1 straps (about 95 um). FILL_CELLS holds olt_fill alone, which is one site wide and so fills every gap. The flow reads only the typical Liberty unless CORNERS is set, so the block sets CORNERS = typ slow, the flow's own corner keys (it reads TYP_LIB_FILES and SLOW_LIB_FILES, which hold ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS). Global placement removes buffers when it is timing-driven, and olt_dly2_1 is a buffer by its function, so every olt_* instance is marked dont_touch right after the synthesised netlist is loaded, before the floorplan step's repair_timing, and every olt_* cell is in DONT_USE_CELLS, so that the resizer neither removes nor inserts oltap cells. The block script counts the instances of every olt_* master in the final database against the Verilog and fails on any difference. signoff's routed check judges the GDS and the database, and OpenSTA reports the block's slack at both corners.
 
 ## Slice rows and the channel router
 
@@ -169,9 +173,9 @@ Before LVS, the routed row's connectivity is read back from its drawn shapes (Me
 
 About 25 pads of 80 um by 180 um need a die of at least 1,120 um a side, so the die is planned at 1.25 mm square.
 
-A threshold gate's ring ties all inputs but one so that the free input is sensitive (T-1 tied high, the rest low), chains ten such gates and adds one olt_inv_1 as the inverting stage. The delay cells' rings chain their cells the same way, and olt_pdly4_1's ring takes its select code from pads. The flip-flop's ring is a toggle loop. An olt_dff_1 with D = !Q is clocked by an XOR edge detector on Q and its copy delayed by olt_dly2_1, AND(OR(Q, Qd), NAND(Q, Qd)), built from olt_tg3of5_1 gates with tied inputs (two tied high gives OR2, one high and two low gives AND2) and olt_inv_1. Its rest state does not oscillate, so a start input from a pad gives the first edge. A pad's level lasts many ring periods, so start is never ORed into CLK directly: with CLK held high the answering pulse makes no new rising edge, and the ring is dead again when start falls. Instead start's rising edge is turned into an on-chip pulse one olt_dly2_1 delay long, AND(start, NOT start delayed by olt_dly2_1), and that pulse is ORed into CLK. The olt_dly2_1 pulses must exceed the clock's minimum pulse width at both corners. The ring's transient drives start with a slow edge (as a pad would) that stays high for many ring periods, and it must keep oscillating after start has risen and after it has fallen. Each ring is shown to oscillate in an ngspice transient at both corners before it is drawn. For each ring, the ngspice period of its extracted netlist implies a stage delay (for the flip-flop, a loop delay) that must lie within 5 % of the value computed from Liberty at the ring's own slews and loads.
+A threshold gate's ring ties all inputs but one so that the free input is sensitive (T-1 tied high, the rest low), chains ten such gates and adds one olt_inv_1 as the inverting stage. The delay cells' rings chain their cells the same way, and olt_pdly4_1's ring takes its select code from pads. The flip-flop's ring is a toggle loop that carries one transition. An olt_dff_1 with D = !Q drives two olt_dly2_1 in series (the loop delay) to Qd1, and one more olt_dly2_1 gives Qd2. The clock is OR(AND(OR(Qd1, Qd2), NAND(Qd1, Qd2), startb), P), built from olt_tg3of5_1 gates with tied inputs (two tied high gives OR3, one high and two low gives AND2, two low gives AND3) and olt_inv_1, where startb is the start pad's level through two olt_inv_1 and P is a pulse made from its rising edge. Each toggle of Q therefore comes back after the loop delay as one clock pulse about one olt_dly2_1 long, and the pulse does not depend on the flip-flop's own answer. Q's period is the sum of the loop delay, the detector and clock-to-Q for each edge of Q. A detector on Q and its delayed copy, as in the first plan, gives a clock pulse that lasts until the delayed copy catches up, and any start pulse merges with the answering pulse, so that ring stops after one toggle. P is AND(startb, NOT startb delayed by olt_dly2_1). Because the detector is gated by startb, the ring runs only while start is high. With start low the clock stays low and any transition left in the loop at power-up drains out within about three olt_dly2_1 delays, so the ring is at rest whatever state the supply ramp leaves. Without the gate a ramp of the supply can leave a transition in the loop, and the ring runs with start low. Start's rising edge then adds exactly one transition, and its falling edge stops the ring. A restart needs start low for longer than the loop takes to drain. The pulse conditions hold at both corners at the ring's own slews, on the narrower of the two clock pulses (the NAND path has one gate more than the OR path, so the pulses after a rising and after a falling Q differ): the start pulse ends before the first answering pulse arrives, the clock pulse is shorter than the loop delay and longer than the flip-flop's minimum high pulse width, the clock low time is longer than its minimum low pulse width, and D = !Q changes after the hold time. The ring's transient ramps the supply with start low from each of the eight states of Q, Qd1 and Qd2, drives start with a slow edge (as a pad would) that stays high for many ring periods, checks that the ring runs with one transition while start is high and stops after it falls, and restarts it after a short low time on start. Every ring bench fixes its maximum time step at 2 ps or less, because the period of a ring moved by 1.4 % between steps of 2 and 10 ps, and the same ring at half that step must agree within 0.2 %. Each ring is shown to oscillate in an ngspice transient at both corners before it is drawn. For each ring of gates or delay cells, the ngspice period of its extracted netlist implies a stage delay that must lie within 5 % of the value computed from Liberty at the ring's own slews and loads. For the flip-flop's ring the period itself is compared with the sum from Liberty of every arc in the loop (clock-to-Q, two olt_dly2_1, the detector and the clock OR), for each edge of Q, and the arcs are printed beside it. A loop delay taken from the period would carry the errors of the other arcs, scaled up (with every arc within 5 %, the loop delay could be 12.5 % off), and would put an error of olt_dff_1 onto olt_dly2_1. Every ring has an enable from a pad. A threshold gate's ring takes it on one of the inputs of its first stage that would be tied high, so that a low enable holds that stage's output low, and the flip-flop's ring takes its start. The divider's first clock pin is counted in the ring's own loads. The division ratio and the output pad are chosen from the pad cell's Liberty at the tester's load (sg13g2_IOPadOut16mA rises in 3.55 ns into 15 pF at typ, while the rings run at hundreds of MHz), and the divided period must be exactly 2^N times the ring's in the transient.
 
-The blocks are slice rows built by the tiler and the channel router and are placed as hard macros. OpenROAD-flow-scripts builds the top level with the ihp-sg13g2 pad ring (sg13g2_io cells and bond pads), the macros' power grid and the routes to the pads. The kit's seal ring PCell and the kit's metal fill are added in the top cell. The die is signed off in its own configuration, signoff/oltap_die.toml, whose limits file is locked when the die is built. The die step starts with the pad ring and one macro through DRC and LVS, because Magic's extraction of the sg13g2_io cells and OpenROAD's power grid over oltap's macros are not yet proved, and only then fills the core.
+The blocks are slice rows built by the tiler and the channel router and are placed as hard macros. OpenROAD-flow-scripts builds the top level with the ihp-sg13g2 pad ring (sg13g2_io cells and bond pads), the macros' power grid and the routes to the pads. The kit's seal ring PCell and the kit's metal fill are added in the top cell. signoff does not run antenna rules, so every slice row, at the step that builds it, and the die run the kit's antenna deck as the project's own check. Both the deck and OpenROAD's check_antennas after repair must be clean. They differ: the technology LEF's ratios are not the deck's, and the deck decides whether a net has a diode only after every metal layer is joined, so a gate whose driver is reached only through a higher metal is judged at the diode limit on the lower layers, while check_antennas follows the layer order. The tiler writes each slice row's LEF with the summed gate and diffusion areas of the cells behind each pin and the row's own metal and cut areas on each pin's net, layer by layer (ANTENNAPARTIALMETALAREA, ANTENNAPARTIALCUTAREA), so that OpenROAD's antenna repair at the die sees them. The die is signed off in its own configuration, signoff/oltap_die.toml, whose limits file is locked when the die is built. The die step starts with the pad ring and one macro through DRC and LVS, because Magic's extraction of the sg13g2_io cells and OpenROAD's power grid over oltap's macros are not yet proved, and only then fills the core.
 
 An Icarus Verilog bench runs the filter's structural netlist, with the cells' Verilog models, against a Python rank-order model over a pseudo-random stream kept in tests/cases.
 
@@ -186,8 +190,9 @@ An Icarus Verilog bench runs the filter's structural netlist, with the cells' Ve
 | Committed views equal to rebuilt ones | signoff, rebuilt check |
 | Planted faults | signoff, faults check |
 | Sizing, template, router connectivity, pdly4 monotonicity, filter bench | pytest |
+| Antennas of slice rows and the die | the kit's antenna deck, as the project's own check |
 
-The project writes no check that signoff makes and does not wrap or test signoff. Its own checks (connectivity, monotonicity, ring delay error, filter bench) are product code with tests: a case just past each limit, unequal values in both orders wherever a worst or least is picked, and a missing or garbled input, which must fail.
+The project writes no check that signoff makes and does not wrap or test signoff. Its own checks (connectivity, monotonicity, ring delay error, filter bench, the antenna deck on slice rows and the die, the block's instance count) are product code with tests: a case just past each limit, unequal values in both orders wherever a worst or least is picked, and a missing or garbled input, which must fail.
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -205,7 +210,7 @@ Each fault is a patch under tests/faults/, applied by signoff to a copy, whose f
 | cells.toml | the cell table |
 | cdl, lef, lib, verilog | committed views |
 | signoff/ | oltap.toml, oltap.limits.toml (locked), oltap_die.toml, pending |
-| benches/ | SPICE decks for the spec rows |
+| benches/ | SPICE decks for the spec rows, and studies of parts not built yet under benches/studies |
 | block/ | the OpenROAD-flow-scripts configuration of olt_osf5 |
 | die/ | the die's top-level Verilog, pad list and flow configuration |
 | doc/ | sizing.md, datasheets, design_review.rst |
@@ -234,7 +239,8 @@ GDS, extraction output, DEF, SPEF, waveforms and logs are never committed.
 |---|---|---|
 | CI run | 60 minutes on the project's machine, which may have 2 cores | about 25 CPU minutes of characterisation, 3 to 9 minutes of block, about 10 minutes of signoff on the cells and about 15 on the die; recorded at every landing on the machine that ran it |
 | Characterisation | about 6,100 transients at 0.13 to 0.24 s each on schematic netlists | measured on extracted netlists at step 2 |
+| Other steps | within the CI run | the installs, pytest, the sizing study, the mismatch gap benches (20 operating points and one sweep in each of 30 samples for a 3-of-5 gate) and the antenna deck, the die's own flow run, the ring transients and the antenna deck runs, each recorded at every landing on the machine that ran it |
 | Arc accuracy | 5 % or 2 ps, as signoff judges | characterise the same extracted netlist signoff simulates, with the same input waveform |
 | Rebuilt views | 1 % or 0.5 ps | deterministic ngspice runs, fixed seeds |
-| Static current on the die | supplied through the core VDD pads | about 1.5 mA for a ring of ten 3-of-5 gates |
+| Static current on the die | supplied through the core VDD pads | about 1.5 mA for a ring of ten 3-of-5 gates, about 0.75 mA for the five threshold gates of the flip-flop's ring, which have tied inputs and so always draw, and the threshold array and the median filter by input state |
 | Submission | no GDS or extraction output | build/ is ignored |
