@@ -127,3 +127,38 @@ def map_runs(function, items):
         return []
     with ThreadPoolExecutor(max_workers=workers(len(items))) as pool:
         return list(pool.map(function, items))
+
+
+# the typical corner's lines in a deck that runs at either corner
+TYPICAL_LINES = {
+    "models": ".lib cornerMOSlv.lib mos_tt",
+    "vdd": ".param vdd=1.2",
+    "temp": ".temp 25",
+}
+
+
+def corner_deck(text, corner, name="deck"):
+    """The deck with its typical corner lines replaced by the corner's."""
+    wanted = {
+        "models": f".lib cornerMOSlv.lib {corner.models}",
+        "vdd": f".param vdd={corner.vdd:g}",
+        "temp": f".temp {corner.temp:g}",
+    }
+    lines = text.splitlines()
+    for key, line in TYPICAL_LINES.items():
+        places = [index for index, found in enumerate(lines) if found.strip() == line]
+        if len(places) != 1:
+            raise SpiceError(f"{name}: {len(places)} lines read {line!r} where one is replaced for the corner")
+        lines[places[0]] = wanted[key]
+    return "\n".join(lines) + "\n"
+
+
+def version(ngspice="ngspice"):
+    try:
+        done = subprocess.run([ngspice, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=60)
+    except (FileNotFoundError, subprocess.TimeoutExpired):
+        raise SpiceError(f"{ngspice} -v gave no version") from None
+    found = [line.strip("* ").strip() for line in done.stdout.splitlines() if "ngspice-" in line]
+    if not found:
+        raise SpiceError(f"{ngspice} -v gave no version")
+    return found[0]

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -13,11 +12,6 @@ from oltap.rings import MID, RingError, column, expect_edges, falling, following
 
 DECK = Path(__file__).resolve().parent / "ring_powerup.sp"
 DATA = "ring_powerup.txt"
-CORNER_LINES = {
-    "models": ".lib cornerMOSlv.lib mos_tt",
-    "vdd": ".param vdd=1.2",
-    "temp": ".temp 25",
-}
 MAX_STEP = 2e-12
 LONGEST = 200e-9
 
@@ -42,22 +36,6 @@ RATE = 0.1
 
 class StudyError(Exception):
     pass
-
-
-def corner_deck(text, corner):
-    """The deck with its typical corner lines replaced by the corner's."""
-    wanted = {
-        "models": f".lib cornerMOSlv.lib {corner.models}",
-        "vdd": f".param vdd={corner.vdd:g}",
-        "temp": f".temp {corner.temp:g}",
-    }
-    lines = text.splitlines()
-    for key, line in CORNER_LINES.items():
-        places = [index for index, found in enumerate(lines) if found.strip() == line]
-        if len(places) != 1:
-            raise StudyError(f"{DECK.name}: {len(places)} lines read {line!r} where the runner replaces one")
-        lines[places[0]] = wanted[key]
-    return "\n".join(lines) + "\n"
 
 
 def seconds(raw, what):
@@ -333,18 +311,6 @@ def report(corner, first, reference, second, third, checks):
     return "\n".join(lines)
 
 
-def version():
-    try:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                              timeout=60)
-    except (FileNotFoundError, subprocess.TimeoutExpired):
-        raise StudyError("ngspice -v gave no version") from None
-    found = [line.strip("* ").strip() for line in done.stdout.splitlines() if "ngspice-" in line]
-    if not found:
-        raise StudyError("ngspice -v gave no version")
-    return found[0]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="flip-flop ring power-up study at both corners")
     parser.add_argument("folder", type=Path, help="folder for one run folder a corner")
@@ -353,7 +319,7 @@ def main(argv=None):
         text = DECK.read_text()
         stop, step = transient(text)
         corners = list(spice.CORNERS.values())
-        decks = {corner.name: corner_deck(text, corner) for corner in corners}
+        decks = {corner.name: spice.corner_deck(text, corner, DECK.name) for corner in corners}
         for corner in corners:
             (args.folder / corner.name / DATA).unlink(missing_ok=True)
 
@@ -363,7 +329,7 @@ def main(argv=None):
             return clock.monotonic() - began
 
         walls = spice.map_runs(run, corners)
-        parts = [f"{version()}, tran to {stop * 1e9:g} ns with maximum step {step * 1e12:g} ps"]
+        parts = [f"{spice.version()}, tran to {stop * 1e9:g} ns with maximum step {step * 1e12:g} ps"]
         failed = False
         for corner, wall in zip(corners, walls):
             first, reference, second, third = study(args.folder / corner.name / DATA, corner.vdd, stop)

@@ -70,7 +70,7 @@ def main():
 
     def run(corner):
         began = clock.monotonic()
-        spice.run(study.corner_deck(text, corner), out / corner.name, timeout=7200)
+        spice.run(spice.corner_deck(text, corner, study.DECK.name), out / corner.name, timeout=7200)
         return clock.monotonic() - began
 
     walls = spice.map_runs(run, corners)

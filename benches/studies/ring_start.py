@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import subprocess
 import sys
 import time as clock
 from dataclasses import dataclass
@@ -16,11 +15,6 @@ from oltap.rings import (MID, RingError, check_rest, column, expect_edges, falli
 DECK = Path(__file__).resolve().parent / "ring_start.sp"
 DATA = "ring_start.txt"
 TIMEOUT = 7200
-CORNER_LINES = {
-    "models": ".lib cornerMOSlv.lib mos_tt",
-    "vdd": ".param vdd=1.2",
-    "temp": ".temp 25",
-}
 RUNS = 20
 HIGH_PERIODS = 20
 AFTER_PERIODS = 100
@@ -56,22 +50,6 @@ RINGS = [
 
 class StudyError(Exception):
     pass
-
-
-def corner_deck(text, corner):
-    """The deck with its typical corner lines replaced by the corner's."""
-    wanted = {
-        "models": f".lib cornerMOSlv.lib {corner.models}",
-        "vdd": f".param vdd={corner.vdd:g}",
-        "temp": f".temp {corner.temp:g}",
-    }
-    lines = text.splitlines()
-    for key, line in CORNER_LINES.items():
-        places = [index for index, found in enumerate(lines) if found.strip() == line]
-        if len(places) != 1:
-            raise StudyError(f"{DECK.name}: {len(places)} lines read {line!r} where the runner replaces one")
-        lines[places[0]] = wanted[key]
-    return "\n".join(lines) + "\n"
 
 
 def stop_time(text):
@@ -269,18 +247,6 @@ def report(corner, results, checks):
     return "\n".join(lines)
 
 
-def version():
-    try:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                              timeout=60)
-    except (FileNotFoundError, subprocess.TimeoutExpired):
-        raise StudyError("ngspice -v gave no version") from None
-    found = [line.strip("* ").strip() for line in done.stdout.splitlines() if "ngspice-" in line]
-    if not found:
-        raise StudyError("ngspice -v gave no version")
-    return found[0]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="flip-flop ring start study at both corners")
     parser.add_argument("folder", type=Path, help="folder for one run folder a corner")
@@ -289,7 +255,7 @@ def main(argv=None):
         text = DECK.read_text()
         stop = stop_time(text)
         corners = list(spice.CORNERS.values())
-        decks = {corner.name: corner_deck(text, corner) for corner in corners}
+        decks = {corner.name: spice.corner_deck(text, corner, DECK.name) for corner in corners}
         for corner in corners:
             (args.folder / corner.name / DATA).unlink(missing_ok=True)
 
@@ -299,7 +265,7 @@ def main(argv=None):
             return clock.monotonic() - began
 
         walls = spice.map_runs(run, corners)
-        shown = version()
+        shown = spice.version()
         parts = []
         failed = False
         for corner, wall in zip(corners, walls):
