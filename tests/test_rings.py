@@ -246,26 +246,26 @@ def test_missing_vector_fails():
 
 def test_corner_deck_replaces_the_typical_lines(study):
     text = study.DECK.read_text()
-    slow = study.corner_deck(text, spice.CORNERS["slow_1p08V_125C"])
+    slow = spice.corner_deck(text, spice.CORNERS["slow_1p08V_125C"])
     lines = slow.splitlines()
     assert ".lib cornerMOSlv.lib mos_ss" in lines
     assert ".param vdd=1.08" in lines
     assert ".temp 125" in lines
     assert ".lib cornerMOSlv.lib mos_tt" not in lines
-    assert study.corner_deck(text, spice.CORNERS["typ_1p20V_25C"]).splitlines() == text.splitlines()
+    assert spice.corner_deck(text, spice.CORNERS["typ_1p20V_25C"]).splitlines() == text.splitlines()
 
 
 @pytest.mark.parametrize("line", [".param vdd=1.2", ".temp 25", ".lib cornerMOSlv.lib mos_tt"])
 def test_corner_deck_without_a_line_fails(study, line):
     text = study.DECK.read_text().replace(line + "\n", "")
-    with pytest.raises(study.StudyError, match="0 lines"):
-        study.corner_deck(text, spice.CORNERS["slow_1p08V_125C"])
+    with pytest.raises(spice.SpiceError, match="0 lines"):
+        spice.corner_deck(text, spice.CORNERS["slow_1p08V_125C"])
 
 
 def test_corner_deck_with_a_line_twice_fails(study):
     text = study.DECK.read_text().replace(".temp 25\n", ".temp 25\n.temp 25\n")
-    with pytest.raises(study.StudyError, match="2 lines"):
-        study.corner_deck(text, spice.CORNERS["slow_1p08V_125C"])
+    with pytest.raises(spice.SpiceError, match="2 lines"):
+        spice.corner_deck(text, spice.CORNERS["slow_1p08V_125C"])
 
 
 def test_stop_time(study):
@@ -459,7 +459,7 @@ def fake_runs(study, monkeypatch, writer):
         Path(folder).mkdir(parents=True, exist_ok=True)
         writer(Path(folder) / study.DATA)
     monkeypatch.setattr(study.spice, "run", run)
-    monkeypatch.setattr(study, "version", lambda: "ngspice-45")
+    monkeypatch.setattr(study.spice, "version", lambda: "ngspice-45")
     monkeypatch.setattr(study, "stop_time", lambda text: 300.0)
 
 
