@@ -5,10 +5,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, schematic
-from .cells import Cell, read_cells
+from .cells import WIRED_NODE, Cell, read_cells
 from .spice import CORNERS, SpiceError, map_runs, parse, run, workers
 
-NODE = "W"
+NODE = WIRED_NODE
 OPEN = 1e12
 SHORT = 1e-3
 SWEEP_STEPS = 1000

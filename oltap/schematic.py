@@ -1,5 +1,7 @@
 from pathlib import Path
 
+from .cells import WIRED_NODE
+
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 LENGTH = "130.00n"
@@ -21,11 +23,11 @@ def threshold_devices(cell):
         for unit in range(weight):
             for finger in range(cell.fingers):
                 tag = f"{pin}{unit}_{finger}"
-                lines.append(device(f"MN{tag}", "W", pin, "VSS", "VSS", NMOS, cell.wn / cell.fingers))
-                lines.append(device(f"MP{tag}", "W", pin, "VDD", "VDD", PMOS, cell.wp / cell.fingers))
+                lines.append(device(f"MN{tag}", WIRED_NODE, pin, "VSS", "VSS", NMOS, cell.wn / cell.fingers))
+                lines.append(device(f"MP{tag}", WIRED_NODE, pin, "VDD", "VDD", PMOS, cell.wp / cell.fingers))
     out = cell.output
-    lines.append(device("MNS", out, "W", "VSS", "VSS", NMOS, cell.sense_wn))
-    lines.append(device("MPS", out, "W", "VDD", "VDD", PMOS, cell.sense_wp))
+    lines.append(device("MNS", out, WIRED_NODE, "VSS", "VSS", NMOS, cell.sense_wn))
+    lines.append(device("MPS", out, WIRED_NODE, "VDD", "VDD", PMOS, cell.sense_wp))
     return lines
 
 

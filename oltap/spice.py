@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -151,6 +152,23 @@ def corner_deck(text, corner, name="deck"):
             raise SpiceError(f"{name}: {len(places)} lines read {line!r} where one is replaced for the corner")
         lines[places[0]] = wanted[key]
     return "\n".join(lines) + "\n"
+
+
+def run_corners(text, folder, name, output, timeout=TIMEOUT):
+    """The deck at every corner, each in folder/CORNER on the pool, with the output file of an earlier run
+    removed first; returns (corner, wall seconds) in the order of CORNERS."""
+    folder = Path(folder)
+    corners = list(CORNERS.values())
+    decks = {corner.name: corner_deck(text, corner, name) for corner in corners}
+    for corner in corners:
+        (folder / corner.name / output).unlink(missing_ok=True)
+
+    def one(corner):
+        began = time.monotonic()
+        run(decks[corner.name], folder / corner.name, timeout=timeout)
+        return time.monotonic() - began
+
+    return list(zip(corners, map_runs(one, corners)))
 
 
 def version(ngspice="ngspice"):

@@ -52,3 +52,38 @@ def test_version_that_prints_no_version_fails(tmp_path):
     fake.chmod(0o755)
     with pytest.raises(SpiceError, match="gave no version"):
         spice.version(str(fake))
+
+
+def test_run_corners_runs_each_corner_in_its_folder(tmp_path, monkeypatch):
+    stale = tmp_path / "slow_1p08V_125C" / "out.txt"
+    stale.parent.mkdir()
+    stale.write_text("earlier run")
+    seen = {}
+
+    def run(deck, folder, timeout):
+        assert not stale.exists()
+        seen[Path(folder).name] = (deck, timeout)
+
+    monkeypatch.setattr(spice, "run", run)
+    finished = spice.run_corners(DECK, tmp_path, "mydeck", "out.txt", timeout=123)
+    assert [corner.name for corner, _ in finished] == list(CORNERS)
+    assert all(wall >= 0 for _, wall in finished)
+    assert set(seen) == set(CORNERS)
+    assert "mos_ss" in seen["slow_1p08V_125C"][0] and "mos_tt" in seen["typ_1p20V_25C"][0]
+    assert {timeout for _, timeout in seen.values()} == {123}
+
+
+def test_run_corners_with_a_failed_run_fails(tmp_path, monkeypatch):
+    def run(deck, folder, timeout):
+        if "mos_ss" in deck:
+            raise SpiceError("ngspice exited with 1")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(SpiceError, match="exited with 1"):
+        spice.run_corners(DECK, tmp_path, "mydeck", "out.txt")
+
+
+def test_run_corners_with_a_deck_for_one_corner_runs_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("a run started"))
+    with pytest.raises(SpiceError, match="mydeck: 0 lines"):
+        spice.run_corners(DECK.replace(".temp 25\n", ""), tmp_path, "mydeck", "out.txt")

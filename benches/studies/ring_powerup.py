@@ -2,7 +2,6 @@
 import argparse
 import re
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -318,20 +317,10 @@ def main(argv=None):
     try:
         text = DECK.read_text()
         stop, step = transient(text)
-        corners = list(spice.CORNERS.values())
-        decks = {corner.name: spice.corner_deck(text, corner, DECK.name) for corner in corners}
-        for corner in corners:
-            (args.folder / corner.name / DATA).unlink(missing_ok=True)
-
-        def run(corner):
-            began = clock.monotonic()
-            spice.run(decks[corner.name], args.folder / corner.name, timeout=TIMEOUT)
-            return clock.monotonic() - began
-
-        walls = spice.map_runs(run, corners)
+        finished = spice.run_corners(text, args.folder, DECK.name, DATA, TIMEOUT)
         parts = [f"{spice.version()}, tran to {stop * 1e9:g} ns with maximum step {step * 1e12:g} ps"]
         failed = False
-        for corner, wall in zip(corners, walls):
+        for corner, wall in finished:
             first, reference, second, third = study(args.folder / corner.name / DATA, corner.vdd, stop)
             checks = verdicts(first, second)
             failed |= not all(met for _, met in checks)

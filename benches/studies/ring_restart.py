@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import importlib.util
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -66,15 +65,8 @@ def classify(folder, vdd):
 def main():
     out = Path(sys.argv[1])
     text = deck()
-    corners = list(spice.CORNERS.values())
-
-    def run(corner):
-        began = clock.monotonic()
-        spice.run(spice.corner_deck(text, corner, study.DECK.name), out / corner.name, timeout=7200)
-        return clock.monotonic() - began
-
-    walls = spice.map_runs(run, corners)
-    for corner, wall in zip(corners, walls):
+    finished = spice.run_corners(text, out, study.DECK.name, "sweep.txt", timeout=7200)
+    for corner, wall in finished:
         print(f"corner {corner.name}, wall time {wall:.0f} s")
         print("copy second_rise_ns p_rise_ns p_after_clk_fall_ns period_ratio result least_clk_low_ns least_clk_high_ns")
         for row in classify(out / corner.name, corner.vdd):
