@@ -5,11 +5,11 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 OLTAP := $(PYTHON) -m oltap
 CONFIG := signoff/oltap.toml
-VIEWS := cdl lef verilog
+VIEWS := cdl lef verilog lib
 
-.PHONY: all setup tools draw extract views test signoff check clean
+.PHONY: all setup tools draw extract characterise views test signoff check clean
 
-all: setup draw extract
+all: setup draw extract characterise
 
 # the project's own Python environment, so neither HOME nor the system's packages matter
 setup: tools $(VENV)/.installed
@@ -37,14 +37,17 @@ draw: setup
 extract: draw
 	signoff extract $(CONFIG)
 
+characterise: extract
+	$(OLTAP) characterise
+
 # copies the freshly built views over the committed ones; run after a change, then commit them
-views: draw
-	for view in $(VIEWS); do cp build/$$view/* $$view/; done
+views: characterise
+	for view in $(VIEWS); do mkdir -p $$view && cp build/$$view/* $$view/; done
 
 test: draw
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
-signoff: extract
+signoff: characterise
 	signoff run $(CONFIG)
 
 check: all test signoff

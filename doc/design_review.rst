@@ -34,7 +34,7 @@ First review of the plan
      - Every side state at all 49 grid points is about 45 CPU minutes of characterisation for two corners, which breaks the 60 minute CI budget on two cores.
      - serious
      - Side states are simulated at the four grid corners and the centre, and the full grid only for the slowest state found there.
-     - the wall time of ``make check`` on two and eight cores, recorded at step 2 (pending)
+     - the wall time of ``oltap characterise`` and of ``.ci/run`` on eight cores and on two, in the characterisation report (section Wall time)
    * - R5
      - The T/(n-T) bound divides by zero at T = 5 and the lower bound is 0 at T = 1, so a search of r stops at whatever cap it meets.
      - serious
@@ -44,12 +44,12 @@ First review of the plan
      - A ring of ten 3-of-5 gates and an inverter runs about 7 % slower per stage than a ramp-driven Liberty predicts, because the free input crosses the trip point late in its edge.
      - serious
      - One normalised gate-output waveform drives the characteriser and is given to signoff as its input waveform, and the load index gets points at the ring loads.
-     - the ring error on a schematic ring at step 2, then the ring specification rows at step 9 (pending)
+     - the ring study of ``oltap ringstudy`` on the extracted olt_tg3of5_1 (characterisation report, section Ring study, and tests/test_ringstudy.py), then the ring specification rows at step 9 (pending)
    * - R7
      - A T = 5 gate draws 319 uA with four inputs high and 0.7 nA with five, so its switching energy depends by a factor of 16 on where the static current is taken to change.
      - serious
      - The convention is fixed at step 2 by comparing one arc with signoff's figure and with a hand calculation. If signoff's definition cannot serve a contention gate, a 'tool:' row stands and the hand calculation stands in.
-     - one arc against signoff's report and a hand calculation (step 2, pending)
+     - one arc of olt_tg3of5_1 against a hand calculation within a factor of 1.35 (tests/test_energy.py), with signoff's own figure beside both in the characterisation report (section Energy); the same on olt_tg5of5_1 when it is drawn (step 7, pending as ``plan:check:energy_convention``)
    * - R8
      - The platform's track script puts Metal2 at 0.42 um and Metal3 at 0.48 um, the reverse of the technology LEF, so a narrow pin on the 0.48 um site can miss every Metal2 track.
      - minor

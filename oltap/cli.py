@@ -8,7 +8,8 @@ from pathlib import Path
 
 from . import ROOT
 
-VIEWS = {"gds": ".gds", "cdl": ".cdl", "lef": ".lef", "verilog": ".v"}
+# the Verilog models come from oltap characterise, with the delays of the typical Liberty
+VIEWS = {"gds": ".gds", "cdl": ".cdl", "lef": ".lef"}
 
 
 def project_errors():
@@ -18,13 +19,15 @@ def project_errors():
     from .layout import LayoutError
     from .lef import LefError
     from .template import TemplateError
+    from .characterise import CharacteriseError
+    from .spice import SpiceError
 
-    return (CellTableError, LayoutError, DeviceError, LefError, KitError, TemplateError)
+    return (CellTableError, LayoutError, DeviceError, LefError, KitError, TemplateError, CharacteriseError, SpiceError)
 
 
 def draw_views(cells, names, folder):
     """Every view of the named cells into folder, which is fresh; returns (name, width) per cell."""
-    from . import lef, schematic, verilog
+    from . import lef, schematic
     from .layout import Context, write_gds
 
     for view in VIEWS:
@@ -36,8 +39,6 @@ def draw_views(cells, names, folder):
         gds, shapes, width = write_gds(cell, folder / "gds", ctx)
         schematic.write(cell, folder / "cdl")
         lef.write(cell, gds, folder / "lef", ctx.kit, ctx.template)
-        if cell.family == "threshold":
-            verilog.write(cell, folder / "verilog")
         drawn.append((name, width))
     return drawn, ctx.template.height
 
@@ -104,6 +105,34 @@ def dclevels(args):
     run(args)
 
 
+def characterise(args):
+    from .characterise.command import main as run
+    run(args)
+
+
+def waveform(args):
+    from .characterise.waveform import main as run
+    run(args)
+
+
+def chardoc(args):
+    from .characterise.report import doc
+    doc(args)
+
+
+def ringstudy(args):
+    from .characterise.ringstudy import main as run
+    run(args)
+
+
+def add_paths(parser, config=True):
+    parser.add_argument("--table", default=str(ROOT / "cells.toml"))
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    if config:
+        parser.add_argument("--config", default=str(ROOT / "signoff" / "oltap.toml"))
+    parser.add_argument("--limits", default=str(ROOT / "signoff" / "oltap.limits.toml"))
+
+
 def one_line(error):
     return " ".join(line.strip() for line in str(error).splitlines() if line.strip())
 
@@ -114,7 +143,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="oltap")
     commands = parser.add_subparsers(dest="command", required=True)
     p = commands.add_parser("draw", parents=[common],
-                            help="layout, schematic, LEF and Verilog of the cell table's cells")
+                            help="layout, schematic and LEF of the cell table's cells")
     p.add_argument("cells", nargs="*")
     p.add_argument("--table", default=str(ROOT / "cells.toml"))
     p.add_argument("--build", default=str(ROOT / "build"))
@@ -126,6 +155,30 @@ def main(argv=None):
     p.add_argument("--table", default=str(ROOT / "cells.toml"))
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(run=dclevels)
+    p = commands.add_parser("characterise", parents=[common],
+                            help="Liberty and timed Verilog of the logic cells from ngspice runs of their extracted netlists")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--corners", nargs="*", help="corner names of the limits file (default: all)")
+    add_paths(p)
+    p.set_defaults(run=characterise)
+    p = commands.add_parser("waveform", parents=[common],
+                            help="the normalised input edge for [models] waveform, from a chain of the cell's extracted netlist")
+    p.add_argument("--cell", default="olt_tg3of5_1")
+    p.add_argument("--corner", default="typ_1p20V_25C")
+    p.add_argument("--state", help="side state of the chain, as printed (default: the first sensitising one)")
+    add_paths(p, config=False)
+    p.set_defaults(run=waveform)
+    p = commands.add_parser("ringstudy", parents=[common],
+                            help="a ring of the cell against its Liberty, with the normalised waveform and with a ramp")
+    add_paths(p)
+    p.set_defaults(run=ringstudy)
+    p = commands.add_parser("chardoc", parents=[common],
+                            help="doc/characterisation.md from the characteriser's records, Liberty and ring study")
+    p.add_argument("--cell", default="olt_tg3of5_1")
+    p.add_argument("--out", default=str(ROOT / "doc" / "characterisation.md"))
+    p.add_argument("--timing", action="append", help="a measured run as 'label;cores;seconds'")
+    add_paths(p, config=False)
+    p.set_defaults(run=chardoc)
     args = parser.parse_args(argv)
     errors = project_errors()
     try:

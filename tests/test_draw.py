@@ -12,7 +12,7 @@ from helpers import write_table
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases")
 GATE = "olt_tg3of5_1"
-VIEWS = ["cdl", "gds", "lef", "verilog"]
+VIEWS = ["cdl", "gds", "lef"]
 
 
 @pytest.fixture(scope="module")

@@ -1,0 +1,269 @@
+import json
+import re
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from .. import spice
+from ..kit import Kit
+from . import CharacteriseError, liberty, runs, setup
+from .runs import Point
+from .stimulus import Thresholds
+
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+POWER_TEMPLATE = "POWER_7x7ds1"
+COMPARISON = Point(0.05, 0.005)
+WIRE_LAYER = "Metal2"
+LIBRARY = "oltap_{corner}"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+@dataclass
+class Grid:
+    slews: tuple
+    loads: tuple
+
+    @property
+    def points(self):
+        return [Point(s, c) for s in self.slews for c in self.loads]
+
+
+@dataclass
+class CornerRun:
+    corner: str
+    vdd: float
+    thresholds: dict
+    grid: dict
+    probes: list
+    probe_results: dict = field(default_factory=dict)
+    slowest: dict = field(default_factory=dict)
+    tables: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)
+    seconds: dict = field(default_factory=dict)
+
+
+def kit_liberty(corner_name, kit=None):
+    kit = kit or Kit()
+    return kit.root / KIT_LIBERTY.format(corner=corner_name)
+
+
+def with_points(values, extra):
+    merged = sorted({round(v, 9) for v in (*values, *extra)})
+    return tuple(merged)
+
+
+def probe_points(slews, loads):
+    """The four corners and the centre of the kit's grid, and the kit comparison point."""
+    centre = Point(slews[len(slews) // 2], loads[len(loads) // 2])
+    corners = [Point(s, c) for s in (slews[0], slews[-1]) for c in (loads[0], loads[-1])]
+    return [*corners, centre, COMPARISON]
+
+
+def lef_layer_values(path, layer, keys):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"technology LEF missing: {path}")
+    text = path.read_text()
+    block = re.search(rf"^\s*LAYER\s+{layer}\s*$(.*?)^\s*END\s+{layer}\s*$", text, re.MULTILINE | re.DOTALL)
+    if not block:
+        raise CharacteriseError(f"technology LEF {path} has no LAYER {layer}")
+    found = {}
+    for key in keys:
+        pattern = r"\s+".join(re.escape(word) for word in key.split())
+        match = re.search(rf"^\s*{pattern}\s+([-+0-9.eE]+)\s*;", block.group(1), re.MULTILINE)
+        if not match:
+            raise CharacteriseError(f"technology LEF {path} LAYER {layer} has no {key}")
+        found[key] = float(match.group(1))
+    return found
+
+
+def wire_capacitance(kit, length_um):
+    """pF of a minimum-width wire on WIRE_LAYER, from the technology LEF's area and edge capacitance."""
+    values = lef_layer_values(kit.root / TECH_LEF, WIRE_LAYER, ("WIDTH", "CAPACITANCE CPERSQDIST", "EDGECAPACITANCE"))
+    return length_um * (values["WIDTH"] * values["CAPACITANCE CPERSQDIST"] + 2 * values["EDGECAPACITANCE"])
+
+
+def cell_size(lef_path):
+    path = Path(lef_path)
+    if not path.is_file():
+        raise CharacteriseError(f"LEF of the drawn cell missing: {path}")
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.MULTILINE)
+    if not match:
+        raise CharacteriseError(f"LEF {path} has no SIZE")
+    return float(match.group(1)), float(match.group(2))
+
+
+def slowest_states(results, arc_states):
+    """States that are slowest of all at some probe point for either output edge, in the order first found.
+
+    Ties keep the earlier state, so the pick does not depend on the order in which runs finished."""
+    chosen = []
+    points = list(dict.fromkeys(result.point for result in results))
+    for edge in ("rise", "fall"):
+        for point in points:
+            here = [result for result in results if result.point == point]
+            worst = max(here, key=lambda result: (getattr(result, edge).delay, -arc_states.index(result.state)))
+            if worst.state not in chosen:
+                chosen.append(worst.state)
+    return chosen
+
+
+def worst_tables(results_by_state, grid):
+    """Each entry of the six tables as the largest over the states run on the full grid."""
+    tables = {}
+    for kind, edge, figure in (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
+                               ("rise_transition", "rise", "transition"), ("fall_transition", "fall", "transition"),
+                               ("rise_power", "rise", "energy"), ("fall_power", "fall", "energy")):
+        rows = []
+        for slew in grid.slews:
+            row = []
+            for load in grid.loads:
+                values = [getattr(getattr(by_point[Point(slew, load)], edge), figure)
+                          for by_point in results_by_state.values()]
+                row.append(max(values))
+            rows.append(row)
+        tables[kind] = rows
+    return tables
+
+
+def spread(results, point, edge):
+    """(least, greatest, slowest state) of the delays of one edge over the states at one point."""
+    here = [result for result in results if result.point == point]
+    delays = [getattr(result, edge).delay for result in here]
+    worst = max(here, key=lambda result: getattr(result, edge).delay)
+    return min(delays), max(delays), worst.state
+
+
+@dataclass(frozen=True)
+class Job:
+    kind: str
+    corner: object
+    arc: object
+    runs: tuple
+    folder: Path
+    tag: str
+
+
+def result_dict(result):
+    return {"state": result.state, "slew": result.point.slew, "load": result.point.load,
+            "rise": asdict(result.rise), "fall": asdict(result.fall),
+            "static_low": result.static_low, "static_high": result.static_high}
+
+
+def characterise_cell(cell, netlist, lef_path, corners, waveform, folder, kit=None, ring_pin=None):
+    """Every figure of one cell at every corner; returns a dict that the Liberty writer and the report read."""
+    kit = kit or Kit()
+    folder = Path(folder)
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacteriseError(f"{cell.name}: extracted netlist missing: {netlist} (run signoff extract first)")
+    width, height = cell_size(lef_path)
+    arcs = runs.arcs(cell)
+    ring_pin = ring_pin or arcs[0].pin
+    began = time.monotonic()
+
+    kits, thresholds, grids, probes = {}, {}, {}, {}
+    for corner in corners:
+        kits[corner.name] = liberty.read_kit(kit_liberty(corner.name, kit))
+        thresholds[corner.name] = Thresholds.from_kit(kits[corner.name])
+        delay = kits[corner.name].template(DELAY_TEMPLATE)
+        kits[corner.name].template(POWER_TEMPLATE)
+        if len(delay.index) != 2:
+            raise CharacteriseError(f"{kits[corner.name].path}: {DELAY_TEMPLATE} is not a table of two indices")
+        probes[corner.name] = probe_points(*delay.index)
+        grids[corner.name] = delay
+
+    # side states at the probe points, and leakage, for every corner and input at once
+    jobs = []
+    for corner in corners:
+        for arc in arcs:
+            plan = tuple((state, point) for state in arc.states for point in probes[corner.name])
+            jobs.append(Job("probe", corner, arc, plan, folder / corner.name / f"probe_{arc.pin}", "P"))
+        jobs.append(Job("leakage", corner, None, tuple(runs.input_states(cell)), folder / corner.name / "leakage", "L"))
+    done = spice.map_runs(lambda job: run_job(cell, netlist, job, waveform, thresholds), jobs)
+    probe_seconds = time.monotonic() - began
+    found = {(job.corner.name, job.kind, job.arc.pin if job.arc else None): result for job, result in zip(jobs, done)}
+
+    # the ring's load: the next stage's input and its wire, from the typical corner
+    typical = setup.typical(corners)
+    ring_results = [r for r in found[(typical.name, "probe", ring_pin)] if r.point == COMPARISON]
+    ring_arc = next(arc for arc in arcs if arc.pin == ring_pin)
+    input_rise = max(input_capacitance(r, ring_arc, True) for r in ring_results)
+    input_fall = max(input_capacitance(r, ring_arc, False) for r in ring_results)
+    wire_um = width + height
+    wire = wire_capacitance(kit, wire_um)
+    ring_load = round((input_rise + input_fall) / 2 + wire, 6)
+
+    outcome = {"cell": cell.name, "area": round(width * height, 6), "width": width, "height": height,
+               "netlist": str(netlist), "waveform": [list(p) for p in zip(waveform.times, waveform.shares)],
+               "ring": {"pin": ring_pin, "input_rise": input_rise, "input_fall": input_fall, "wire_um": wire_um,
+                        "wire_layer": WIRE_LAYER, "wire": wire, "load": ring_load},
+               "comparison": asdict(COMPARISON), "corners": {}}
+    grid_jobs = []
+    for corner in corners:
+        delay = grids[corner.name]
+        grid = Grid(with_points(delay.index[0], [COMPARISON.slew]),
+                    with_points(delay.index[1], [COMPARISON.load, ring_load]))
+        entry = {"vdd": corner.vdd, "temp": corner.temp, "models": corner.models, "kit_liberty": str(kits[corner.name].path),
+                 "grid": {"slews": list(grid.slews), "loads": list(grid.loads)},
+                 "probes": [asdict(p) for p in probes[corner.name]], "arcs": {}}
+        for arc in arcs:
+            results = found[(corner.name, "probe", arc.pin)]
+            states = [runs.state_name(state) for state in arc.states]
+            chosen = slowest_states(results, states)
+            at_comparison = [r for r in results if r.point == COMPARISON]
+            entry["arcs"][arc.pin] = {
+                "positive": arc.positive, "states": states, "slowest": chosen,
+                "probe_results": [result_dict(r) for r in results],
+                "rise_capacitance": max(input_capacitance(r, arc, True) for r in at_comparison),
+                "fall_capacitance": max(input_capacitance(r, arc, False) for r in at_comparison),
+            }
+            for name in chosen:
+                state = arc.states[states.index(name)]
+                plan = tuple((state, point) for point in grid.points)
+                grid_jobs.append(Job("grid", corner, arc, plan,
+                                     folder / corner.name / f"grid_{arc.pin}_{states.index(name) + 1}", "G"))
+        entry["leakage"] = [{"state": runs.state_name(state), "power": power}
+                            for state, power in zip(runs.input_states(cell), found[(corner.name, "leakage", None)])]
+        outcome["corners"][corner.name] = entry
+        entry["_grid"] = grid
+
+    began_grid = time.monotonic()
+    done = spice.map_runs(lambda job: run_job(cell, netlist, job, waveform, thresholds), grid_jobs)
+    grid_seconds = time.monotonic() - began_grid
+    by_arc = {}
+    for job, results in zip(grid_jobs, done):
+        key = (job.corner.name, job.arc.pin)
+        by_arc.setdefault(key, {})[results[0].state] = {r.point: r for r in results}
+    for corner in corners:
+        entry = outcome["corners"][corner.name]
+        grid = entry.pop("_grid")
+        for arc in arcs:
+            entry["arcs"][arc.pin]["tables"] = worst_tables(by_arc[(corner.name, arc.pin)], grid)
+    outcome["seconds"] = {"probe_and_leakage": round(probe_seconds, 1), "grid": round(grid_seconds, 1),
+                          "total": round(time.monotonic() - began, 1), "cores": spice.cores(),
+                          "processes": len(jobs) + len(grid_jobs)}
+    return outcome
+
+
+def input_capacitance(result, arc, rising):
+    """pF of the input's own edge: the output edge that it causes carries it."""
+    output_rises = rising if arc.positive else not rising
+    return (result.rise if output_rises else result.fall).capacitance
+
+
+def run_job(cell, netlist, job, waveform, thresholds):
+    where = f"{cell.name} at {job.corner.name}"
+    limits = thresholds[job.corner.name]
+    if job.kind == "leakage":
+        where += ", leakage"
+        deck = runs.leakage_deck(cell, netlist, job.corner, job.runs)
+        text = runs.run_deck(deck, job.folder, job.tag, job.runs, where)
+        return runs.leakage_results(text, job.runs, job.corner, where)
+    where += f", arc {job.arc.pin} to {job.arc.output} ({job.kind})"
+    deck = runs.timing_deck(cell, netlist, job.corner, job.arc, job.runs, waveform, limits, tag=job.tag)
+    text = runs.run_deck(deck, job.folder, job.tag, job.runs, where)
+    return runs.timing_results(text, cell, job.arc, job.runs, job.corner, waveform, limits, where, job.tag)

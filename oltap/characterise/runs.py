@@ -1,0 +1,304 @@
+import itertools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import spice
+from ..cells import SUPPLIES, evaluate
+from . import CharacteriseError
+from .stimulus import duration, edge
+
+LEAD_NS = 0.05
+SETTLE_NS = 1.0
+SETTLE_NS_PER_PF = 80.0
+STEPS_PER_EDGE = 20
+CHECKED_STEPS_PER_EDGE = 10
+OUTPUT_TRANSITION_NS = 0.03
+OUTPUT_TRANSITION_NS_PER_PF = 6.0
+SETTLED_SHARE = 0.01
+STATIC_SHARE = 0.005
+STATIC_FLOOR_A = 1e-9
+RUN_TIMEOUT = 1800
+
+# what each timing run prints, in order, after its run number
+FIELDS = ("d_in_rise", "slew_in_rise", "t_in_rise", "q_rise", "q_in_rise", "i_before", "i_high", "i_high_early", "y_high",
+          "d_in_fall", "slew_in_fall", "t_in_fall", "q_fall", "q_in_fall", "i_after", "i_after_early", "y_after")
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float
+    load: float
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One input's arcs to the output, with its sensitising side states (dicts of the other inputs)."""
+    pin: str
+    output: str
+    positive: bool
+    states: tuple
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One output edge's figures: ns, pJ and pF."""
+    delay: float
+    transition: float
+    energy: float
+    capacitance: float
+
+
+@dataclass(frozen=True)
+class Result:
+    state: str
+    point: Point
+    rise: Edge
+    fall: Edge
+    static_low: float
+    static_high: float
+
+
+def state_name(state):
+    return " ".join(f"{pin}={value}" for pin, value in state.items()) or "none"
+
+
+def arcs(cell):
+    """Each input's arc, with every assignment of the other inputs under which the output follows it."""
+    found = []
+    for pin in cell.inputs:
+        others = [p for p in cell.inputs if p != pin]
+        states, senses = [], set()
+        for values in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, values))
+            low = evaluate(cell.function, {**state, pin: 0})
+            high = evaluate(cell.function, {**state, pin: 1})
+            if low != high:
+                states.append(state)
+                senses.add(high > low)
+        if not states:
+            raise CharacteriseError(f"{cell.name}: the output never depends on input {pin}")
+        if len(senses) != 1:
+            raise CharacteriseError(f"{cell.name}: input {pin} is not unate, which the characteriser does not handle")
+        found.append(Arc(pin, cell.output, senses.pop(), tuple(states)))
+    return found
+
+
+def settle_time(point, waveform, thresholds):
+    return SETTLE_NS + SETTLE_NS_PER_PF * point.load
+
+
+def max_step(point):
+    """The largest time step, from a lower bound of the output transition.
+
+    The input edge needs no bound of its own: its corners are breakpoints of the PWL source, and
+    the step control follows the internal node. Each run's output transition is checked against it."""
+    return (OUTPUT_TRANSITION_NS + OUTPUT_TRANSITION_NS_PER_PF * point.load) / STEPS_PER_EDGE
+
+
+def preamble(title, cell, netlist, corner):
+    return [f"* {title}", f".lib cornerMOSlv.lib {corner.models}", f".include {Path(netlist).resolve()}",
+            f".param vdd={corner.vdd:g}", f".temp {corner.temp:g}", "", "vvdd VDD 0 {vdd}", "vvss VSS 0 0"]
+
+
+def input_pwl(waveform, thresholds, point, vdd, t0, tf):
+    """The input's rising edge at t0 and falling edge at tf, as PWL pairs in seconds and volts."""
+    pairs = [(0.0, 0.0)]
+    pairs += [(t0 + t, s) for t, s in edge(waveform, point.slew, thresholds, True)]
+    pairs += [(tf + t, s) for t, s in edge(waveform, point.slew, thresholds, False)]
+    return " ".join(f"{t * 1e-9:.9e} {share * vdd:.6g}" for t, share in pairs)
+
+
+def timing_deck(cell, netlist, corner, arc, runs, waveform, thresholds, tag="R"):
+    """One deck that runs every (state, point) of `runs` in turn: the input rises, settles, falls and settles.
+
+    The kit's models are read once, and each run alters the sources and the load in place, because a
+    reset after alterparam reads them again and takes about a second."""
+    vdd = corner.vdd
+    pin, out = arc.pin, arc.output
+    others = [p for p in cell.inputs if p != pin]
+    lines = preamble(f"oltap characterise {cell.name} {pin} at {corner.name}", cell, netlist, corner)
+    lines += [f"vin {pin} 0 pwl(0 0 1n 0)"]
+    lines += [f"v{p.lower()} {p} 0 dc 0" for p in others]
+    lines += [f"xdut {' '.join(cell.ports)} {cell.name}", f"cload {out} 0 1f", "", ".control"]
+
+    out_rise = "rise" if arc.positive else "fall"
+    out_fall = "fall" if arc.positive else "rise"
+    in_mid_rise, in_mid_fall = thresholds.input_rise * vdd, thresholds.input_fall * vdd
+    out_mid = {"rise": thresholds.output_rise * vdd, "fall": thresholds.output_fall * vdd}
+    slew_points = {"rise": (thresholds.lower_rise * vdd, thresholds.upper_rise * vdd),
+                   "fall": (thresholds.upper_fall * vdd, thresholds.lower_fall * vdd)}
+    for number, (state, point) in enumerate(runs, 1):
+        settle = settle_time(point, waveform, thresholds)
+        length = duration(waveform, point.slew, thresholds)
+        t0 = LEAD_NS
+        tf = t0 + length + settle
+        end = tf + length + settle
+        step = max_step(point)
+        lines += [f"echo \"{tag}RUN {number}\"", f"alter @vin[pwl] = [ {input_pwl(waveform, thresholds, point, vdd, t0, tf)} ]",
+                  f"alter @cload[capacitance] = {point.load:.6g}p"]
+        lines += [f"alter v{p.lower()} dc = {vdd * state[p]:g}" for p in others]
+        lines += [f"tran {step:.4g}n {end + LEAD_NS:.6g}n 0 {step:.4g}n"]
+        for label, begin, stop, in_edge, in_mid, out_edge in (
+                ("r", t0, tf, "rise", in_mid_rise, out_rise), ("f", tf, end, "fall", in_mid_fall, out_fall)):
+            first, second = slew_points[out_edge]
+            lines += [
+                f"meas tran tin{label} when v({pin})={in_mid:.6g} {in_edge}=1",
+                f"meas tran tout{label} when v({out})={out_mid[out_edge]:.6g} {out_edge}=1",
+                f"meas tran ta{label} when v({out})={first:.6g} {out_edge}=1",
+                f"meas tran tb{label} when v({out})={second:.6g} {out_edge}=1",
+                f"meas tran q{label} integ i(vvdd) from={begin:.6g}n to={stop:.6g}n",
+                f"meas tran qin{label} integ i(vin) from={begin:.6g}n to={stop:.6g}n",
+                f"meas tran k{label} find i(vvdd) at={stop:.6g}n",
+                f"meas tran j{label} find i(vvdd) at={stop - settle / 4:.6g}n",
+                f"meas tran y{label} find v({out}) at={stop:.6g}n",
+                f"let d{label} = tout{label} - tin{label}",
+                f"let s{label} = tb{label} - ta{label}",
+                f"let c{label} = tin{label} - {begin:.6g}e-9",
+            ]
+        lines += [f"meas tran i0 find i(vvdd) at={t0:.6g}n",
+                  f"echo \"{tag} {number} $&dr $&sr $&cr $&qr $&qinr $&i0 $&kr $&jr $&yr "
+                  f"$&df $&sf $&cf $&qf $&qinf $&kf $&jf $&yf\""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_rows(text, tag, count, width, where):
+    """The `tag number v1 v2 ...` lines, each once and in order; anything short or garbled raises."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        if len(fields) != width + 2 or not fields[1].isdigit():
+            raise CharacteriseError(f"{where}: garbled result line {line.strip()!r}")
+        if int(fields[1]) != len(rows) + 1:
+            raise CharacteriseError(f"{where}: result {fields[1]} out of order")
+        if not all(re.fullmatch(NUMBER, value) for value in fields[2:]):
+            raise CharacteriseError(f"{where}: result line {fields[1]} holds a value that is not a number: {line.strip()!r}")
+        rows.append([float(value) for value in fields[2:]])
+    if len(rows) != count:
+        raise CharacteriseError(f"{where}: {len(rows)} of {count} results printed")
+    return rows
+
+
+def failed_run(text, tag):
+    """The first run that printed no whole result line, or else the last that started.
+
+    ngspice goes on after a failed measure and prints its error lines at the end, so the last run
+    that started is not always the one that failed."""
+    started = [int(n) for n in re.findall(rf"^{tag}RUN (\d+)$", text, re.MULTILINE)]
+    whole = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0] == tag and fields[1].isdigit() and all(re.fullmatch(NUMBER, f) for f in fields[2:]):
+            whole.add(int(fields[1]))
+    for number in started:
+        if number not in whole:
+            return number
+    return started[-1] if started else 1
+
+
+def edge_figures(values, prefix, vdd, load, charges_load, begin, stop, static_before, static_after):
+    """Delay, transition, energy and input capacitance of one input edge from the printed values."""
+    delay, transition, crossing, charge, input_charge = (values[f"{k}_{prefix}"] for k in ("d_in", "slew_in", "t_in", "q", "q_in"))
+    drawn = -charge
+    static = static_before * crossing + static_after * (stop - begin - crossing)
+    energy = vdd * (drawn - static) - (load * vdd * vdd if charges_load else 0.0)
+    capacitance = abs(input_charge) / vdd
+    return delay, transition, energy, capacitance, input_charge
+
+
+def timing_results(text, cell, arc, runs, corner, waveform, thresholds, where, tag="R"):
+    """Results of a timing deck's runs; a run that is unsettled, negative or of the wrong sign raises."""
+    rows = read_rows(text, tag, len(runs), len(FIELDS), where)
+    vdd = corner.vdd
+    results = []
+    for (state, point), row in zip(runs, rows):
+        here = f"{where}, state {state_name(state)}, slew {point.slew:g} ns, load {point.load:g} pF"
+        values = dict(zip(FIELDS, row))
+        settle = settle_time(point, waveform, thresholds)
+        length = duration(waveform, point.slew, thresholds)
+        window = (length + settle) * 1e-9
+        before, high, after = (-values[k] for k in ("i_before", "i_high", "i_after"))
+        for label, late, early in (("rising input", values["i_high"], values["i_high_early"]),
+                                   ("falling input", values["i_after"], values["i_after_early"])):
+            if abs(late - early) > STATIC_SHARE * abs(late) + STATIC_FLOOR_A:
+                raise CharacteriseError(f"{here}: the supply current has not settled after the {label}")
+        high_level = vdd if arc.positive else 0.0
+        low_level = vdd - high_level
+        for label, level, wanted in (("rising input", values["y_high"], high_level), ("falling input", values["y_after"], low_level)):
+            if abs(level - wanted) > SETTLED_SHARE * vdd:
+                raise CharacteriseError(f"{here}: the output is at {level:.4g} V, not settled, after the {label}")
+        rise_in = edge_figures(values, "rise", vdd, point.load * 1e-12, arc.positive, 0, window, before, high)
+        fall_in = edge_figures(values, "fall", vdd, point.load * 1e-12, not arc.positive, 0, window, high, after)
+        for label, figures in (("rising input", rise_in), ("falling input", fall_in)):
+            delay, transition = figures[0], figures[1]
+            if transition <= 0:
+                raise CharacteriseError(f"{here}: the output transition after the {label} is not positive")
+            if max_step(point) * 1e-9 > transition / CHECKED_STEPS_PER_EDGE:
+                raise CharacteriseError(f"{here}: the output transition after the {label} is {transition * 1e12:.3g} ps, "
+                                        f"shorter than {CHECKED_STEPS_PER_EDGE} time steps of {max_step(point) * 1e3:.3g} ps")
+        if rise_in[4] >= 0 or fall_in[4] <= 0:
+            raise CharacteriseError(f"{here}: the input source's charge has the wrong sign or is zero")
+        by_output = {}
+        for figures, output_rises in ((rise_in, arc.positive), (fall_in, not arc.positive)):
+            delay, transition, energy, capacitance, _ = figures
+            by_output["rise" if output_rises else "fall"] = Edge(delay * 1e9, transition * 1e9 / thresholds.derate,
+                                                                 energy * 1e12, capacitance * 1e12)
+        results.append(Result(state_name(state), point, by_output["rise"], by_output["fall"],
+                              static_low=min(before, high), static_high=max(before, high)))
+    return results
+
+
+def describe(item):
+    if isinstance(item, tuple):
+        state, point = item
+        return f"state {state_name(state)}, slew {point.slew:g} ns, load {point.load:g} pF"
+    return f"state {state_name(item)}"
+
+
+def run_deck(deck, folder, tag, plan, where, timeout=RUN_TIMEOUT):
+    """ngspice on the deck; a failure names the run (state and point) that was going."""
+    try:
+        return spice.run(deck, folder, timeout=timeout)
+    except spice.SpiceError as error:
+        path = Path(folder) / spice.OUTPUT
+        text = path.read_text() if path.exists() else ""
+        number = failed_run(text, tag)
+        item = f", {describe(plan[number - 1])}" if 0 < number <= len(plan) else ""
+        raise CharacteriseError(f"{where}{item}: run {number} of {len(plan)} failed: {error}") from None
+
+
+def leakage_deck(cell, netlist, corner, states):
+    lines = preamble(f"oltap characterise {cell.name} leakage at {corner.name}", cell, netlist, corner)
+    lines += [f"v{p.lower()} {p} 0 dc 0" for p in cell.inputs]
+    lines += [f"xdut {' '.join(cell.ports)} {cell.name}", "", ".control"]
+    for number, state in enumerate(states, 1):
+        lines += [f"echo \"LRUN {number}\""]
+        lines += [f"alter v{p.lower()} dc = {corner.vdd * state[p]:g}" for p in cell.inputs]
+        lines += ["op", "let leak = -i(vvdd)", f"echo \"L {number} $&leak\""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def input_states(cell):
+    return [dict(zip(cell.inputs, values)) for values in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+def leakage_results(text, states, corner, where):
+    """Static power in W of every input state."""
+    rows = read_rows(text, "L", len(states), 1, where)
+    powers = []
+    for state, (current,) in zip(states, rows):
+        if current < 0:
+            raise CharacteriseError(f"{where}, state {state_name(state)}: the supply delivers {current:g} A, less than zero")
+        powers.append(current * corner.vdd)
+    return powers
+
+
+def supplies():
+    return SUPPLIES

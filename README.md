@@ -9,11 +9,13 @@ On a fresh machine, from a clone of this repository:
     make
     make check
 
-`make` sets up the project's Python environment in build/venv (installing python3-venv with apt-get where the system's Python lacks it, then the package and its dependencies with pip), draws every cell of the cell table and extracts the layouts. `make check` does the same, then runs the tests and the sign-off run.
+`make` sets up the project's Python environment in build/venv (installing python3-venv with apt-get where the system's Python lacks it, then the package and its dependencies with pip), draws every cell of the cell table, extracts the layouts with `signoff extract` and characterises the logic cells. `make check` does the same, then runs the tests and the sign-off run.
 
 `oltap draw` (run by `make` as `build/venv/bin/python -m oltap draw`) writes every view into a fresh folder and moves them into build/ only when every cell has been drawn, so a failed draw leaves the previous views as they were. A bad row of the cell table stops it with one line that names the file, the row and the field, and `--debug` adds the traceback. `oltap draw CELL ...` redraws the named cells alone and leaves the other cells' views in place.
 
 The project needs these tools of the machine image on PATH: ngspice, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout and `signoff`, the machine's sign-off command, and the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2. `make` stops with a message naming any that is missing.
+
+`oltap characterise` (run by `make` after the extraction) simulates every logic cell's extracted netlist in ngspice at both corners of the specification and writes build/lib/oltap_typ_1p20V_25C.lib, build/lib/oltap_slow_1p08V_125C.lib and the Verilog models with their specify delays in build/verilog. It reads the input edge from [models] waveform in signoff/oltap.toml, which `oltap waveform` prints from the cell's own output edge. The method and the figures are in doc/characterisation.md, written by `oltap chardoc` after `oltap ringstudy` and a sign-off run.
 
 ## Sign-off
 
@@ -34,8 +36,8 @@ The threshold gate is tapless, so a row needs an olt_tap (or a kit tap) at most 
 | Path | Holds |
 |---|---|
 | cells.toml | the cell table: each cell's function and structure |
-| oltap/ | the generator: kit reader, row template, device primitives, layout, schematic, LEF and Verilog writers, DC report |
-| cdl, lef, verilog | committed views, written by `oltap draw`; `make views` copies freshly built views over them |
+| oltap/ | the generator: kit reader, row template, device primitives, layout, schematic, LEF and Verilog writers, DC report, and under oltap/characterise the characteriser |
+| cdl, lef, verilog, lib | committed views: CDL and LEF from `oltap draw`, Verilog and Liberty from `oltap characterise`; `make views` copies freshly built views over them |
 | benches/ | SPICE decks of the specification rows, and under benches/studies the decks and runners of studies of parts not built yet |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the plan, the design review and the reports |

@@ -135,12 +135,12 @@ A threshold gate is one row of NMOS and one row of PMOS with shared diffusion. T
 
 ## Characterisation
 
-oltap characterise reads the netlists that `signoff extract` writes and never the schematic. Liberty uses the kit's units and thresholds (delay at 50 %, slew 20 to 80 %) and the kit's 7 by 7 index of input slew and output load, so that any table can be compared with a kit cell point by point.
+oltap characterise reads the netlists that `signoff extract` writes and never the schematic. Liberty uses the kit's units and thresholds (delay at 50 %, slew 20 to 80 %) and the kit's 7 by 7 index of input slew and output load, so that any table can be compared with a kit cell point by point. The slew index adds 50 ps and the load index adds 5 fF, so that the kit comparison point is a table entry, and the Verilog models' specify delays are the typical Liberty's entries at that point.
 
 - Combinational arcs have no `when`, and each table entry is the slowest side state at that point. All side states are simulated at the four corners and the centre of the grid. The full grid is then run for the slowest state found there (for each such state where they differ, taking the larger value), and the spread between states is recorded in the datasheet.
-- Inputs are driven by one normalised gate-output waveform, the same one that signoff's [models] waveform is given, because a threshold gate's delay depends on the tail of its input edge and a straight ramp misses a ring's stage delay by about 7 %.
-- The load index is the kit's, with points added at the loads that the ring stages present.
-- Internal energy excludes the static current of the settled input states, which is in leakage_power. leakage_power is given for every input state. The exact convention is fixed by comparing one arc with signoff's own figure and with a hand calculation on a T = 5 gate, whose two static currents differ by five orders of magnitude.
+- Inputs are driven by one normalised gate-output waveform, the same one that signoff's [models] waveform is given, because a threshold gate's delay depends on the tail of its input edge. The first review found a straight ramp 7 % off a schematic ring's stage delay. On a ring of ten extracted olt_tg3of5_1 and a kit inverter at typ_1p20V_25C, Liberty from the normalised waveform is 1.6 % slower than the ring and Liberty from a ramp 1.9 % faster, so the normalised waveform is kept.
+- The load index is the kit's, with points added at the loads that the ring stages present (the next stage's input capacitance and, until the ring rows are routed, a wire estimate from the technology LEF).
+- Internal energy excludes the static current of the settled input states, which is in leakage_power. leakage_power is given for every input state, and cell_leakage_power is their mean. The static current of the state before an edge is taken up to the input's 50 % crossing and that of the state after it from then on, and each Liberty header says so. One arc of olt_tg3of5_1 is compared with signoff's own figure and with a hand calculation from small-signal figures of W and Y. The same comparison on olt_tg5of5_1, whose two static currents differ by five orders of magnitude, comes when that gate is drawn.
 - olt_pdly4_1 has one A-to-X arc for each select code, with `when` and `sdf_cond`.
 - olt_dff_1 has clock-to-Q, setup and hold on D (bisection on a 10 % push-out of clock-to-Q, a fixed number of steps), and minimum pulse widths on CLK.
 - Pin capacitance is charge over swing.
