@@ -343,7 +343,7 @@ The changes made after the review above (the flip-flop ring's clock and start, t
      - Once a cell's Verilog comes from the characteriser, a draw that replaces build/verilog whole would drop it.
      - minor
      - The draw no longer writes or replaces build/verilog for a cell with Liberty.
-     - step 2, pending as ``plan:view:verilog_specify``
+     - ``oltap draw`` writes no Verilog and ``oltap characterise`` writes every logic cell's model (tests/test_draw.py checks the folders a draw writes)
    * - F14
      - The LEF writer stops on an input that reaches no gate, and a flip-flop whose D enters a transmission gate reaches diffusion only.
      - minor
@@ -371,3 +371,88 @@ The changes made after the review above (the flip-flop ring's clock and start, t
      - the closing note of each landing
 
 The second reviewer found no fault in the start pulse's timing against the first answering pulse, the tied-input uses of olt_tg3of5_1, the divider's toggle stages, the filler's use of a cell in DONT_USE_CELLS, the CORNERS variable across the flow's steps, the signed margin and the weighted pattern sets, the intersection of the two corners' sizing ranges, and the LEF's antenna form.
+
+Review of the characterisation
+------------------------------
+
+A fresh reviewer read the characteriser's requirements, the first plan and the changed Characterisation section, and ran short ngspice experiments on stand-in 3-of-5 and 5-of-5 gates built from the kit's models with straight ramps at typ_1p20V_25C. The project's netlists, code and ring study were not read, so the reviewer's figures show mechanisms, not the drawn cell's numbers. The reviewer found no fault in the added index points, the kit's thresholds and templates read by name at both corners, cell_leakage_power as the mean of the states, the split at the input's crossing for edges that switch Y, and the ring point taken from the sensitising state's input capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The energy convention is fixed on olt_tg3of5_1 alone, whose two static currents are nearly equal, so the comparison cannot tell one split point from another. On a stand-in 5-of-5 gate, moving the split from the input's to the output's 50 % crossing changed rise plus fall from 3.7 to 30.8 fJ.
+     - serious
+     - The convention stands as written and each Liberty header states it. The decisive comparison needs a T = 5 gate.
+     - step 7, pending as ``plan:check:energy_convention``
+   * - G2
+     - The hand calculation has no static term over the switching window, which on the stand-in was 17.7 fJ against 11.2 fJ for W and Y.
+     - serious
+     - The hand calculation takes the static current's deviation from the convention's step through the share of W's charging current that the supply gives (gp over gw in each state). The step itself cancels over rise plus fall. What it leaves out (the sense inverter's crossing current, the input's coupling into W) is stated beside it.
+     - tests/test_energy.py and the characterisation report, section Energy (hand figure 1.30 times the Liberty's)
+   * - G3
+     - The section does not say whether the ring study's ring carries the wire estimate that the index point includes. 5 um of Metal2 is about 4.8 % of a stage.
+     - serious
+     - It does: every stage output carries the estimate, and Liberty is read at each gate's own load. The section now says so.
+     - the characterisation report, section Ring study, and tests/test_ringstudy.py
+   * - G4
+     - The side-state screening at the four corners and the centre does not include the kit comparison point, and the centre of the enlarged grid is undefined.
+     - serious
+     - The screening runs at the kit comparison point too, and the centre is that of the kit's 7 by 7 grid. The plan now says so. The spread is in the characterisation report.
+     - the characterisation report, section Side-state spread, and tests/test_characterise.py
+   * - G5
+     - The ring study's two errors (+1.6 % and -1.9 %) cannot decide the waveform by which is closer.
+     - minor
+     - The normalised waveform is kept because signoff simulates with the same waveform. The plan now gives that reason.
+     - the plan, section Characterisation
+   * - G6
+     - How the kit inverter's stage is separated from the ten gates is not said.
+     - minor
+     - The inverter's delays are measured in the same transient and taken out of the period, and Liberty is summed gate by gate, the tenth at the inverter's pin capacitance.
+     - tests/test_ringstudy.py
+   * - G7
+     - A ramp of 50 ps can be 0 to 100 % or 20 to 80 %.
+     - minor
+     - Every edge, the ramp included, is stretched so that its 20 to 80 % time is the slew.
+     - tests/test_characterise.py (the scaled edge of both waveforms)
+   * - G8
+     - The figures name no run.
+     - minor
+     - The plan names ``oltap ringstudy`` and the report section.
+     - the plan, section Characterisation
+   * - G9
+     - The terms of the comparison with signoff's figure are not given.
+     - minor
+     - The characterisation report gives the arc, the point, rise plus fall and the factor of 1.35. signoff's definition serves this gate, so no 'tool:' row stands.
+     - the characterisation report, section Energy
+   * - G10
+     - Which side state gives an internal_power entry is not said.
+     - minor
+     - Every table entry, internal_power included, is the largest value over the states run on the full grid. The plan now says so.
+     - tests/test_characterise.py (worst_tables)
+   * - G11
+     - Input edges that do not switch Y are not characterised, and their energy under the convention is negative on the stand-in (-4.1 to 0 fJ).
+     - minor
+     - Listed as not met.
+     - pending as ``plan:view:input_power``
+   * - G12
+     - Under ``timescale 1ns/10ps`` a simulator rounds a specify delay to 10 ps.
+     - minor
+     - The models use ``timescale 1ns / 1ps``.
+     - tests/test_characterise.py (each specify delay equals its table entry)
+   * - G13
+     - The wire estimate has no stated layer or length.
+     - minor
+     - Metal2, one cell width and one row height, at the technology LEF's area and edge capacitance. The ring rows replace it with the routed wire.
+     - step 9, pending as ``plan:review:R10``
+   * - G14
+     - The budget still planned for the kit's 7 by 7 grid.
+     - minor
+     - The Budgets section gives the measured 8 by 9 grid: 75 s on eight cores and 210 s on two for olt_tg3of5_1.
+     - the characterisation report, section Wall time

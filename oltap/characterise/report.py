@@ -247,6 +247,8 @@ def ring_section(build):
 def time_section(outcome, args):
     seconds = outcome["seconds"]
     out = ["## Wall time", "",
+           "The first row is the run whose record this report reads. The other rows are runs measured on the same "
+           "machine and given to `oltap chardoc` with --timing.", "",
            "| Run | Cores | Wall time (s) |", "|---|---|---|",
            f"| `oltap characterise`, {seconds['processes']} ngspice processes | {seconds['cores']} | {seconds['total']:.0f} |"]
     for item in args.timing or []:

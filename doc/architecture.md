@@ -137,9 +137,9 @@ A threshold gate is one row of NMOS and one row of PMOS with shared diffusion. T
 
 oltap characterise reads the netlists that `signoff extract` writes and never the schematic. Liberty uses the kit's units and thresholds (delay at 50 %, slew 20 to 80 %) and the kit's 7 by 7 index of input slew and output load, so that any table can be compared with a kit cell point by point. The slew index adds 50 ps and the load index adds 5 fF, so that the kit comparison point is a table entry, and the Verilog models' specify delays are the typical Liberty's entries at that point.
 
-- Combinational arcs have no `when`, and each table entry is the slowest side state at that point. All side states are simulated at the four corners and the centre of the grid. The full grid is then run for the slowest state found there (for each such state where they differ, taking the larger value), and the spread between states is recorded in the datasheet.
-- Inputs are driven by one normalised gate-output waveform, the same one that signoff's [models] waveform is given, because a threshold gate's delay depends on the tail of its input edge. The first review found a straight ramp 7 % off a schematic ring's stage delay. On a ring of ten extracted olt_tg3of5_1 and a kit inverter at typ_1p20V_25C, Liberty from the normalised waveform is 1.6 % slower than the ring and Liberty from a ramp 1.9 % faster, so the normalised waveform is kept.
-- The load index is the kit's, with points added at the loads that the ring stages present (the next stage's input capacitance and, until the ring rows are routed, a wire estimate from the technology LEF).
+- Combinational arcs have no `when`, and each table entry is the slowest side state at that point. All side states are simulated at the four corners and the centre of the kit's 7 by 7 grid and at the kit comparison point. The full grid is then run for every state that is the slowest at one of these points for either edge, and every table entry, internal_power included, is the largest value over those states. The spread between states at the kit comparison point is recorded in the characterisation report.
+- Inputs are driven by one normalised gate-output waveform, the same one that signoff's [models] waveform is given, because a threshold gate's delay depends on the tail of its input edge. The first review found a straight ramp 7 % off a schematic ring's stage delay. On a ring of ten extracted olt_tg3of5_1, each output carrying the wire estimate below, and a kit inverter at typ_1p20V_25C (`oltap ringstudy`, characterisation report, section Ring study), Liberty summed gate by gate at each gate's measured slews and own load is 1.6 % slower than the ring's stage delay, with the inverter's measured delays taken out of the period, and Liberty from a ramp whose 20 to 80 % time is the slew is 1.9 % faster. The two differ by less than the study resolves, so the normalised waveform is kept because signoff's arcs check simulates with the same waveform.
+- The load index is the kit's, with points added at the loads that the ring stages present (the next stage's input capacitance and, until the ring rows are routed, a Metal2 wire of one cell width and one row height at the technology LEF's area and edge capacitance, about 0.7 fF).
 - Internal energy excludes the static current of the settled input states, which is in leakage_power. leakage_power is given for every input state, and cell_leakage_power is their mean. The static current of the state before an edge is taken up to the input's 50 % crossing and that of the state after it from then on, and each Liberty header says so. One arc of olt_tg3of5_1 is compared with signoff's own figure and with a hand calculation from small-signal figures of W and Y. The same comparison on olt_tg5of5_1, whose two static currents differ by five orders of magnitude, comes when that gate is drawn.
 - olt_pdly4_1 has one A-to-X arc for each select code, with `when` and `sdf_cond`.
 - olt_dff_1 has clock-to-Q, setup and hold on D (bisection on a 10 % push-out of clock-to-Q, a fixed number of steps), and minimum pulse widths on CLK.
@@ -238,7 +238,7 @@ GDS, extraction output, DEF, SPEF, waveforms and logs are never committed.
 | Budget | Limit | Planned |
 |---|---|---|
 | CI run | 60 minutes on the project's machine, which may have 2 cores | about 25 CPU minutes of characterisation, 3 to 9 minutes of block, about 10 minutes of signoff on the cells and about 15 on the die; recorded at every landing on the machine that ran it |
-| Characterisation | about 6,100 transients at 0.13 to 0.24 s each on schematic netlists | measured on extracted netlists at step 2 |
+| Characterisation | about 6,100 transients at 0.13 to 0.24 s each on schematic netlists | olt_tg3of5_1 on the 8 by 9 grid: 35 ngspice processes, 75 s on eight cores and 210 s on two (step 2, characterisation report); input edges that do not switch the output are not characterised yet |
 | Other steps | within the CI run | the installs, pytest, the sizing study, the mismatch gap benches (20 operating points and one sweep in each of 30 samples for a 3-of-5 gate) and the antenna deck, the die's own flow run, the ring transients and the antenna deck runs, each recorded at every landing on the machine that ran it |
 | Arc accuracy | 5 % or 2 ps, as signoff judges | characterise the same extracted netlist signoff simulates, with the same input waveform |
 | Rebuilt views | 1 % or 0.5 ps | deterministic ngspice runs, fixed seeds |
