@@ -4,7 +4,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, schematic
+from . import schematic
 from .cells import WIRED_NODE, Cell, read_cells
 from .spice import CORNERS, SpiceError, map_runs, parse, run, workers
 

@@ -1,4 +1,5 @@
 import copy
+import re
 import tomllib
 from pathlib import Path
 
@@ -52,15 +53,30 @@ def read_lef_site(kit, name):
     raise KitError(f"cell LEF {lef} defines no SITE {name}")
 
 
-def read_lef_pitch(kit, layer):
-    lef = kit.root / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+
+def read_lef_layer(kit, layer, keys):
+    """Numbers of one LAYER block of the technology LEF, by key (a key may be two words)."""
+    lef = kit.root / TECH_LEF
     if not lef.is_file():
         raise KitError(f"technology LEF missing: {lef}")
-    words = lef.read_text().split()
-    for i, word in enumerate(words):
-        if word == "LAYER" and words[i + 1] == layer and "PITCH" in words[i:i + 30]:
-            return float(words[words.index("PITCH", i) + 1])
-    raise KitError(f"technology LEF {lef} gives no PITCH for layer {layer}")
+    block = re.search(rf"^\s*LAYER\s+{re.escape(layer)}\s*$(.*?)^\s*END\s+{re.escape(layer)}\s*$", lef.read_text(),
+                      re.MULTILINE | re.DOTALL)
+    if not block:
+        raise KitError(f"technology LEF {lef} has no LAYER {layer}")
+    found = {}
+    for key in keys:
+        pattern = r"\s+".join(re.escape(word) for word in key.split())
+        match = re.search(rf"^\s*{pattern}\s+([-+0-9.eE]+)\s*;", block.group(1), re.MULTILINE)
+        if not match:
+            raise KitError(f"technology LEF {lef} gives no {key} for layer {layer}")
+        found[key] = float(match.group(1))
+    return found
+
+
+def read_lef_pitch(kit, layer):
+    return read_lef_layer(kit, layer, ["PITCH"])["PITCH"]
 
 
 class Template:

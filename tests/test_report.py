@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from oltap.characterise import CharacteriseError, report
+from oltap.characterise import CharacteriseError, liberty, report
 from oltap.characterise.liberty import Table
 
 ITEM = ("rise_power plus fall_power from C, when 1, is 4.845 fJ at slew 18.6 ps, load 1 fF; in ngspice the "
@@ -28,10 +28,10 @@ def test_a_garbled_signoff_energy_item_fails():
 
 def test_entry_takes_the_grid_point_and_refuses_a_point_off_the_grid():
     table = Table("t", (0.0186, 0.05), (0.001, 0.005), ((1.0, 2.0), (3.0, 4.0)))
-    assert report.entry(table, 18.6 / 1000, 0.005, "t") == 2.0
-    assert report.entry(table, 0.05, 1 / 1000, "t") == 3.0
+    assert liberty.entry(table, 18.6 / 1000, 0.005, "t") == 2.0
+    assert liberty.entry(table, 0.05, 1 / 1000, "t") == 3.0
     with pytest.raises(CharacteriseError, match="not a grid point"):
-        report.entry(table, 0.04, 0.005, "t")
+        liberty.entry(table, 0.04, 0.005, "t")
 
 
 def test_a_ring_study_without_its_fields_fails(tmp_path):

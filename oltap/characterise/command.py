@@ -38,11 +38,9 @@ def logic_cells(cells, names, table):
 def comparison_entry(table, where):
     """The table's entry at the kit comparison point, which must be a grid point."""
     try:
-        row = table.index_1.index(COMPARISON.slew)
-        column = table.index_2.index(COMPARISON.load)
-    except ValueError:
+        return liberty.entry(table, COMPARISON.slew, COMPARISON.load, where)
+    except liberty.LibertyError:
         raise CharacteriseError(f"{where}: the kit comparison point is not in the table's index") from None
-    return table.values[row][column]
 
 
 def specify_delays(cell, parsed, where):

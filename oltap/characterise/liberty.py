@@ -680,6 +680,18 @@ def axis_position(axis, value):
     return low, (value - axis[low]) / (axis[low + 1] - axis[low])
 
 
+def entry(table, x1, x2, where):
+    """The table's value at a grid point, each index matched to a part in a million."""
+    def position(axis, value):
+        found = [i for i, x in enumerate(axis) if abs(x - value) <= 1e-6 * abs(value)]
+        return found[0] if found else None
+
+    row, column = position(table.index_1, x1), position(table.index_2, x2)
+    if row is None or column is None:
+        raise LibertyError(f"{where}: ({x1:g}, {x2:g}) is not a grid point of the table's index")
+    return table.values[row][column]
+
+
 def interpolate(table, x1, x2):
     """Bilinear in the table's grid, as OpenSTA looks up a table, and linear from the last two points outside it."""
     row, share_1 = axis_position(table.index_1, x1)

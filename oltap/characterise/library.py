@@ -1,23 +1,21 @@
-import json
 import re
 import time
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from .. import spice
 from ..kit import Kit
+from ..template import read_lef_layer
 from . import CharacteriseError, liberty, runs, setup
 from .runs import Point
 from .stimulus import Thresholds
 
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
-TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 COMPARISON = Point(0.05, 0.005)
 WIRE_LAYER = "Metal2"
 LIBRARY = "oltap_{corner}"
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
 @dataclass
@@ -28,21 +26,6 @@ class Grid:
     @property
     def points(self):
         return [Point(s, c) for s in self.slews for c in self.loads]
-
-
-@dataclass
-class CornerRun:
-    corner: str
-    vdd: float
-    thresholds: dict
-    grid: dict
-    probes: list
-    probe_results: dict = field(default_factory=dict)
-    slowest: dict = field(default_factory=dict)
-    tables: dict = field(default_factory=dict)
-    capacitance: dict = field(default_factory=dict)
-    leakage: list = field(default_factory=list)
-    seconds: dict = field(default_factory=dict)
 
 
 def kit_liberty(corner_name, kit=None):
@@ -62,27 +45,9 @@ def probe_points(slews, loads):
     return [*corners, centre, COMPARISON]
 
 
-def lef_layer_values(path, layer, keys):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"technology LEF missing: {path}")
-    text = path.read_text()
-    block = re.search(rf"^\s*LAYER\s+{layer}\s*$(.*?)^\s*END\s+{layer}\s*$", text, re.MULTILINE | re.DOTALL)
-    if not block:
-        raise CharacteriseError(f"technology LEF {path} has no LAYER {layer}")
-    found = {}
-    for key in keys:
-        pattern = r"\s+".join(re.escape(word) for word in key.split())
-        match = re.search(rf"^\s*{pattern}\s+([-+0-9.eE]+)\s*;", block.group(1), re.MULTILINE)
-        if not match:
-            raise CharacteriseError(f"technology LEF {path} LAYER {layer} has no {key}")
-        found[key] = float(match.group(1))
-    return found
-
-
 def wire_capacitance(kit, length_um):
     """pF of a minimum-width wire on WIRE_LAYER, from the technology LEF's area and edge capacitance."""
-    values = lef_layer_values(kit.root / TECH_LEF, WIRE_LAYER, ("WIDTH", "CAPACITANCE CPERSQDIST", "EDGECAPACITANCE"))
+    values = read_lef_layer(kit, WIRE_LAYER, ("WIDTH", "CAPACITANCE CPERSQDIST", "EDGECAPACITANCE"))
     return length_um * (values["WIDTH"] * values["CAPACITANCE CPERSQDIST"] + 2 * values["EDGECAPACITANCE"])
 
 
@@ -220,6 +185,8 @@ def characterise_cell(cell, netlist, lef_path, corners, waveform, folder, kit=No
                 "probe_results": [result_dict(r) for r in results],
                 "rise_capacitance": max(input_capacitance(r, arc, True) for r in at_comparison),
                 "fall_capacitance": max(input_capacitance(r, arc, False) for r in at_comparison),
+                "spread": {edge: dict(zip(("fastest", "slowest", "state"), spread(results, COMPARISON, edge)))
+                           for edge in ("rise", "fall")},
             }
             for name in chosen:
                 state = arc.states[states.index(name)]

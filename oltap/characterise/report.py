@@ -2,7 +2,6 @@ import json
 import re
 from pathlib import Path
 
-from .. import ROOT
 from ..cells import read_cells
 from . import CharacteriseError, energy, liberty
 from .library import COMPARISON, LIBRARY
@@ -16,18 +15,6 @@ ENERGY_ITEM = re.compile(r"from (\w+), when .*? is ([0-9.eE+-]+) fJ at slew ([0-
 
 def read_json(path, what):
     return read_file(path, what, json.loads, (json.JSONDecodeError,))
-
-
-def position(axis, value):
-    found = [i for i, x in enumerate(axis) if abs(x - value) <= 1e-6 * abs(value)]
-    return found[0] if found else None
-
-
-def entry(table, slew, load, where):
-    row, column = position(table.index_1, slew), position(table.index_2, load)
-    if row is None or column is None:
-        raise CharacteriseError(f"{where}: ({slew:g} ns, {load:g} pF) is not a grid point")
-    return table.values[row][column]
 
 
 def signoff_energy(report, cell, corner):
@@ -105,11 +92,11 @@ def doc(args):
                 f"load 5 fF), in ps.", "",
                 "| Arc | cell_rise | cell_fall | rise_transition | fall_transition |", "|---|---|---|---|---|"]
         for pin in cell.inputs:
-            values = [entry(model["tables"][(cell.name, cell.output, pin, kind)], COMPARISON.slew, COMPARISON.load,
+            values = [liberty.entry(model["tables"][(cell.name, cell.output, pin, kind)], COMPARISON.slew, COMPARISON.load,
                             f"{corner.name} {pin} {kind}")
                       for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
             out += [f"| {pin} to {cell.output} | " + " | ".join(ps(v) for v in values) + " |"]
-        worst = max(entry(model["tables"][(cell.name, cell.output, pin, kind)], COMPARISON.slew, COMPARISON.load, "")
+        worst = max(liberty.entry(model["tables"][(cell.name, cell.output, pin, kind)], COMPARISON.slew, COMPARISON.load, "")
                     for pin in cell.inputs for kind in ("cell_rise", "cell_fall"))
         out += ["", f"The worst delay at this point is {ps(worst)} ps.", ""]
 
@@ -120,13 +107,9 @@ def doc(args):
             "| Corner | Arc | Edge | Fastest | Slowest | Spread | Slowest state |", "|---|---|---|---|---|---|---|"]
     for corner in corners:
         for pin in cell.inputs:
-            results = [r for r in outcome["corners"][corner.name]["arcs"][pin]["probe_results"]
-                       if (r["slew"], r["load"]) == (COMPARISON.slew, COMPARISON.load)]
-            for edge in ("rise", "fall"):
-                delays = [(r[edge]["delay"], r["state"]) for r in results]
-                low, high = min(delays), max(delays)
-                out += [f"| {corner.name} | {pin} | {edge} | {low[0] * 1000:.2f} | {high[0] * 1000:.2f} | "
-                        f"{(high[0] - low[0]) * 1000:.3f} | {high[1]} |"]
+            for edge, found in outcome["corners"][corner.name]["arcs"][pin]["spread"].items():
+                out += [f"| {corner.name} | {pin} | {edge} | {found['fastest'] * 1000:.2f} | {found['slowest'] * 1000:.2f} | "
+                        f"{(found['slowest'] - found['fastest']) * 1000:.3f} | {found['state']} |"]
     out += [""]
 
     out += ["## Leakage by k", "",
@@ -173,7 +156,7 @@ def energy_section(args, build, cell, corners, libraries, outcome):
     slew, load = (found[3] / 1000, found[4] / 1000) if found else (min(outcome["corners"][typical.name]["grid"]["slews"]),
                                                                   min(outcome["corners"][typical.name]["grid"]["loads"]))
     model = libraries[typical.name]
-    table_fj = sum(entry(model["tables"][(cell.name, cell.output, pin, kind)], slew, load, f"{pin} {kind}")
+    table_fj = sum(liberty.entry(model["tables"][(cell.name, cell.output, pin, kind)], slew, load, f"{pin} {kind}")
                    for kind in ("rise_power", "fall_power")) * 1000
     state_name = arc[pin]["slowest"][0]
     state = {term.split("=")[0]: int(term.split("=")[1]) for term in state_name.split()}

@@ -11,7 +11,7 @@ from ..kit import Kit
 from . import CharacteriseError, liberty, runs
 from .library import COMPARISON, Grid, kit_liberty, worst_tables
 from .model import units
-from .setup import RAMP, pick_corners, read_corners, read_waveform
+from .setup import RAMP, pick_corners, read_corners, read_file, read_waveform
 from .stimulus import Thresholds
 
 CELL = "olt_tg3of5_1"
@@ -80,12 +80,7 @@ def check_agreement(coarse, fine, where="ring"):
 
 def read_outcome(path, corner_name, waveform, config):
     path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"characteriser's outcome missing: {path} (run oltap characterise first)")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CharacteriseError(f"characteriser's outcome {path} cannot be read: {error}") from None
+    data = read_file(path, "characteriser's outcome", json.loads, (OSError, UnicodeDecodeError, json.JSONDecodeError))
     try:
         ring = data["ring"]
         entry = data["corners"][corner_name]
@@ -255,7 +250,7 @@ def ramp_tables(cell, netlist, corner, arc, state, grid, thresholds, folder):
     plan = [(state, point) for point in grid.points]
     where = f"{cell.name} at {corner.name}, arc {arc.pin} to {arc.output} (ramp)"
     deck = runs.timing_deck(cell, netlist, corner, arc, plan, RAMP, thresholds, tag="G")
-    text = runs.run_deck(deck, folder, "G", len(plan), where)
+    text = runs.run_deck(deck, folder, "G", plan, where)
     results = runs.timing_results(text, cell, arc, plan, corner, RAMP, thresholds, where, "G")
     tables = worst_tables({runs.state_name(state): {r.point: r for r in results}}, grid)
     return tuple(liberty.Table("ramp", grid.slews, grid.loads, tables[kind]) for kind in ("cell_rise", "cell_fall"))

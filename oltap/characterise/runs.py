@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spice
-from ..cells import SUPPLIES, evaluate
+from ..cells import evaluate
 from . import CharacteriseError
 from .stimulus import duration, edge
 
@@ -299,6 +299,3 @@ def leakage_results(text, states, corner, where):
         powers.append(current * corner.vdd)
     return powers
 
-
-def supplies():
-    return SUPPLIES

@@ -46,25 +46,25 @@ The spread of each arc's delay over its six side states at the kit comparison po
 
 | Corner | Arc | Edge | Fastest | Slowest | Spread | Slowest state |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | A | rise | 106.66 | 106.66 | 0.001 | B=1 C=1 D=0 E=0 |
-| typ_1p20V_25C | A | fall | 114.28 | 114.28 | 0.000 | B=1 C=1 D=0 E=0 |
+| typ_1p20V_25C | A | rise | 106.66 | 106.66 | 0.001 | B=1 C=0 D=0 E=1 |
+| typ_1p20V_25C | A | fall | 114.28 | 114.28 | 0.000 | B=0 C=0 D=1 E=1 |
 | typ_1p20V_25C | B | rise | 106.19 | 106.19 | 0.001 | A=1 C=1 D=0 E=0 |
-| typ_1p20V_25C | B | fall | 113.78 | 113.78 | 0.001 | A=0 C=1 D=1 E=0 |
-| typ_1p20V_25C | C | rise | 106.17 | 106.17 | 0.000 | A=1 B=1 D=0 E=0 |
+| typ_1p20V_25C | B | fall | 113.78 | 113.78 | 0.001 | A=0 C=0 D=1 E=1 |
+| typ_1p20V_25C | C | rise | 106.17 | 106.17 | 0.000 | A=0 B=0 D=1 E=1 |
 | typ_1p20V_25C | C | fall | 113.76 | 113.76 | 0.001 | A=0 B=1 D=1 E=0 |
 | typ_1p20V_25C | D | rise | 106.13 | 106.13 | 0.002 | A=0 B=0 C=1 E=1 |
-| typ_1p20V_25C | D | fall | 113.71 | 113.71 | 0.000 | A=1 B=1 C=0 E=0 |
+| typ_1p20V_25C | D | fall | 113.71 | 113.71 | 0.000 | A=0 B=0 C=1 E=1 |
 | typ_1p20V_25C | E | rise | 106.08 | 106.08 | 0.002 | A=1 B=1 C=0 D=0 |
-| typ_1p20V_25C | E | fall | 113.66 | 113.66 | 0.000 | A=1 B=1 C=0 D=0 |
-| slow_1p08V_125C | A | rise | 201.77 | 201.78 | 0.004 | B=0 C=1 D=1 E=0 |
-| slow_1p08V_125C | A | fall | 161.23 | 161.23 | 0.001 | B=1 C=1 D=0 E=0 |
-| slow_1p08V_125C | B | rise | 201.07 | 201.07 | 0.000 | A=1 C=1 D=0 E=0 |
-| slow_1p08V_125C | B | fall | 160.44 | 160.44 | 0.001 | A=0 C=1 D=1 E=0 |
+| typ_1p20V_25C | E | fall | 113.66 | 113.66 | 0.000 | A=0 B=0 C=1 D=1 |
+| slow_1p08V_125C | A | rise | 201.77 | 201.78 | 0.004 | B=0 C=0 D=1 E=1 |
+| slow_1p08V_125C | A | fall | 161.23 | 161.23 | 0.001 | B=1 C=0 D=0 E=1 |
+| slow_1p08V_125C | B | rise | 201.07 | 201.07 | 0.000 | A=0 C=0 D=1 E=1 |
+| slow_1p08V_125C | B | fall | 160.44 | 160.44 | 0.001 | A=0 C=0 D=1 E=1 |
 | slow_1p08V_125C | C | rise | 201.04 | 201.04 | 0.005 | A=1 B=0 D=0 E=1 |
 | slow_1p08V_125C | C | fall | 160.41 | 160.41 | 0.002 | A=0 B=1 D=1 E=0 |
-| slow_1p08V_125C | D | rise | 200.97 | 200.97 | 0.004 | A=1 B=1 C=0 E=0 |
+| slow_1p08V_125C | D | rise | 200.97 | 200.97 | 0.004 | A=0 B=1 C=1 E=0 |
 | slow_1p08V_125C | D | fall | 160.33 | 160.33 | 0.002 | A=0 B=0 C=1 E=1 |
-| slow_1p08V_125C | E | rise | 200.89 | 200.90 | 0.004 | A=1 B=1 C=0 D=0 |
+| slow_1p08V_125C | E | rise | 200.89 | 200.90 | 0.004 | A=0 B=1 C=1 D=0 |
 | slow_1p08V_125C | E | fall | 160.25 | 160.25 | 0.002 | A=0 B=0 C=1 D=1 |
 
 ## Leakage by k
@@ -135,7 +135,7 @@ The first row is the run whose record this report reads. The other rows are runs
 
 | Run | Cores | Wall time (s) |
 |---|---|---|
-| `oltap characterise`, 35 ngspice processes | 8 | 69 |
+| `oltap characterise`, 35 ngspice processes | 8 | 74 |
 | `oltap characterise` within `.ci/run` under `taskset -c 0,1` | 2 | 210 |
 | `.ci/run` on a clean clone | 8 | 126 |
 | `.ci/run` on a clean clone under `taskset -c 0,1` | 2 | 273 |
