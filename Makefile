@@ -7,16 +7,16 @@ OLTAP := $(PYTHON) -m oltap
 CONFIG := signoff/oltap.toml
 VIEWS := cdl lef verilog lib
 
-.PHONY: all setup tools draw extract characterise views test signoff check clean
+.PHONY: all setup tools draw extract characterise block views test signoff check clean
 
-all: setup draw extract characterise
+all: setup draw extract characterise block
 
 # the project's own Python environment, so neither HOME nor the system's packages matter
 setup: tools $(VENV)/.installed
 
 tools:
 	@missing=""; \
-	for tool in ngspice iverilog vvp magic netgen klayout signoff; do \
+	for tool in ngspice iverilog vvp magic netgen klayout openroad sta yosys signoff; do \
 		command -v $$tool >/dev/null || missing="$$missing $$tool"; \
 	done; \
 	if [ -n "$$missing" ]; then echo "make setup: missing on PATH:$$missing (EDA tools of the machine image)"; exit 1; fi
@@ -40,6 +40,10 @@ extract: draw
 characterise: extract
 	$(OLTAP) characterise
 
+# olt_osf5 placed and routed by OpenROAD-flow-scripts (in FLOW_HOME) under build/block
+block: characterise
+	$(OLTAP) block
+
 # copies the freshly built views over the committed ones; run after a change, then commit them
 views: characterise
 	for view in $(VIEWS); do mkdir -p $$view && cp build/$$view/* $$view/; done
@@ -47,7 +51,7 @@ views: characterise
 test: draw
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
-signoff: characterise
+signoff: block
 	signoff run $(CONFIG)
 
 check: all test signoff

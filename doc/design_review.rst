@@ -29,7 +29,7 @@ First review of the plan
      - The routed block used cells that are drawn only at step 7, while step 6 had to prove the central cells in it.
      - serious
      - The block grows with the library. It uses every row cell drawn so far, and kit cells stand in for the rest.
-     - signoff's routed check at every landing from step 3 on (pending as ``oltap:routed``)
+     - signoff's routed check on olt_osf5 (olt_tg3of5_1, olt_tap and olt_fill with sg13g2_dfrbpq_1 standing in for olt_dff_1), run by every ``make check`` from step 3 on; the cells not drawn yet join the block as they are drawn (``plan:block:olt_osf5``)
    * - R4
      - Every side state at all 49 grid points is about 45 CPU minutes of characterisation for two corners, which breaks the 60 minute CI budget on two cores.
      - serious
@@ -54,7 +54,7 @@ First review of the plan
      - The platform's track script puts Metal2 at 0.42 um and Metal3 at 0.48 um, the reverse of the technology LEF, so a narrow pin on the 0.48 um site can miss every Metal2 track.
      - minor
      - The block and the die use their own track script with the LEF's pitches. Every signal pin is drawn to cover a Metal2 track at the LEF's pitch with room for a Via1.
-     - the template test of the track pitches against the technology LEF and the LEF test of pin coverage (this step), then signoff's routed check (step 3, pending)
+     - the template test of the track pitches against the technology LEF and the LEF test of pin coverage (tests/test_template.py, tests/test_views.py), the block's own track script (block/olt_osf5/make_tracks.tcl) checked against the technology LEF by ``oltap block`` and by tests/test_tracks.py, and signoff's routed check on olt_osf5 (step 3)
    * - R9
      - A second method compared unlike quantities: the linear transconductance ratio (2.86) with the saturation current ratio (1.94), and VT by maximum transconductance (0.548 V) with VT at constant current (0.450 V).
      - minor

@@ -21,8 +21,11 @@ def project_errors():
     from .template import TemplateError
     from .characterise import CharacteriseError
     from .spice import SpiceError
+    from .block import BlockError
+    from .block.taps import TapError
 
-    return (CellTableError, LayoutError, DeviceError, LefError, KitError, TemplateError, CharacteriseError, SpiceError)
+    return (CellTableError, LayoutError, DeviceError, LefError, KitError, TemplateError, CharacteriseError, SpiceError,
+            BlockError, TapError)
 
 
 def draw_views(cells, names, folder):
@@ -125,6 +128,21 @@ def ringstudy(args):
     run(args)
 
 
+def block(args):
+    from .block.flow import main as run
+    run(args)
+
+
+def blockdoc(args):
+    from .block.report import doc
+    doc(args)
+
+
+def taps(args):
+    from .block.taps import main as run
+    run(args)
+
+
 def add_paths(parser, config=True):
     parser.add_argument("--table", default=str(ROOT / "cells.toml"))
     parser.add_argument("--build", default=str(ROOT / "build"))
@@ -179,6 +197,21 @@ def main(argv=None):
     p.add_argument("--timing", action="append", help="a measured run as 'label;cores;seconds'")
     add_paths(p, config=False)
     p.set_defaults(run=chardoc)
+    p = commands.add_parser("block", parents=[common],
+                            help="olt_osf5 placed and routed by OpenROAD-flow-scripts, with its slack, counts and tap distances")
+    p.add_argument("--cores", type=int, help="cores for the flow (default: those this process may use)")
+    add_paths(p, config=False)
+    p.set_defaults(run=block)
+    p = commands.add_parser("blockdoc", parents=[common], help="doc/block.md from the record of `oltap block`")
+    p.add_argument("--out", default=str(ROOT / "doc" / "block.md"))
+    p.add_argument("--timing", action="append", help="a measured run as 'label;cores;seconds'")
+    add_paths(p, config=False)
+    p.set_defaults(run=blockdoc)
+    p = commands.add_parser("taps", parents=[common],
+                            help="largest distance from an active area to a well or substrate tie in a placed DEF")
+    from .block.taps import add_arguments
+    add_arguments(p)
+    p.set_defaults(run=taps)
     args = parser.parse_args(argv)
     errors = project_errors()
     try:

@@ -1,0 +1,39 @@
+# OpenROAD-flow-scripts configuration of olt_osf5 on the ihp-sg13g2 platform; `oltap block` passes
+# OLTAP_ROOT (the project's root), OLTAP_CELLS (the cell table's cells) and WORK_HOME (build/block)
+ifeq ($(OLTAP_ROOT),)
+  $(error olt_osf5: OLTAP_ROOT is not set; run the block with `oltap block`)
+endif
+ifeq ($(OLTAP_CELLS),)
+  $(error olt_osf5: OLTAP_CELLS is not set; run the block with `oltap block`)
+endif
+
+export DESIGN_NAME = olt_osf5
+export DESIGN_NICKNAME = olt_osf5
+export PLATFORM = ihp-sg13g2
+
+BLOCK_DIR = $(OLTAP_ROOT)/block/olt_osf5
+
+export VERILOG_FILES = $(BLOCK_DIR)/olt_osf5.v
+export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
+
+# the cells as now drawn and characterised, from build/
+export ADDITIONAL_LEFS = $(foreach cell,$(OLTAP_CELLS),$(OLTAP_ROOT)/build/lef/$(cell).lef)
+export ADDITIONAL_GDS = $(foreach cell,$(OLTAP_CELLS),$(OLTAP_ROOT)/build/gds/$(cell).gds)
+export ADDITIONAL_TYP_LIBS = $(OLTAP_ROOT)/build/lib/oltap_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(OLTAP_ROOT)/build/lib/oltap_slow_1p08V_125C.lib
+export CORNERS = typ slow
+
+# instantiated by name only; the resizer and the synthesis map must never pick them
+export DONT_USE_CELLS += olt_*
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/keep_cells.tcl
+
+# core origin on the 0.48 um site and the 0.42 um Metal3 track; 96 um wide for two TopMetal1 straps of
+# the platform's grid, and 25 rows on the row height from the die's origin
+export DIE_AREA = 0 0 131.52 133.56
+export CORE_AREA = 17.76 18.90 113.76 113.40
+
+export MAKE_TRACKS = $(BLOCK_DIR)/make_tracks.tcl
+export TAPCELL_TCL = $(BLOCK_DIR)/tapcell.tcl
+export FILL_CELLS = olt_fill
+
+export PLACE_DENSITY = 0.60

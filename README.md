@@ -9,13 +9,15 @@ On a fresh machine, from a clone of this repository:
     make
     make check
 
-`make` sets up the project's Python environment in build/venv (installing python3-venv with apt-get where the system's Python lacks it, then the package and its dependencies with pip), draws every cell of the cell table, extracts the layouts with `signoff extract` and characterises the logic cells. `make check` does the same, then runs the tests and the sign-off run.
+`make` sets up the project's Python environment in build/venv (installing python3-venv with apt-get where the system's Python lacks it, then the package and its dependencies with pip), draws every cell of the cell table, extracts the layouts with `signoff extract`, characterises the logic cells and places and routes the block olt_osf5. `make check` does the same, then runs the tests and the sign-off run.
 
 `oltap draw` (run by `make` as `build/venv/bin/python -m oltap draw`) writes every view into a fresh folder and moves them into build/ only when every cell has been drawn, so a failed draw leaves the previous views as they were. A bad row of the cell table stops it with one line that names the file, the row and the field, and `--debug` adds the traceback. `oltap draw CELL ...` redraws the named cells alone and leaves the other cells' views in place.
 
-The project needs these tools of the machine image on PATH: ngspice, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout and `signoff`, the machine's sign-off command, and the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2. `make` stops with a message naming any that is missing.
+The project needs these tools of the machine image on PATH: ngspice, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout, OpenROAD (openroad, sta), Yosys and `signoff`, the machine's sign-off command, the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2, and OpenROAD-flow-scripts in $FLOW_HOME. `make` stops with a message naming any that is missing.
 
 `oltap characterise` (run by `make` after the extraction) simulates every logic cell's extracted netlist in ngspice at both corners of the specification and writes build/lib/oltap_typ_1p20V_25C.lib, build/lib/oltap_slow_1p08V_125C.lib and the Verilog models with their specify delays in build/verilog. It reads the input edge from [models] waveform in signoff/oltap.toml, which `oltap waveform` prints from the cell's own output edge. The method and the figures are in doc/characterisation.md, written by `oltap chardoc` after `oltap ringstudy` and a sign-off run.
+
+`oltap block` (run by `make` after the characterisation) places and routes the block olt_osf5 (block/olt_osf5: eight five-tap median channels of olt_tg3of5_1 and the kit's flip-flops) with OpenROAD-flow-scripts on its ihp-sg13g2 platform, writing under build/block. It then counts the block's cells, runs OpenSTA at both corners and the tap check (`oltap taps`, the largest distance from a transistor's active area to a well or substrate tie), and writes build/block/olt_osf5.json. A missing view, an unset FLOW_HOME or a failed flow stage stops it with the file or the stage named. doc/block.md is written from its record by `oltap blockdoc` after a sign-off run.
 
 ## Sign-off
 
@@ -38,6 +40,7 @@ The threshold gate is tapless, so a row needs an olt_tap (or a kit tap) at most 
 | cells.toml | the cell table: each cell's function and structure |
 | oltap/ | the generator: kit reader, row template, device primitives, layout, schematic, LEF and Verilog writers, DC report, and under oltap/characterise the characteriser |
 | cdl, lef, verilog, lib | committed views: CDL and LEF from `oltap draw`, Verilog and Liberty from `oltap characterise`; `make views` copies freshly built views over them |
+| block/ | the block olt_osf5: Verilog, SDC, the flow's configuration and its track, tap, dont_touch, timing and statistics scripts |
 | benches/ | SPICE decks of the specification rows, and under benches/studies the decks and runners of studies of parts not built yet |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the plan, the design review and the reports |

@@ -1,6 +1,6 @@
 # oltap architecture
 
-This is the project's working copy of the plan. It differs from the first plan in the row template's NMOS band and VSS implant strip, the pin names a cell table may use, the views a failed draw leaves and where the build writes them, the antenna areas of the LEF and the antenna deck on slice rows, the definition of margin_mv, the patterns and the trip point of the gap bench, the sizing range over both corners, the block's corners, fill cell and kept instances, the flip-flop ring's clock and start, the Verilog models' ports and the benches that stand in for the logic check of olt_tap and olt_fill. The design review of these changes is recorded in doc/design_review.rst.
+This is the project's working copy of the plan. It differs from the first plan in the row template's NMOS band and VSS implant strip, the pin names a cell table may use, the views a failed draw leaves and where the build writes them, the antenna areas of the LEF and the antenna deck on slice rows, the definition of margin_mv, the patterns and the trip point of the gap bench, the sizing range over both corners, the block's corners, fill cell, kept instances, supply connections, timing and latch-up check, the flip-flop ring's clock and start, the Verilog models' ports and the benches that stand in for the logic check of olt_tap and olt_fill. The design review of these changes is recorded in doc/design_review.rst.
 
 oltap is a cell generator and cell library for IHP SG13G2. It draws ganged-inverter threshold gates and the flip-flop and delay cells around them, characterises them with its own ngspice runs, tiles them into pitch-matched slice rows that its own channel router wires, and assembles a padded test die. The circuit is the one described in "CMOS Threshold Gate and Networks for Order Statistic Filtering" (Lee and Jen), section II. The library is signed off by the machine's `signoff` command, and only its verdict SIGNOFF PASS counts as signed off.
 
@@ -86,7 +86,7 @@ Every committed view is generated and names its generator in its first line. The
 | Drawing | oltap draw | gdstk | build/gds, build/cdl, build/lef, build/verilog |
 | Extraction | signoff extract signoff/oltap.toml | Magic | build/extracted |
 | Characterisation | oltap characterise | ngspice | build/lib, build/verilog |
-| Routed block | make block | OpenROAD-flow-scripts | build/block |
+| Routed block | make block (oltap block) | OpenROAD-flow-scripts, OpenSTA | build/block |
 | Slice rows | oltap slices | gdstk, networkx | build/slices |
 | Test die | make die | oltap, OpenROAD-flow-scripts, KLayout | build/die |
 | Sign-off | signoff run signoff/oltap.toml, then signoff/oltap_die.toml | signoff | build/signoff |
@@ -151,7 +151,9 @@ One ngspice process runs a whole table in a control loop, so the process count s
 
 The block olt_osf5 is an order statistic filter bank, and it grows with the library. In its full form a chain of olt_dff_1 holds a five-sample window, olt_tg1of5_1 to olt_tg5of5_1 give all five order statistics of it, olt_wtg2111_1 gives a centre-weighted median, olt_dly2_1 fixes hold on the data input, olt_pdly4_1 delays the median output under the control of two ports, and olt_inv_1 gives an inverted output. The Verilog instantiates the cells directly. At every step the block uses every row cell drawn so far, and kit cells stand in for cells not drawn yet (sg13g2_dfrbpq_1 for the window until olt_dff_1 exists), so signoff's routed check runs from the step after olt_tg3of5_1 gets its Liberty.
 
-OpenROAD-flow-scripts runs it on the ihp-sg13g2 platform, with oltap's LEF and GDS added (ADDITIONAL_LEFS, ADDITIONAL_GDS) and its typical and slow Liberty (ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS; on this platform ADDITIONAL_LIBS alone is not read), a tap script that inserts olt_tap within the latch-up distance of every cell (the platform's own inserts none), olt_fill in FILL_CELLS in place of sg13g2_fill_1, a track script with the technology LEF's pitches (the platform's own puts Metal2 at 0.42 um), a core origin on the site grid, and a core wide enough for the platform's TopMetal1 straps (about 95 um). FILL_CELLS holds olt_fill alone, which is one site wide and so fills every gap. The flow reads only the typical Liberty unless CORNERS is set, so the block sets CORNERS = typ slow, the flow's own corner keys (it reads TYP_LIB_FILES and SLOW_LIB_FILES, which hold ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS). Global placement removes buffers when it is timing-driven, and olt_dly2_1 is a buffer by its function, so every olt_* instance is marked dont_touch right after the synthesised netlist is loaded, before the floorplan step's repair_timing, and every olt_* cell is in DONT_USE_CELLS, so that the resizer neither removes nor inserts oltap cells. The block script counts the instances of every olt_* master in the final database against the Verilog and fails on any difference. signoff's routed check judges the GDS and the database, and OpenSTA reports the block's slack at both corners.
+OpenROAD-flow-scripts runs it on the ihp-sg13g2 platform, with oltap's LEF and GDS added (ADDITIONAL_LEFS, ADDITIONAL_GDS) and its typical and slow Liberty (ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS; on this platform ADDITIONAL_LIBS alone is not read), a tap script that inserts olt_tap within the latch-up distance of every cell (the platform's own inserts none), olt_fill in FILL_CELLS in place of sg13g2_fill_1, a track script with the technology LEF's pitches (the platform's own puts Metal2 at 0.42 um), a core origin on the site grid, and a core wide enough for the platform's TopMetal1 straps (about 95 um). FILL_CELLS holds olt_fill alone, which is one site wide and so fills every gap. The flow reads only the typical Liberty unless CORNERS is set, so the block sets CORNERS = typ slow, the flow's own corner keys (it reads TYP_LIB_FILES and SLOW_LIB_FILES, which hold ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS). Global placement removes buffers when it is timing-driven, and olt_dly2_1 is a buffer by its function, so every olt_* instance is marked dont_touch right after the synthesised netlist is loaded, before the floorplan step's repair_timing, and every olt_* cell is in DONT_USE_CELLS, so that the resizer neither removes nor inserts oltap cells. The same script first joins the supply pins of every instance to VDD and VSS, because the power grid's global connection skips an instance that is marked dont_touch and would leave its supply pins off their nets in the database. `oltap block` (run by `make block`) checks its inputs, runs the flow and then reads the result. It counts the instances of every olt_* logic master in the final database against the Verilog as the flow's Yosys reads it (its canonical RTLIL, before synthesis) and fails on any difference, checks from the floorplan's log that each of oltap's Liberty files was read at its own corner, and compares the database's wire length with the detailed router's. signoff's routed check judges the GDS and the database. OpenSTA reads the final netlist, SDC and the flow's one extraction with the kit's and oltap's Liberty at each corner and reports the worst setup and hold slack, and the period that each corner implies.
+
+signoff's DRC of the block runs the kit's extra rules, which hold LU.a (P+ active in an NWell within 20 um of an N tie of that NWell), but the kit's decks hold no LU.b (N+ active within 20 um of a substrate tie). The project's tap check, `oltap taps` on the routed DEF, stands in for LU.b and measures LU.a a second time. For each MOS active area it takes the largest distance from any corner of the area's box to one tie box, and the least of these over the ties that count (for LU.a only the ties in the same NWell), so its figure is never below the rule's distance. Its tests hold a case just past 20 um and one just inside, two taps at unequal distances in both orders, a flipped row, a tie in another NWell, and a missing, garbled or tapless DEF. doc/block.md, written by `oltap blockdoc` from the block's record and signoff's last report, gives the block's design, size, cell counts, utilisation, wire length, slack at both corners, tap distances and the flow's wall time.
 
 ## Slice rows and the channel router
 
@@ -206,12 +208,12 @@ Each fault is a patch under tests/faults/, applied by signoff to a copy, whose f
 
 | Path | Holds |
 |---|---|
-| oltap/ | the Python package: kit, template, devices, layout, schematic, sizing, characterise, views, tiler, router, die |
+| oltap/ | the Python package: kit, template, devices, layout, schematic, sizing, characterise, views, block, tiler, router, die |
 | cells.toml | the cell table |
 | cdl, lef, lib, verilog | committed views |
 | signoff/ | oltap.toml, oltap.limits.toml (locked), oltap_die.toml, pending |
 | benches/ | SPICE decks for the spec rows, and studies of parts not built yet under benches/studies |
-| block/ | the OpenROAD-flow-scripts configuration of olt_osf5 |
+| block/ | the OpenROAD-flow-scripts configuration of olt_osf5, with its track, tap and dont_touch scripts, its OpenSTA script and its database statistics |
 | die/ | the die's top-level Verilog, pad list and flow configuration |
 | doc/ | sizing.md, datasheets, design_review.rst |
 | tests/ | pytest; tests/cases for inputs written here, tests/fixtures for files from elsewhere, tests/faults for patches |
