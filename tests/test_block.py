@@ -305,3 +305,29 @@ def test_corner_names_extra():
 def test_corner_names_missing():
     with pytest.raises(BlockError, match="has no corner slow_1p08V_125C$"):
         flow.corner_names(CASES / "limits_typ.toml")
+
+
+def failing_flow(tmp_path, stage):
+    """A stand-in flow folder whose Makefile writes one stage's log and then fails, or fails at once."""
+    home = tmp_path / "flow"
+    home.mkdir()
+    logs = "$(WORK_HOME)/logs/ihp-sg13g2/olt_osf5/base"
+    steps = f"\tmkdir -p {logs}\n\techo stopped > {logs}/{stage}.log\n" if stage else ""
+    (home / "Makefile").write_text(f"finish:\n{steps}\texit 2\n")
+    return home
+
+
+@pytest.mark.parametrize("stage", ["2_3_floorplan_tapcell", "5_2_route"])
+def test_failed_flow_names_its_stage(tmp_path, stage):
+    work = tmp_path / "block"
+    flow.results_folder(work).mkdir(parents=True)
+    (flow.results_folder(work) / "6_final.odb").write_text("an earlier run's database")
+    with pytest.raises(BlockError, match=rf"failed at stage {stage} \("):
+        flow.run_flow(work, ["olt_tap"], failing_flow(tmp_path, stage), 1)
+    assert not (flow.results_folder(work) / "6_final.odb").exists()
+
+
+def test_failed_flow_before_any_stage(tmp_path):
+    work = tmp_path / "block"
+    with pytest.raises(BlockError, match="before its first stage"):
+        flow.run_flow(work, ["olt_tap"], failing_flow(tmp_path, None), 1)
