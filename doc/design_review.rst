@@ -456,3 +456,88 @@ A fresh reviewer read the characteriser's requirements, the first plan and the c
      - minor
      - The Budgets section gives the measured 8 by 9 grid: 75 s on eight cores and 210 s on two for olt_tg3of5_1.
      - the characterisation report, section Wall time
+
+Review of the routed block
+--------------------------
+
+A fresh reviewer read the block's requirements, the first plan and the changed Routed block section, and ran OpenROAD-flow-scripts, openroad, OpenSTA and the kit's DRC runner in a folder of its own, with kit cells standing in for oltap's (sg13g2_a221oi_1 for olt_tg3of5_1) on two channels of six sg13g2_dfrbpq_1 and on hand-drawn latch-up shapes. The project's code, signoff's report and this file were not read, so the reviewer's figures show mechanisms, not the block's numbers. The reviewer found no fault in joining the supply pins before dont_touch (OpenROAD's global connection does skip a dont_touch instance, with ODB-0383), in reading the Liberty corners from the floorplan's log, in a flat block's count from the canonical RTLIL, in a read_spef without a corner annotating both corners, in olt_fill being placed while it is in DONT_USE_CELLS, and in the corner-to-tie distance never falling below the rule's straight-line distance for rectangular ties (reasoned, not run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The section said that the kit's decks hold no LU.b. They do: rule 7.2 of the main deck, skipped only with --precheck_drc. A lone N+ active failed LU.b with no tie and with a tie 25 um away, and passed with one 15 um away.
+     - serious
+     - signoff's report on the block shows LU.b in its main-deck run and LU.a in its extra-rules run, both clean. The section now says so, the pending row for LU.b was not kept, and the tap check stays as a stricter second measure of both rules.
+     - signoff's routed check (drc/KLayout) and the block report, section Latch-up
+   * - H2
+     - The kit's LU.b flags an N+ active only when no part of it reaches the sized tie: a 30 um active with its near end 15 um and its far end 45 um from a tie passed the deck.
+     - minor
+     - The section gives this as the reason for the tap check, which judges every corner of each active box.
+     - tests/test_taps.py, a long active whose far end is 44.5 um from the only tie (fails the tap check)
+   * - H3
+     - No pending row said that the project's check stood in for a latch-up rule.
+     - minor
+     - None is needed: signoff runs both rules (H1).
+     - signoff's routed check
+   * - H4
+     - The section did not name where the tap check gets the active areas (neither DEF nor LEF holds Activ or NWell) or which ties count; the kit's cells carry their own ties.
+     - minor
+     - The section names the DEF, the LEF files and oltap's and the kit's GDS, and says that ties in kit cells count, that ties are split into rectangles, and that a master without GDS stops the check.
+     - tests/test_taps.py (missing GDS cell, kit inverter case)
+   * - H5
+     - The tap pitch was not given; tapcell's distance is half the in-row pitch, and a distance of 20 um left a point 20.16 um from the nearest tap.
+     - minor
+     - The section gives the distance of 10 um and the pitch it makes. The tap check on the routed DEF covers every row, its ends included.
+     - ``oltap block`` on every build (largest LU.a 3.9 um, LU.b 1.6 um); no test places a cell at a row's first and last site (not written)
+   * - H6
+     - A count of cell lines in the canonical RTLIL is wrong once the Verilog has a channel module: one cell in the module against eight in the database.
+     - minor
+     - The count takes the top module's own cells and refuses an olt_* cell in a submodule, naming it.
+     - tests/test_block.py (a submodule case and a case with no top module)
+   * - H7
+     - The wire-length comparison had no tolerance, and a good block differed by 0.9 %.
+     - minor
+     - The last total of the detailed router is compared with the database's sum within 5 %, and a missing, cut or garbled total fails.
+     - tests/test_block.py (just past and just inside 5 % on both sides, garbled and cut logs)
+   * - H8
+     - doc/block.md holds the flow's wall time, which changed from 55.8 to 50.2 s between two identical runs, so writing it in ``make`` would change a committed file on every run.
+     - serious
+     - ``oltap blockdoc`` runs by hand after a sign-off run, outside ``make``, as ``oltap chardoc`` does, and the Flow table lists it. Each figure names its run.
+     - tests/test_blockdoc.py (a report without the routed check, a missing, garbled or short record, none of which writes the page)
+   * - H9
+     - A SPEF read at one corner leaves the other unannotated and still reports no unannotated driver.
+     - minor
+     - The timing script reads the SPEF without a corner, and the section says that the slow corner is timed with typical wire RC.
+     - not covered by a test; block/olt_osf5/sta.tcl reads the SPEF once for both corners
+   * - H10
+     - Hold is least at the fast corner (0.14 ns against 0.21 ns at typ on the stand-in), which is not timed.
+     - minor
+     - The section says so, and the pending row of the fast corner names it.
+     - ``plan:corner:fast_1p32V_m40C``
+   * - H11
+     - Nothing checked that the supply pins ended up on their nets.
+     - minor
+     - ``oltap block`` fails on a supply pin with no net in the final database and on any ODB-0383 line in the flow's logs.
+     - tests/test_block.py (a loose supply pin and an ODB-0383 line each fail)
+   * - H12
+     - The implied period was not defined; the worst setup slack can come from a port or a recovery check.
+     - minor
+     - The section defines it as the SDC's period less the worst setup slack over every path group, recovery included, with the port delays as written.
+     - tests/test_blockdoc.py (the implied period of both corners against a hand calculation)
+   * - H13
+     - XDG_RUNTIME_DIR, NUM_CORES, bad input, the unused ``make lvs`` and R8's tests were not in the section.
+     - minor
+     - A sentence each was added.
+     - tests/test_block.py (missing inputs, unset FLOW_HOME, failed stages) and tests/test_tracks.py
+   * - H14
+     - The Verification table and the Flow table did not list the block's own checks or ``oltap blockdoc``.
+     - minor
+     - Both tables list them.
+     - the plan, sections Flow and Verification

@@ -25,6 +25,7 @@ oltap-stat master sg13g2_buf_8 CORE 4 23.587200
 oltap-stat master olt_fill CORE_SPACER 3184 1.814400
 oltap-stat die 0.000 0.000 131.520 133.560
 oltap-stat core 17.760 18.900 113.760 113.400
+oltap-stat loose_supply 0
 oltap-stat wire 2859.250
 oltap-stat unrouted 0
 """
@@ -79,14 +80,14 @@ def test_stats_garbled(start, line):
 
 
 @pytest.mark.parametrize("start, section", [("master", "masters"), ("die", "die"), ("core", "core"), ("wire", "wire"),
-                                            ("unrouted", "unrouted")])
+                                            ("unrouted", "unrouted"), ("loose_supply", "loose_supply")])
 def test_stats_missing(start, section):
     with pytest.raises(BlockError, match=f"^stats: no {section} in the database's statistics$"):
         flow.parse_stats(dropped(STATS, start), "stats")
 
 
 def test_stats_empty():
-    with pytest.raises(BlockError, match="^stats: no masters, die, core, wire, unrouted in"):
+    with pytest.raises(BlockError, match="^stats: no masters, die, core, wire, unrouted, loose_supply in"):
         flow.parse_stats([], "stats")
 
 
@@ -331,3 +332,48 @@ def test_failed_flow_before_any_stage(tmp_path):
     work = tmp_path / "block"
     with pytest.raises(BlockError, match="before its first stage"):
         flow.run_flow(work, ["olt_tap"], failing_flow(tmp_path, None), 1)
+
+
+def stats_with_loose(count):
+    return flow.parse_stats(replaced(STATS, "loose_supply", f"loose_supply {count}"), "stats")
+
+
+def test_supplies_joined(tmp_path):
+    (tmp_path / "2_4_floorplan_pdn.log").write_text("[INFO PDN-0001] Inserting grid: grid\n")
+    flow.supplies_joined(stats_with_loose(0), tmp_path)
+
+
+def test_supply_pin_off_its_net_fails(tmp_path):
+    with pytest.raises(BlockError, match="1 supply pins are on no net"):
+        flow.supplies_joined(stats_with_loose(1), tmp_path)
+
+
+def test_skipped_global_connection_fails(tmp_path):
+    (tmp_path / "2_4_floorplan_pdn.log").write_text(
+        "[WARNING ODB-0383] ch\\[0\\].vote is marked do not touch and will be skipped in global connections.\n")
+    with pytest.raises(BlockError, match="2_4_floorplan_pdn.log: .*ODB-0383"):
+        flow.supplies_joined(stats_with_loose(0), tmp_path)
+
+
+@pytest.mark.parametrize("database, passes", [(1049.9, True), (1050.1, False), (950.1, True), (949.9, False)])
+def test_wire_agreement_limit(database, passes):
+    if passes:
+        flow.wire_agrees(database, 1000.0)
+    else:
+        with pytest.raises(BlockError, match="differ by more than 5%"):
+            flow.wire_agrees(database, 1000.0)
+
+
+def test_count_refuses_a_submodule(tmp_path):
+    rtlil = tmp_path / "hier.rtlil"
+    rtlil.write_text("module \\chan\n  cell \\olt_tg3of5_1 \\vote\n  end\nend\n"
+                     "attribute \\top 1\nmodule \\olt_osf5\n  cell \\chan \\ch0\n  end\n  cell \\chan \\ch1\n  end\nend\n")
+    with pytest.raises(BlockError, match="instantiated in module chan"):
+        flow.elaborated_count(rtlil, "olt_tg3of5_1")
+
+
+def test_count_needs_one_top(tmp_path):
+    rtlil = tmp_path / "no_top.rtlil"
+    rtlil.write_text("module \\olt_osf5\n  cell \\olt_tg3of5_1 \\vote\n  end\nend\n")
+    with pytest.raises(BlockError, match="0 modules are marked top"):
+        flow.elaborated_count(rtlil, "olt_tg3of5_1")

@@ -207,3 +207,59 @@ def test_arguments():
     parsed = parser.parse_args(["block.def", "--lef", "a.lef", "b.lef", "--gds", "a.gds", "--lef", "c.lef"])
     assert (parsed.def_path, parsed.lef, parsed.gds, parsed.out) == ("block.def", ["a.lef", "b.lef", "c.lef"],
                                                                       ["a.gds"], None)
+
+
+def long_active_case(folder):
+    """A 30 um NMOS active whose near end is 14.5 um and far end 44.5 um from the only substrate tie.
+
+    The kit deck's LU.b flags an N+ active only when no part of it lies within 20 um of a tie, so it
+    passes this layout; the rule asks for any portion of the active, which the check judges."""
+    import gdstk
+
+    kit = default_kit()
+    layer = {name: kit.layer(name) for name in ("Activ", "GatPoly", "pSD", "NWell")}
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    mos = library.new_cell("long_nmos")
+    mos.add(gdstk.rectangle((0, 0.5), (30, 1.0), *layer["Activ"]))
+    mos.add(gdstk.rectangle((1, 0.3), (1.13, 1.2), *layer["GatPoly"]))
+    # a PMOS with its own N tie at the left end, so that LU.a has something to judge
+    mos.add(gdstk.rectangle((0, 2.0), (2, 3.9), *layer["NWell"]))
+    mos.add(gdstk.rectangle((0.2, 2.3), (1.2, 2.8), *layer["Activ"]))
+    mos.add(gdstk.rectangle((0.6, 2.1), (0.73, 3.0), *layer["GatPoly"]))
+    mos.add(gdstk.rectangle((0, 2.2), (1.4, 2.9), *layer["pSD"]))
+    mos.add(gdstk.rectangle((0.2, 3.5), (1.2, 3.8), *layer["Activ"]))
+    tie = library.new_cell("ptie")
+    tie.add(gdstk.rectangle((0, -0.15), (0.96, 0.15), *layer["Activ"]))
+    tie.add(gdstk.rectangle((-0.1, -0.3), (1.06, 0.3), *layer["pSD"]))
+    library.write_gds(folder / "long.gds")
+    (folder / "long.lef").write_text("".join(
+        f"MACRO {name}\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN {name} 0 0 ;\n  SIZE {width} BY 3.78 ;\n"
+        f"  SITE CoreSite ;\nEND {name}\n" for name, width in (("long_nmos", 30.24), ("ptie", 0.96))) + "END LIBRARY\n")
+    (folder / "long.def").write_text(
+        "VERSION 5.8 ;\nDESIGN long ;\nUNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 48000 3780 ) ;\n"
+        "COMPONENTS 2 ;\n    - tie ptie + PLACED ( 0 0 ) N ;\n    - mos long_nmos + PLACED ( 15480 0 ) N ;\n"
+        "END COMPONENTS\nEND DESIGN\n")
+    return folder / "long.def", [folder / "long.lef"], [folder / "long.gds"]
+
+
+def test_long_active_judged_at_its_far_end(tmp_path):
+    path, lefs, gds = long_active_case(tmp_path)
+    _, found, _, _ = taps.measure(path, lefs, gds)
+    figure, instance, _ = found["LU.b"]
+    # far corner (45.48, 1.0) to the tie box's corner (0.96, 0.15)
+    assert instance.name == "mos" and figure == pytest.approx(math.hypot(45.48 - 0.96, 1.0 - 0.15), abs=NM)
+    with pytest.raises(taps.TapError, match=r"LU\.b: active of mos"):
+        taps.main(args(path, lefs=lefs, gds=gds))
+
+
+def test_block_without_nwell_fails(tmp_path):
+    path, lefs, gds = long_active_case(tmp_path)
+    import gdstk
+
+    library = gdstk.read_gds(gds[0])
+    layer = default_kit().layer("NWell")
+    for cell in library.cells:
+        cell.filter([layer])
+    library.write_gds(gds[0])
+    with pytest.raises(taps.TapError, match=r"LU\.a: no MOS active to judge"):
+        taps.measure(path, lefs, gds)

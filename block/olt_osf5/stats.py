@@ -22,6 +22,14 @@ for name, (kind, count, area) in masters.items():
 for what, box in (("die", block.getDieArea()), ("core", block.getCoreArea())):
     print(f"oltap-stat {what} {box.xMin() / dbu:.3f} {box.yMin() / dbu:.3f} {box.xMax() / dbu:.3f} {box.yMax() / dbu:.3f}")
 
+# a supply pin left off its net (a dont_touch instance skipped by the global connection) is an open in the database
+loose = 0
+for inst in block.getInsts():
+    for iterm in inst.getITerms():
+        if iterm.getSigType() in ("POWER", "GROUND") and iterm.getNet() is None:
+            loose += 1
+print(f"oltap-stat loose_supply {loose}")
+
 length = 0
 unrouted = 0
 for net in block.getNets():

@@ -137,7 +137,7 @@ def whole(text, where):
 
 
 def parse_stats(rows, where):
-    masters, boxes, wire, unrouted = {}, {}, None, None
+    masters, boxes, wire, unrouted, loose = {}, {}, None, None, None
     for row in rows:
         if row[:1] == ["master"] and len(row) == 5:
             if row[1] in masters:
@@ -149,13 +149,17 @@ def parse_stats(rows, where):
             wire = number(row[1], where)
         elif row[:1] == ["unrouted"] and len(row) == 2:
             unrouted = whole(row[1], where)
+        elif row[:1] == ["loose_supply"] and len(row) == 2:
+            loose = whole(row[1], where)
         else:
             raise BlockError(f"{where}: line 'oltap-stat {' '.join(row)}' cannot be read")
     missing = [name for name, value in (("masters", masters), ("die", boxes.get("die")), ("core", boxes.get("core")),
-                                        ("wire", wire), ("unrouted", unrouted)) if value in (None, {})]
+                                        ("wire", wire), ("unrouted", unrouted), ("loose_supply", loose))
+               if value in (None, {})]
     if missing:
         raise BlockError(f"{where}: no {', '.join(missing)} in the database's statistics")
-    return {"masters": masters, "die": boxes["die"], "core": boxes["core"], "wire_um": wire, "unrouted": unrouted}
+    return {"masters": masters, "die": boxes["die"], "core": boxes["core"], "wire_um": wire, "unrouted": unrouted,
+            "loose_supply": loose}
 
 
 def parse_slack(rows, flow_corners, where):
@@ -188,11 +192,49 @@ def routed_wire(log):
     return float(match.group(1).replace(",", "") + (match.group(2) or ""))
 
 
+def wire_agrees(database, router):
+    if abs(database - router) > WIRE_AGREEMENT * router:
+        raise BlockError(f"{BLOCK}: the database's wire length {database:.1f} um and the router's {router:.1f} um "
+                         f"differ by more than {WIRE_AGREEMENT:.0%}")
+
+
+def supplies_joined(stats, logs):
+    """No supply pin is off its net, and no stage's global connection skipped an instance."""
+    if stats["loose_supply"]:
+        raise BlockError(f"{BLOCK}: {stats['loose_supply']} supply pins are on no net in the final database")
+    for log in sorted(Path(logs).glob("*.log")):
+        for line in log.read_text().splitlines():
+            if "ODB-0383" in line:
+                raise BlockError(f"{BLOCK}: {log.name}: {line.strip()}")
+
+
 def elaborated_count(rtlil, master):
-    """Instances of master in the design as yosys read it, before synthesis (the flow's canonical RTLIL)."""
+    """Instances of master in the design as yosys read it, before synthesis (the flow's canonical RTLIL).
+    The count is of the top module's own cells, so master must not sit in a submodule."""
     if not Path(rtlil).is_file():
         raise BlockError(f"{BLOCK}: missing the elaborated design {rtlil}")
-    return len(re.findall(rf"^\s*cell\s+\\{re.escape(master)}\s", Path(rtlil).read_text(), re.M))
+    counts, tops, module, marked = {}, [], None, False
+    for line in Path(rtlil).read_text().splitlines():
+        words = line.split()
+        if words == ["attribute", "\\top", "1"]:
+            marked = True
+        elif words[:1] == ["module"] and len(words) == 2:
+            module = words[1].lstrip("\\")
+            tops += [module] if marked else []
+            marked = False
+        elif line == "end":
+            module = None
+        elif words[:2] == ["cell", f"\\{master}"]:
+            if module is None:
+                raise BlockError(f"{BLOCK}: {rtlil}: a cell of {master} outside any module")
+            counts[module] = counts.get(module, 0) + 1
+    if len(tops) != 1:
+        raise BlockError(f"{BLOCK}: {rtlil}: {len(tops)} modules are marked top, where one must be")
+    inner = sorted(name for name in counts if name != tops[0])
+    if inner:
+        raise BlockError(f"{BLOCK}: {rtlil}: {master} is instantiated in module {', '.join(inner)}, and the count "
+                         f"needs every instance in the top module {tops[0]}")
+    return counts.get(tops[0], 0)
 
 
 def kept_cells(stats, rtlil, cells):
@@ -262,10 +304,9 @@ def main(args):
     stats = parse_stats(rows, f"{BLOCK}: statistics of {results / '6_final.odb'}")
     if stats["unrouted"]:
         raise BlockError(f"{BLOCK}: {stats['unrouted']} nets are not routed in {results / '6_final.odb'}")
+    supplies_joined(stats, logs)
     router = routed_wire(logs / "5_2_route.log")
-    if abs(stats["wire_um"] - router) > WIRE_AGREEMENT * router:
-        raise BlockError(f"{BLOCK}: the database's wire length {stats['wire_um']:.1f} um and the router's "
-                         f"{router:.1f} um differ by more than {WIRE_AGREEMENT:.0%}")
+    wire_agrees(stats["wire_um"], router)
     counts = kept_cells(stats, results / "1_1_yosys_canonicalize.rtlil", logic)
 
     text, rows = tool_lines(["sta", "-no_init", "-exit", str(SOURCE / "sta.tcl")], environment, "oltap-sta",

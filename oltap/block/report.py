@@ -83,14 +83,16 @@ def page(record, status, items, timing):
         "ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS with CORNERS set to typ and slow. The block replaces three of the "
         "platform's scripts. Its track script gives Metal2 and Metal4 vertical tracks at 0.48 um and Metal1, Metal3 "
         "and Metal5 horizontal tracks at 0.42 um, the technology LEF's pitches. Its tap script inserts olt_tap in every "
-        "row in a checkerboard, 20 um apart in a row and 10 um along from the next row's. FILL_CELLS is olt_fill alone. Before the floorplan, every olt_* "
-        "instance gets its supply connections and is then marked dont_touch, and olt_* is in DONT_USE_CELLS, so the "
+        "row in a checkerboard, 20 um apart in a row and 10 um along from the next row's. FILL_CELLS is olt_fill "
+        "alone. Before the floorplan, every olt_* instance gets its supply connections and is then marked dont_touch, "
+        "and olt_* is in DONT_USE_CELLS, so the "
         "resizer neither resizes, buffers through nor removes them. The supply connections are made first because the "
-        "power grid's global connection skips a dont_touch instance.", "",
+        "power grid's global connection skips a dont_touch instance, and `oltap block` fails on a supply pin left off "
+        "its net or on a log line of a skipped connection.", "",
         "After the flow, `oltap block` reads the final database with openroad, compares its wire length with the "
         "router's last total (within 5 %), checks that the final database holds as many instances of each olt_* logic "
-        "cell as the Verilog as the flow's Yosys reads it (its canonical RTLIL, before synthesis), checks from the floorplan's log that each of oltap's Liberty files was read at "
-        "its own corner, runs OpenSTA at both corners and runs the tap check. Any failure stops it with the stage or "
+        "cell as the Verilog as the flow's Yosys reads it (its canonical RTLIL, before synthesis), checks from the "
+        "floorplan's log that each of oltap's Liberty files was read at its own corner, runs OpenSTA at both corners and runs the tap check. Any failure stops it with the stage or "
         "file named, and the record build/block/olt_osf5.json is written only when every step has passed. "
         "`oltap blockdoc` writes this page from that record and from signoff's last report.", "",
     ]
@@ -113,8 +115,11 @@ def page(record, status, items, timing):
         "## Timing", "",
         f"OpenSTA reads the final netlist, SDC and parasitics with the kit's Liberty and oltap's at each corner, "
         f"at the SDC's clock period of {period:.2f} ns (block/olt_osf5/sta.tcl). The parasitics are the flow's "
-        f"one extraction, used at both corners. The setup row counts recovery checks and the hold row removal checks. "
-        f"The period each corner implies is the clock period less the worst setup slack.", "",
+        f"one extraction from the platform's single set of RC rules, read once for both corners, so the slow corner "
+        f"is timed with typical wire RC. The setup row counts recovery checks and the hold row removal checks. "
+        f"Each row takes the worst over every path group, with "
+        f"the SDC's port delays as written, and the period a corner implies is the clock period less its worst setup "
+        f"slack. Hold at the fast corner is not timed until oltap has Liberty for it.", "",
         "| Corner | Worst setup slack (ns) | Endpoint | Worst hold slack (ns) | Endpoint | Implied period (ns) |",
         "|---|---|---|---|---|---|",
     ]
@@ -127,12 +132,14 @@ def page(record, status, items, timing):
     taps = record["taps"]
     out += [
         "## Latch-up", "",
-        "signoff's DRC of the block runs the kit's extra rules, which hold LU.a (P+ active in an NWell within 20 um of an "
-        "N tie of that NWell), and found no violation. The kit's decks hold no LU.b (N+ active within 20 um of a "
-        "substrate tie). The project's tap check (`oltap taps`, run by `oltap block` on the routed DEF) stands in for "
-        "LU.b and measures LU.a a second time. For each MOS active area it takes the largest distance from any corner "
-        "of its box to one tie box, and the least of these over the ties that count (for LU.a only the N ties of the same "
-        "NWell), so its figure is never below the straight-line distance from any point of the area to its nearest tie.", "",
+        "signoff's DRC of the block runs the kit's main deck, which holds LU.b (N+ active within 20 um of a substrate "
+        "tie), and its extra rules, which hold LU.a (P+ active in an NWell within 20 um of an N tie of that NWell). "
+        "The kit's deck flags an active area only when no part of it lies within 20 um of a tie, so the project's tap "
+        "check (`oltap taps`, run by `oltap block` on the routed DEF with oltap's and the kit's GDS) measures both "
+        "rules a second time, more strictly. For each MOS active area it takes the largest distance from any corner "
+        "of its box to one tie, and the least of these over the ties that count (for LU.a only the N ties of the same "
+        "NWell), so its figure is never below the straight-line distance from any point of the area to its nearest "
+        "tie. Ties in the kit's cells count as well as those in olt_tap.", "",
         "| Rule | Limit (um) | Largest distance (um) | Instance | Cell | Active areas judged |", "|---|---|---|---|---|---|",
     ]
     for rule, figure in taps["rules"].items():

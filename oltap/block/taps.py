@@ -355,6 +355,8 @@ def measure(def_path, lef_paths, gds_paths, kit=None):
             groups = [(mos[rule].interacting(well), ties[rule].interacting(well)) for well in wells]
         else:
             groups = [(mos[rule], ties[rule])]
+        if not groups:
+            raise TapError(f"{design.path}: {rule}: no MOS active to judge (no NWell)")
         actives = numpy.concatenate([boxes(active) for active, _ in groups])
         values = numpy.concatenate([figures(boxes(active), tie_boxes(tie)) for active, tie in groups])
         if not len(values):

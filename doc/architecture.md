@@ -86,10 +86,11 @@ Every committed view is generated and names its generator in its first line. The
 | Drawing | oltap draw | gdstk | build/gds, build/cdl, build/lef, build/verilog |
 | Extraction | signoff extract signoff/oltap.toml | Magic | build/extracted |
 | Characterisation | oltap characterise | ngspice | build/lib, build/verilog |
-| Routed block | make block (oltap block) | OpenROAD-flow-scripts, OpenSTA | build/block |
+| Routed block | make block (oltap block, which runs oltap taps) | OpenROAD-flow-scripts, OpenSTA | build/block |
 | Slice rows | oltap slices | gdstk, networkx | build/slices |
 | Test die | make die | oltap, OpenROAD-flow-scripts, KLayout | build/die |
 | Sign-off | signoff run signoff/oltap.toml, then signoff/oltap_die.toml | signoff | build/signoff |
+| Block report | oltap blockdoc, after a sign-off run and outside `make` | oltap | doc/block.md |
 
 The README gives two commands. `make` runs set-up and every build step (the main job). `make check` runs set-up, the build, the tests and both sign-off runs. .ci/run calls `make check`, prints signoff/pending, and fails when a sign-off run ends in SIGNOFF FAIL or a test fails.
 
@@ -151,9 +152,15 @@ One ngspice process runs a whole table in a control loop, so the process count s
 
 The block olt_osf5 is an order statistic filter bank, and it grows with the library. In its full form a chain of olt_dff_1 holds a five-sample window, olt_tg1of5_1 to olt_tg5of5_1 give all five order statistics of it, olt_wtg2111_1 gives a centre-weighted median, olt_dly2_1 fixes hold on the data input, olt_pdly4_1 delays the median output under the control of two ports, and olt_inv_1 gives an inverted output. The Verilog instantiates the cells directly. At every step the block uses every row cell drawn so far, and kit cells stand in for cells not drawn yet (sg13g2_dfrbpq_1 for the window until olt_dff_1 exists), so signoff's routed check runs from the step after olt_tg3of5_1 gets its Liberty.
 
-OpenROAD-flow-scripts runs it on the ihp-sg13g2 platform, with oltap's LEF and GDS added (ADDITIONAL_LEFS, ADDITIONAL_GDS) and its typical and slow Liberty (ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS; on this platform ADDITIONAL_LIBS alone is not read), a tap script that inserts olt_tap within the latch-up distance of every cell (the platform's own inserts none), olt_fill in FILL_CELLS in place of sg13g2_fill_1, a track script with the technology LEF's pitches (the platform's own puts Metal2 at 0.42 um), a core origin on the site grid, and a core wide enough for the platform's TopMetal1 straps (about 95 um). FILL_CELLS holds olt_fill alone, which is one site wide and so fills every gap. The flow reads only the typical Liberty unless CORNERS is set, so the block sets CORNERS = typ slow, the flow's own corner keys (it reads TYP_LIB_FILES and SLOW_LIB_FILES, which hold ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS). Global placement removes buffers when it is timing-driven, and olt_dly2_1 is a buffer by its function, so every olt_* instance is marked dont_touch right after the synthesised netlist is loaded, before the floorplan step's repair_timing, and every olt_* cell is in DONT_USE_CELLS, so that the resizer neither removes nor inserts oltap cells. The same script first joins the supply pins of every instance to VDD and VSS, because the power grid's global connection skips an instance that is marked dont_touch and would leave its supply pins off their nets in the database. `oltap block` (run by `make block`) checks its inputs, runs the flow and then reads the result. It counts the instances of every olt_* logic master in the final database against the Verilog as the flow's Yosys reads it (its canonical RTLIL, before synthesis) and fails on any difference, checks from the floorplan's log that each of oltap's Liberty files was read at its own corner, and compares the database's wire length with the detailed router's. signoff's routed check judges the GDS and the database. OpenSTA reads the final netlist, SDC and the flow's one extraction with the kit's and oltap's Liberty at each corner and reports the worst setup and hold slack, and the period that each corner implies.
+OpenROAD-flow-scripts runs it on the ihp-sg13g2 platform, with oltap's LEF and GDS added (ADDITIONAL_LEFS, ADDITIONAL_GDS) and its typical and slow Liberty (ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS; on this platform ADDITIONAL_LIBS alone is not read), a tap script that inserts olt_tap within the latch-up distance of every cell (the platform's own inserts none), olt_fill in FILL_CELLS in place of sg13g2_fill_1, a track script with the technology LEF's pitches (the platform's own puts Metal2 at 0.42 um), a core origin on the site grid, and a core wide enough for the platform's TopMetal1 straps (about 95 um). FILL_CELLS holds olt_fill alone, which is one site wide and so fills every gap. The flow reads only the typical Liberty unless CORNERS is set, so the block sets CORNERS = typ slow, the flow's own corner keys (it reads TYP_LIB_FILES and SLOW_LIB_FILES, which hold ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS). Global placement removes buffers when it is timing-driven, and olt_dly2_1 is a buffer by its function, so every olt_* instance is marked dont_touch right after the synthesised netlist is loaded, before the floorplan step's repair_timing, and every olt_* cell is in DONT_USE_CELLS, so that the resizer neither removes nor inserts oltap cells. The same script first joins the supply pins of every instance to VDD and VSS, because the power grid's global connection skips an instance that is marked dont_touch and would leave its supply pins off their nets in the database. `oltap block` (run by `make block`) checks its inputs and stops with one line naming the file when a LEF, GDS or Liberty file is missing, FLOW_HOME is unset or the track script disagrees with the technology LEF. It runs the flow on the cores that the process may use (NUM_CORES), with XDG_RUNTIME_DIR under build/block so that the flow's picture step writes nothing outside it, and a failed stage stops it with the stage and its log named. The flow's own `make lvs` fails as installed and is not used, because signoff's routed check is the block's LVS. The tap script calls tapcell with a distance of 10 um, which puts olt_tap every 20 um along each row and 10 um along from the taps of the next row.
 
-signoff's DRC of the block runs the kit's extra rules, which hold LU.a (P+ active in an NWell within 20 um of an N tie of that NWell), but the kit's decks hold no LU.b (N+ active within 20 um of a substrate tie). The project's tap check, `oltap taps` on the routed DEF, stands in for LU.b and measures LU.a a second time. For each MOS active area it takes the largest distance from any corner of the area's box to one tie box, and the least of these over the ties that count (for LU.a only the ties in the same NWell), so its figure is never below the rule's distance. Its tests hold a case just past 20 um and one just inside, two taps at unequal distances in both orders, a flipped row, a tie in another NWell, and a missing, garbled or tapless DEF. doc/block.md, written by `oltap blockdoc` from the block's record and signoff's last report, gives the block's design, size, cell counts, utilisation, wire length, slack at both corners, tap distances and the flow's wall time.
+After the flow, `oltap block` reads the result. It counts the instances of every olt_* logic master in the final database against the Verilog as the flow's Yosys reads it (the top module of its canonical RTLIL, before synthesis), fails on any difference, and refuses a Verilog that puts an olt_* cell in a submodule, whose count would need the hierarchy multiplied out. It fails on any supply pin that is on no net in the final database and on any log line in which the global connection skipped an instance. It checks from the floorplan's log that each of oltap's Liberty files was read at its own corner, and compares the database's signal wire length with the detailed router's last total, which must agree within 5 % because the two count vias differently. signoff's routed check judges the GDS and the database.
+
+OpenSTA reads the final netlist, SDC and the flow's one extraction with the kit's and oltap's Liberty at each corner. The extraction comes from the platform's single set of RC rules and is read for both corners, so the slow corner is timed with typical wire RC. It reports the worst setup slack (recovery included) and the worst hold slack (removal included) over every path group at each corner, with the SDC's port delays as written. The period that a corner implies is the SDC's period less that corner's worst setup slack. Hold at the fast corner is not timed until oltap has Liberty for fast_1p32V_m40C.
+
+signoff's DRC of the block runs the kit's main deck, which holds LU.b (N+ active within 20 um of a substrate tie), and its extra rules, which hold LU.a (P+ active in an NWell within 20 um of an N tie of that NWell); signoff's report on the block lists both rules. The kit's deck flags an active area only when no part of it lies within 20 um of a tie, so a long active with one end near a tie passes it even where its far end does not meet the rule's "any portion". The project's tap check, `oltap taps`, therefore measures both rules a second time and more strictly. It reads the final DEF for the placements, the LEF files for the cells' sizes and origins, and oltap's GDS and the kit's sg13g2_stdcell.gds for the Activ, GatPoly, NWell and pSD shapes, so a master without GDS stops it. Active areas that a gate crosses are MOS areas and the rest are ties, whether they lie in olt_tap or in a kit cell with its own ties. For each MOS active area it takes the largest distance from any corner of the area's box to one tie, with each tie split into rectangles, and the least of these over the ties that count (for LU.a only the N ties in the same NWell), so its figure is never below the straight-line distance from any point of the area to its nearest tie. Its tests hold a case just past 20 um and one just inside for each rule, two taps at unequal distances in both orders, a flipped row, a tie in another NWell, a long active that the kit's deck would pass, and a missing, garbled or tapless DEF.
+
+doc/block.md is written by `oltap blockdoc` from the block's record and signoff's last report. It runs outside `make`, after a sign-off run, and the page is committed, as doc/characterisation.md is, because it holds the flow's wall time, which changes from run to run. It gives the block's design, size, cell counts, utilisation, wire length, slack at both corners, tap distances and the flow's wall time, and names the runs that made them.
 
 ## Slice rows and the channel router
 
@@ -193,8 +200,9 @@ An Icarus Verilog bench runs the filter's structural netlist, with the cells' Ve
 | Planted faults | signoff, faults check |
 | Sizing, template, router connectivity, pdly4 monotonicity, filter bench | pytest |
 | Antennas of slice rows and the die | the kit's antenna deck, as the project's own check |
+| The block's tap distances, kept instances, supply connections, Liberty corners, wire length and slack | `oltap block`, as the project's own checks, with pytest tests |
 
-The project writes no check that signoff makes and does not wrap or test signoff. Its own checks (connectivity, monotonicity, ring delay error, filter bench, the antenna deck on slice rows and the die, the block's instance count) are product code with tests: a case just past each limit, unequal values in both orders wherever a worst or least is picked, and a missing or garbled input, which must fail.
+The project writes no check that signoff makes and does not wrap or test signoff. Its own checks (connectivity, monotonicity, ring delay error, filter bench, the antenna deck on slice rows and the die, the block's tap distances, instance count, supply connections, Liberty corners and wire length) are product code with tests: a case just past each limit, unequal values in both orders wherever a worst or least is picked, and a missing or garbled input, which must fail.
 
 | Fault | Patch | Must fail |
 |---|---|---|
