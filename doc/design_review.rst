@@ -541,3 +541,108 @@ A fresh reviewer read the block's requirements, the first plan and the changed R
      - minor
      - Both tables list them.
      - the plan, sections Flow and Verification
+
+Review of the sizing
+--------------------
+
+A fresh reviewer read the sizing study's requirements, the first plan and the changed Sizing section, the shared copy of the paper and the kit's rule values and models, and ran schematic-level ngspice decks of its own at both corners (device fits, transfer curves, levels of W, supply currents, straight-ramp transients, the gap bench's forced node). The project's code and extracted netlists were not read or run, and no mismatch statistics were run, so the reviewer's figures show mechanisms, not the drawn cell's numbers. The reviewer found no fault in the contacted width of 0.30 um from Cnt.a and Cnt.c, among the items it lists in its own report. The findings are answered below; findings 1 to 18 of the reviewer are I1 to I18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - The plan gave no NMOS width for the gates other than olt_tg3of5_1; at 0.30 um, olt_tg1of5_1 has no drawable ratio.
+     - serious
+     - Every gate starts from the width rule's NMOS width and the NMOS is widened or narrowed within its band where a ratio needs it (olt_tg1of5_1 gets 0.91 um). The plan says so.
+     - the sizing report, section olt_tg1of5_1 (r from 0.312 to 0.476, margin +338.3 mV)
+   * - I2
+     - A closed paper bound outside the drawable range was not clipped, so an undrawable ratio could be chosen.
+     - serious
+     - The study always clips the range to the drawable limits and never simulates a ratio that no drawable pair reaches; the plan now says so.
+     - tests/test_sizing.py (pair_for and Bounds.low and high at the limits)
+   * - I3
+     - The shared copy does print r_min, with V_TH for VIH and V_dnp for V_dn in its denominator; at T = 3 it differs from the derived form by about a third.
+     - minor
+     - The plan and the report say so. The derived form is used, and each gate's table prints the printed one beside it (2.311 against 1.532 at typ for T = 3).
+     - the sizing report, section The bounds; tests/test_sizing.py holds the hand calculation of the derived form
+   * - I4
+     - With the chosen sense inverter's VIL and VIH, the PMOS can also be past its linear region at VIL.
+     - minor
+     - The report's linear-region sentences are computed from the equal-drive inverter's limits only. Not changed.
+     - not covered; named in the closing note of the sizing change
+   * - I5
+     - The quoted trip band (0.47 to 0.74 V) was not the band of the drawable one-finger grid (0.52 to 0.66 V at typ).
+     - minor
+     - The plan gives the grid (48 ratios, one finger, NMOS 0.50 um where the PMOS is drawable) and its band from the sizing report.
+     - the plan, section Sizing
+   * - I6
+     - The fit widths were not stated; un/up moves by 16 % between 0.30 and 1.0 um.
+     - minor
+     - The plan states that the fits are made once at olt_tg3of5_1's sizes, and that the search absorbs the difference. No iteration of the fit with the bound's own width is made.
+     - the plan, section Sizing
+   * - I7
+     - The 2 mV trip check agrees by construction on the schematic.
+     - minor
+     - The plan states that it only catches a difference between the two decks.
+     - the plan, section Sizing
+   * - I8
+     - No fallback when no ratio meets 117 ps.
+     - minor
+     - The search's choice at the cell table's width is drawn and the report says so. The sense pair is not traded against delay beyond the ratios within 10 % of the best margin.
+     - oltap/sizing/study.py; not covered by a test
+   * - I9
+     - Halving the current is out of reach at 0.30 um.
+     - minor
+     - The report says so; the pending row ``plan:sizing:current_aim`` stands.
+     - the sizing report, section The width of olt_tg3of5_1
+   * - I10
+     - The redrawn cell's extracted delay is not compared with 117 ps.
+     - minor
+     - It is given beside the schematic figure and stands in the pending list: 122.8 ps extracted against 114.6 ps on the schematic.
+     - ``plan:sizing:extracted_delay``
+   * - I11
+     - Nothing checked that cells.toml holds the study's sizes.
+     - serious
+     - tests/test_sizing_table.py reads the committed report's table and compares every threshold gate's sizes with the cell table, and fails on an edited width.
+     - tests/test_sizing_table.py
+   * - I12
+     - The plan contradicted itself on whether sizing runs in ``make``.
+     - minor
+     - The Flow table marks Sizing as outside ``make`` and the Budgets table takes it out of the CI run.
+     - the plan, sections Flow and Budgets
+   * - I13
+     - The finger count is an input of the limit and an output of the study.
+     - minor
+     - The cell table holds the least finger count whose range is not empty (five for olt_tg5of5_1; olt_tg4of5_1's range, 3.455 to 4.133, fits one finger at these fits). No search over the count is made.
+     - the sizing report, sections olt_tg4of5_1 and olt_tg5of5_1
+   * - I14
+     - The widest limit did not allow for the weight-2 input.
+     - minor
+     - A weight-w input is w unit inverters in the schematic, so the limits apply to each unit; the plan says so.
+     - the plan, section Sizing
+   * - I15
+     - A netlist whose wired node is not named W leaves the bench's source on a dangling node silently.
+     - minor
+     - Not built; the bench does not yet check that V(Y) swings across the sweep.
+     - ``plan:check:gap_bench_w_name``
+   * - I16
+     - Which static currents the bench prints was unclear.
+     - minor
+     - The bench applies all input vectors and prints the highest current of every k (i_k0_ua to i_k5_ua for a 5-input gate).
+     - tests/test_gapbench.py
+   * - I17
+     - Nothing regenerated and compared the committed bench.
+     - minor
+     - tests/test_gapbench.py regenerates benches/gap_tg3of5.sp and compares it with the committed file.
+     - tests/test_gapbench.py
+   * - I18
+     - Three figures in the section name no run.
+     - minor
+     - The trip band now names the sizing report. The 0.794 V and 0.419 V cases come from the second reviewer's runs, which are not kept; they are left as written.
+     - not covered

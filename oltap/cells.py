@@ -66,6 +66,9 @@ def row_where(name, table=None):
 
 def check_row(name, row, table=None):
     where = row_where(name, table)
+    # drawn = false marks a row that is sized but not drawn yet; only the sizing study reads it
+    if not isinstance(row.pop("drawn", True), bool):
+        raise CellTableError(f"{where}: field drawn must be true or false")
     if "family" not in row:
         raise CellTableError(f"{where}: field family is missing")
     family = row["family"]
@@ -113,7 +116,8 @@ def check_row(name, row, table=None):
     return Cell(name, family, row, table)
 
 
-def read_cells(path=CELL_TABLE):
+def read_cells(path=CELL_TABLE, drawn_only=True):
+    """The rows of the cell table; the rows marked drawn = false only when drawn_only is false."""
     path = Path(path)
     if not path.is_file():
         raise CellTableError(f"cell table missing: {path}")
@@ -125,7 +129,10 @@ def read_cells(path=CELL_TABLE):
     for name, row in data.items():
         if not isinstance(row, dict):
             raise CellTableError(f"cell table {path}: {name} is not a row")
-        cells[name] = check_row(name, dict(row), path)
+        cell = check_row(name, dict(row), path)
+        if drawn_only and row.get("drawn", True) is False:
+            continue
+        cells[name] = cell
     return cells
 
 

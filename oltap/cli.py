@@ -23,9 +23,10 @@ def project_errors():
     from .spice import SpiceError
     from .block import BlockError
     from .block.taps import TapError
+    from .sizing import SizingError
 
     return (CellTableError, LayoutError, DeviceError, LefError, KitError, TemplateError, CharacteriseError, SpiceError,
-            BlockError, TapError)
+            BlockError, TapError, SizingError)
 
 
 def draw_views(cells, names, folder):
@@ -143,6 +144,13 @@ def taps(args):
     run(args)
 
 
+def size(args):
+    from .sizing.report import write
+    from .sizing.study import study
+    write(study(args), args)
+    print(f"{args.out}: written")
+
+
 def add_paths(parser, config=True):
     parser.add_argument("--table", default=str(ROOT / "cells.toml"))
     parser.add_argument("--build", default=str(ROOT / "build"))
@@ -212,6 +220,16 @@ def main(argv=None):
     from .block.taps import add_arguments
     add_arguments(p)
     p.set_defaults(run=taps)
+    p = commands.add_parser("size", parents=[common],
+                            help="device fits, width-ratio bounds and the search for every threshold gate; doc/sizing.md")
+    p.add_argument("cells", nargs="*", help="threshold gates of the cell table (default: all, drawn or not)")
+    p.add_argument("--out", default=str(ROOT / "doc" / "sizing.md"))
+    add_paths(p, config=False)
+    p.set_defaults(run=size)
+    p = commands.add_parser("gapbench", parents=[common], help="the gap bench deck benches/gap_NAME.sp of threshold gates")
+    from .sizing.gapbench import add_arguments as gap_arguments, main as gapbench
+    gap_arguments(p)
+    p.set_defaults(run=gapbench)
     args = parser.parse_args(argv)
     errors = project_errors()
     try:

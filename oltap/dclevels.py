@@ -461,9 +461,9 @@ def report(cell, results):
         HEADER,
         f"# DC levels of {cell.name}",
         "",
-        f"{cell.name} is a ({T}/{n}) threshold gate. Its {len(pins)} input inverters (NMOS {cell.wn:.2f} um, "
-        f"PMOS {cell.wp:.2f} um, L = 0.13 um) drive the wired node W, and the sense inverter "
-        f"(NMOS {cell.sense_wn:.2f} um, PMOS {cell.sense_wp:.2f} um) drives {cell.output} from W. "
+        f"{cell.name} is a ({T}/{n}) threshold gate. Its {len(pins)} input inverters (NMOS {cell.wn:.3g} um, "
+        f"PMOS {cell.wp:.3g} um, L = 0.13 um) drive the wired node W, and the sense inverter "
+        f"(NMOS {cell.sense_wn:.3g} um, PMOS {cell.sense_wp:.3g} um) drives {cell.output} from W. "
         f"With k inputs high, k NMOS devices pull W down against {n}-k PMOS devices, so W falls in steps as k rises. "
         f"{cell.output} is high when W is below the sense inverter's trip point, which must lie in the gap "
         f"between k = {T - 1} and k = {T}.",
@@ -536,7 +536,7 @@ def report(cell, results):
         f"At {TYPICAL} {simulated} simulated a second time, without the devices that are off, in two ways. "
         f"{unmerged_text(cell)}In the first, the k NMOS and the {n}-k PMOS that are on are unit devices "
         f"with the multiplier m = k and m = {n}-k. In the second, they are merged into one NMOS of k times "
-        f"{cell.wn:.2f} um and one PMOS of {n}-k times {cell.wp:.2f} um. A merged device is one device of the "
+        f"{cell.wn:.3g} um and one PMOS of {n}-k times {cell.wp:.3g} um. A merged device is one device of the "
         f"whole width, so its narrow-width effects differ from those of the unit devices and its level is not "
         f"expected to match exactly. The tests hold the merged level at k = {held_count(cell)} within "
         f"{percent(TOLERANCE)} of the schematic level, which catches a device count or a width that is wrong by "
@@ -650,18 +650,17 @@ def ratio_section(cell, sweep):
                     + " | ".join(current_text(i) for i in currents) + " |")
     best, best_margin = best_ratio(worse)
 
-    sweep_text = (f"this sweep of the input inverters' width ratio r = Wp/Wn, with the NMOS at {cell.wn:.2f} um "
+    sweep_text = (f"this sweep of the input inverters' width ratio r = Wp/Wn, with the NMOS at {cell.wn:.3g} um "
                   f"and the sense inverter as in the cell table")
     if best == cell_ratio(cell):
-        opening = (f"The first sizes of the cell table were chosen from {sweep_text}. "
-                   f"The cell table's ratio is {cell_ratio(cell):g}. A later sizing study replaces these sizes.")
+        opening = (f"The cell table's ratio, {cell_ratio(cell):g}, from the sizing study (Sizing of the threshold "
+                   f"gates), is also the best of {sweep_text}.")
     else:
         opening = (f"The margin of the cell is shown against {sweep_text}. "
-                   f"The cell table's ratio is {cell_ratio(cell):g}, and the largest worse margin of the sweep "
-                   f"is at r = {best:g}, so the cell table's sizes were not chosen from it. "
-                   f"A later sizing study replaces these sizes.")
+                   f"The cell table's ratio is {cell_ratio(cell):g}, from the sizing study (Sizing of the threshold "
+                   f"gates), and the largest worse margin of this sweep is at r = {best:g}.")
     lines = [
-        "## First sizes", "",
+        "## Width ratio sweep", "",
         opening, "",
         f"Figures from the ngspice DC runs of `oltap dclevels` on the schematic netlist of each variant. "
         f"The margin is the signed margin of the gap between k = {T - 1} and k = {T}, and the current is the "

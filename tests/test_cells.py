@@ -29,7 +29,8 @@ def read_with(tmp_path, table, **changes):
 
 def test_table_reads(table):
     cells = read_cells()
-    assert set(cells) == set(table)
+    assert set(cells) == {name for name, row in table.items() if row.get("drawn", True)}
+    assert set(read_cells(drawn_only=False)) == set(table)
     gate = cells["olt_tg3of5_1"]
     assert gate.family == "threshold"
     assert gate.ports == [*table["olt_tg3of5_1"]["inputs"], "Y", "VDD", "VSS"]
@@ -214,3 +215,26 @@ def test_evaluate_operators():
     assert evaluate("!(A&B) | C", {"A": 1, "B": 1, "C": 0}) == 0
     assert evaluate("!(A&B) | C", {"A": 1, "B": 0, "C": 0}) == 1
     assert evaluate("A&!B", {"A": 1, "B": 0}) == 1
+
+
+def test_drawn_must_be_a_boolean(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('[olt_tap]\nfamily = "tap"\nsites = 2\ndrawn = "no"\n')
+    with pytest.raises(CellTableError, match=r"row \[olt_tap\]: field drawn must be true or false"):
+        read_cells(path)
+
+
+def test_undrawn_rows_are_left_out(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('[olt_tap]\nfamily = "tap"\nsites = 2\ndrawn = false\n\n[olt_fill]\nfamily = "fill"\nsites = 1\n')
+    assert list(read_cells(path)) == ["olt_fill"]
+    assert list(read_cells(path, drawn_only=False)) == ["olt_tap", "olt_fill"]
+
+
+def test_every_threshold_function_is_its_weighted_threshold():
+    for name, cell in read_cells(drawn_only=False).items():
+        if cell.family != "threshold":
+            continue
+        for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+            total = sum(w for w, bit in zip(cell.weights, bits) if bit)
+            assert evaluate(cell.function, dict(zip(cell.inputs, bits))) == int(total >= cell.T), (name, bits)

@@ -2,6 +2,8 @@ import argparse
 import json
 import math
 import re
+import tempfile
+from pathlib import Path
 
 import klayout.db as db
 import numpy
@@ -12,16 +14,41 @@ from oltap.block import taps
 from oltap.kit import default_kit
 
 CASES = ROOT / "tests" / "cases" / "taps"
-LEFS = sorted((ROOT / "build" / "lef").glob("*.lef"))
-GDS = sorted((ROOT / "build" / "gds").glob("*.gds"))
 NM = 0.002
+
+
+def standin_gate(folder):
+    """A tapless gate of fixed geometry named olt_tg3of5_1, so that the hand figures below do not follow the
+    sizes of the drawn cell: one PMOS and one NMOS active box, a gate across both, and the template's NWell
+    and pSD band. olt_tap and olt_fill are the drawn ones, whose geometry does not depend on any size."""
+    import gdstk
+
+    kit = default_kit()
+    layer = {name: kit.layer(name) for name in ("Activ", "GatPoly", "pSD", "NWell")}
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    gate = library.new_cell("olt_tg3of5_1")
+    gate.add(gdstk.rectangle((0.235, 2.100), (3.595, 3.300), *layer["Activ"]))
+    gate.add(gdstk.rectangle((0.235, 0.480), (3.595, 0.980), *layer["Activ"]))
+    gate.add(gdstk.rectangle((1.0, 0.3), (1.13, 3.45), *layer["GatPoly"]))
+    gate.add(gdstk.rectangle((-0.24, 1.75), (4.08, 4.17), *layer["NWell"]))
+    gate.add(gdstk.rectangle((-0.07, 1.76), (3.91, 3.60), *layer["pSD"]))
+    library.write_gds(folder / "olt_tg3of5_1.gds")
+    (folder / "olt_tg3of5_1.lef").write_text(
+        "MACRO olt_tg3of5_1\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN olt_tg3of5_1 0 0 ;\n  SIZE 3.84 BY 3.78 ;\n"
+        "  SITE CoreSite ;\nEND olt_tg3of5_1\nEND LIBRARY\n")
+    return folder / "olt_tg3of5_1.lef", folder / "olt_tg3of5_1.gds"
+
+
+STANDIN = standin_gate(Path(tempfile.mkdtemp(prefix="taps_standin_")))
+LEFS = sorted(p for p in (ROOT / "build" / "lef").glob("*.lef") if p.stem != "olt_tg3of5_1") + [STANDIN[0]]
+GDS = sorted(p for p in (ROOT / "build" / "gds").glob("*.gds") if p.stem != "olt_tg3of5_1") + [STANDIN[1]]
 
 
 @pytest.fixture(scope="module", autouse=True)
 def drawn():
     names = {path.stem for path in LEFS} & {path.stem for path in GDS}
     if not {"olt_tap", "olt_tg3of5_1", "olt_fill"} <= names:
-        pytest.fail("build/lef and build/gds lack olt_tap, olt_tg3of5_1 or olt_fill: run make draw")
+        pytest.fail("build/lef and build/gds lack olt_tap or olt_fill: run make draw")
 
 
 def args(path, out=None, lefs=LEFS, gds=GDS):

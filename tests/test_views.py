@@ -128,7 +128,8 @@ def threshold_mismatches(cell, seen):
     return wrong
 
 
-THRESHOLD_ROWS = [name for name, row in tomllib.loads(CELL_TABLE.read_text()).items() if row.get("family") == "threshold"]
+THRESHOLD_ROWS = [name for name, row in tomllib.loads(CELL_TABLE.read_text()).items()
+                  if row.get("family") == "threshold" and row.get("drawn", True)]
 
 
 @pytest.mark.parametrize("name", THRESHOLD_ROWS)

@@ -13,10 +13,10 @@ module olt_tg3of5_1 (A, B, C, D, E, Y);
 
   specify
     // each delay is the typical Liberty's cell_rise and cell_fall entry at 0.05 ns input slew and 0.005 pF load
-    (A => Y) = (0.106657, 0.114283);
-    (B => Y) = (0.106193, 0.113781);
-    (C => Y) = (0.106175, 0.113763);
-    (D => Y) = (0.106129, 0.113712);
-    (E => Y) = (0.106081, 0.113658);
+    (A => Y) = (0.116612, 0.122766);
+    (B => Y) = (0.116044, 0.122182);
+    (C => Y) = (0.116026, 0.122163);
+    (D => Y) = (0.115977, 0.122112);
+    (E => Y) = (0.115925, 0.122058);
   endspecify
 endmodule

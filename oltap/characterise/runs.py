@@ -135,6 +135,9 @@ def timing_deck(cell, netlist, corner, arc, runs, waveform, thresholds, tag="R")
         tf = t0 + length + settle
         end = tf + length + settle
         step = max_step(point)
+        # the settled values are read two steps before the next edge starts, because a reading at its
+        # very start interpolates into the step that already holds the edge
+        guard = 2 * step
         lines += [f"echo \"{tag}RUN {number}\"", f"alter @vin[pwl] = [ {input_pwl(waveform, thresholds, point, vdd, t0, tf)} ]",
                   f"alter @cload[capacitance] = {point.load:.6g}p"]
         lines += [f"alter v{p.lower()} dc = {vdd * state[p]:g}" for p in others]
@@ -149,9 +152,9 @@ def timing_deck(cell, netlist, corner, arc, runs, waveform, thresholds, tag="R")
                 f"meas tran tb{label} when v({out})={second:.6g} {out_edge}=1",
                 f"meas tran q{label} integ i(vvdd) from={begin:.6g}n to={stop:.6g}n",
                 f"meas tran qin{label} integ i(vin) from={begin:.6g}n to={stop:.6g}n",
-                f"meas tran k{label} find i(vvdd) at={stop:.6g}n",
+                f"meas tran k{label} find i(vvdd) at={stop - guard:.6g}n",
                 f"meas tran j{label} find i(vvdd) at={stop - settle / 4:.6g}n",
-                f"meas tran y{label} find v({out}) at={stop:.6g}n",
+                f"meas tran y{label} find v({out}) at={stop - guard:.6g}n",
                 f"let d{label} = tout{label} - tin{label}",
                 f"let s{label} = tb{label} - ta{label}",
                 f"let c{label} = tin{label} - {begin:.6g}e-9",

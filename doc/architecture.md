@@ -1,6 +1,6 @@
 # oltap architecture
 
-This is the project's working copy of the plan. It differs from the first plan in the row template's NMOS band and VSS implant strip, the pin names a cell table may use, the views a failed draw leaves and where the build writes them, the antenna areas of the LEF and the antenna deck on slice rows, the definition of margin_mv, the patterns and the trip point of the gap bench, the sizing range over both corners, the block's corners, fill cell, kept instances, supply connections, timing and latch-up check, the flip-flop ring's clock and start, the Verilog models' ports and the benches that stand in for the logic check of olt_tap and olt_fill. The design review of these changes is recorded in doc/design_review.rst.
+This is the project's working copy of the plan. It differs from the first plan in the row template's NMOS band and VSS implant strip, the pin names a cell table may use, the views a failed draw leaves and where the build writes them, the antenna areas of the LEF and the antenna deck on slice rows, the definition of margin_mv, the patterns and the trip point of the gap bench, the sizing range over both corners, the drawable limits, the sense inverter grid, the width rule and the sized rows of the cell table, the block's corners, fill cell, kept instances, supply connections, timing and latch-up check, the flip-flop ring's clock and start, the Verilog models' ports and the benches that stand in for the logic check of olt_tap and olt_fill. The design review of these changes is recorded in doc/design_review.rst.
 
 oltap is a cell generator and cell library for IHP SG13G2. It draws ganged-inverter threshold gates and the flip-flop and delay cells around them, characterises them with its own ngspice runs, tiles them into pitch-matched slice rows that its own channel router wires, and assembles a padded test die. The circuit is the one described in "CMOS Threshold Gate and Networks for Order Statistic Filtering" (Lee and Jen), section II. The library is signed off by the machine's `signoff` command, and only its verdict SIGNOFF PASS counts as signed off.
 
@@ -82,7 +82,7 @@ Every committed view is generated and names its generator in its first line. The
 | Step | Command | Tools | Output |
 |---|---|---|---|
 | Set-up | make setup | pip, apt-get | the package and its Python dependencies |
-| Sizing | oltap size | ngspice | build/sizing/*.json, doc/sizing.md |
+| Sizing | oltap size, outside `make` | ngspice | build/sizing/sizing.json, doc/sizing.md |
 | Drawing | oltap draw | gdstk | build/gds, build/cdl, build/lef, build/verilog |
 | Extraction | signoff extract signoff/oltap.toml | Magic | build/extracted |
 | Characterisation | oltap characterise | ngspice | build/lib, build/verilog |
@@ -102,12 +102,16 @@ The sizing step follows section II.B of the paper for each T of n = 5.
 
 1. Fit the thresholds VTN and VTP and the mobility ratio un/up from ngspice DC sweeps of sg13_lv_nmos and sg13_lv_pmos at the sizes used in the gates, at each corner. VT is the linear-region extrapolation at the point of maximum transconductance with |VDS| = 50 mV, and un/up is the ratio of the fitted transconductance factors per square.
 2. Take VIH and VIL of the sense inverter from its DC transfer curve (the two points of slope -1), starting from a sense inverter of equal drive.
-3. Compute r_max from the T/(n-T) bound as printed in section II.B, and r_min from the (T-1)/(n-T+1) bound. In the shared copy of the paper r_max has two damaged symbols (the fraction T/(n-T) is set as a binomial, and VIL appears as V_TL), and r_min is not printed. Both bounds equate the linear-region currents of the conducting NMOS and PMOS with the wired node at the sense inverter's input limit, r_max at VIL with T inputs high and r_min at VIH with T-1 inputs high. The report states this reading. At T = 1 the lower bound is 0 and at T = 5 the upper bound is infinite. An open bound is closed by the drawable limit, the narrowest device (rule Act.a) or the widest that the template's finger count fits into the row, and the report prints both the paper's bound and the project's limit.
-4. Search r inside the range that both corners allow, from the larger of the two r_min to the smaller of the two r_max. An empty range is reported as its own line, and the wider search then gives the r that is drawn. Search it by DC simulation of the gate's schematic at both corners. For each r, the sense inverter is sized for the largest worst-corner margin, because an inverter at L = 0.13 um can only trip in a limited band (about 0.47 to 0.74 V at typ). The chosen r gives the largest worst-corner margin, and where that margin is positive, among values of r within 10 % of it the one with the least static current is taken. Where the best margin is not positive, the r of the largest margin is taken and the report says so. Once the sense inverter is chosen, r_min and r_max are computed again with its VIL and VIH, and the report prints both sets. The chosen r must also leave positive margins against VIL and VIH at both corners, or the report says that it cannot.
+3. Compute r_max from the T/(n-T) bound as printed in section II.B, and r_min from the (T-1)/(n-T+1) bound. In the shared copy of the paper r_max has two damaged symbols (the fraction T/(n-T) is set as a binomial, and VIL appears as V_TL). r_min is printed with V_TH where the derivation has VIH, and with V_TH (V_TH - 2 V_dnp) in its denominator where the derivation, like the printed r_max, has VIH (VIH - 2 V_dn). The project uses the derived form and the report prints the printed one beside it. Both bounds equate the linear-region currents of the conducting NMOS and PMOS with the wired node at the sense inverter's input limit, r_max at VIL with T inputs high and r_min at VIH with T-1 inputs high. The report states this reading. At T = 1 the lower bound is 0 and at T = 5 the upper bound is infinite. An open bound is closed by the drawable limit, and the report prints both the paper's bound and the project's limit. The narrowest device is the narrowest that the layout generator draws, a contact across the active area (Cnt.a + 2 Cnt.c = 0.30 um), which is wider than rule Act.a (0.15 um). The widest is the height of the template's device band times the gate's finger count, so a gate whose range lies beyond one finger (olt_tg5of5_1) gets more fingers in the cell table. The bounds use the linear-region current as the paper does, also where the node voltage puts a device past the edge of its linear region (the NMOS at VIH, at both corners), and the report says so.
+4. Search r inside the range that both corners allow, from the larger of the two r_min to the smaller of the two r_max. An empty range is reported as its own line, and the wider search then gives the r that is drawn. Search it by DC simulation of the gate's schematic at both corners. For each r, the sense inverter is sized for the largest worst-corner margin, because an inverter at L = 0.13 um can only trip in a limited band (the one-finger pairs of 0.30 um and wider trip between about 0.52 and 0.66 V at typ, doc/sizing.md). Its sizes come from a grid of 48 ratios spaced geometrically over the drawable range, each a one-finger pair with the NMOS at 0.50 um where the PMOS is drawable and the nearest drawable pair otherwise, whose trip points are simulated once for each corner. The gate is then simulated again with the pair chosen. Its trip point inside the gate, found with W forced as in the gap bench, must agree with the inverter's alone within 2 mV; on the schematic they agree by construction, so the check only catches a difference between the two decks (models, temperature, options). The static current of the choice is the highest over every input pattern at the typical corner. The chosen r gives the largest worst-corner margin, and where that margin is positive, among values of r within 10 % of it the one with the least static current is taken. Where the best margin is not positive, the r of the largest margin is taken and the report says so. Once the sense inverter is chosen, r_min and r_max are computed again with its VIL and VIH, and the report prints both sets. The chosen r must also leave positive margins against VIL and VIH at both corners, or the report says that it cannot.
+
+The width of olt_tg3of5_1 is chosen at three NMOS widths: 0.15 um (rule Act.a, searched but not drawable by the generator), 0.30 um and 0.50 um. At each width the ratios within 10 % of the best margin are timed on the schematic at typ_1p20V_25C, 50 ps and 5 fF, worst over every arc, side state and edge, with the characteriser's decks, and the least static current whose delay stays within 117 ps is that width's pick. The 117 ps is 0.4 of the kit's 292 ps for the same function. The drawn width of least current wins. Because margin alone favours a sense inverter that trips low, which is slow, the search's own choice at a width can miss the delay limit by far, while another ratio within 10 % of the best margin meets it. The other gates take the search's choice, and their timed ratios are printed for information. Every gate starts from the NMOS width of the width rule, and the NMOS is widened or narrowed within its band where a ratio needs it (olt_tg1of5_1 gets a 0.91 um NMOS). The searched range is always the paper's range clipped to the drawable limits, and a ratio that no drawable pair reaches is not simulated. The fits are made once, at olt_tg3of5_1's sizes, for every gate; un/up changes with the width (the review of this section saw 16 % between 0.30 and 1.0 um), which the search, not the bound, absorbs. A weight-w input is w unit inverters, so the limits apply to each unit. The finger count is set in the cell table, the least count whose range is not empty (one for every gate but olt_tg5of5_1, which needs five). Where no ratio at a drawn width meets 117 ps, the search's choice at the cell table's width is drawn and the report says so. The redrawn cell's extracted delay at the comparison point is given beside the schematic figure in the closing of each change and is not held to the 117 ps, which the width rule applies to the schematic. A timing run that the characteriser's checks refuse leaves its ratio without a delay, and such a ratio is never picked.
+
+The cell table holds a row for every threshold gate with the sizes of the study. A gate that is sized but not drawn yet has drawn = false, and every command but the sizing study reads only the drawn rows. `oltap size` runs outside `make`, as `oltap dclevels` does, because its figures do not change unless the cell table, the corners or the kit change, and doc/sizing.md is committed.
 
 The report, doc/sizing.md, prints for each gate the fitted values, r_min, r_max, the chosen r, every level of W, each gap with its margin at both corners, and the static current for every k. Beside each margin it prints the margins against the sense inverter's VIL and VIH, because a trip point a few millivolts inside the gap leaves Y far from a logic level (W 10 mV below a trip point of 0.621 V gave V(Y) = 0.794 V at typ). The specification's rows judge the margin against the trip point. Where the best r inside the bounds leaves no margin, the report says so, the gate's margin row stays failing, and the search over a wider range is reported beside it as a separate line. Each fitted figure is compared once with the same quantity found by a second method (the mobility ratio from linear-region currents at a fixed overdrive, VT at a constant current with the known offset between the two definitions stated), and r_min and r_max once with a hand calculation in the tests. The bounds are tested at T = 1, 3 and 5.
 
-After drawing, the bench gap_CELL measures the same levels on the extracted netlist and prints margin_mv and the static current. Because every input pattern uses different devices, and under local mismatch each gives a different W, the bench applies every input vector whose weighted sum (from the structure columns) is exactly T-1 and every one whose sum is exactly T, and takes the lowest W of the first set as W(T-1) and the highest W of the second as W(T). For a gate of unit weights these are the C(n, T-1) and C(n, T) patterns. For olt_wtg2111_1 they are {A, B+C, B+D, C+D} and {A+B, A+C, A+D, B+C+D}. margin_mv is signed: it is the smaller of W(T-1) - Vtrip and Vtrip - W(T), so a trip point outside the gap gives a negative margin and the limit of 0 mV can fail. Vtrip is the point where V(Y) equals V(W) in the same sample, found by sweeping W itself from 0 to VDD through a voltage source on the wired node, with the input inverters connected. The source is joined to W through a resistor that `alter` sets to 1 mOhm for the sweep and to 1 TOhm while the patterns are applied, with no reset between them, so the mismatch draw is kept. A sweep of one input across the gap moves W only between W(T-1) and W(T), so it finds no crossing in exactly the case where the trip point lies outside the gap (a trip point of 0.419 V against W(3) = 0.431 V gave none). A sweep that finds no crossing fails the row. Every pattern and the sweep of one sample run in one ngspice circuit, so they share the mismatch draw. The arithmetic is tested with a trip point just outside each end of the gap. Its specification rows are in the locked limits file.
+After drawing, the bench gap_CELL, written from the cell table by `oltap gapbench` and committed as benches/gap_NAME.sp, measures the same levels on the extracted netlist and prints margin_mv and the static current. Because every input pattern uses different devices, and under local mismatch each gives a different W, the bench applies every input vector whose weighted sum (from the structure columns) is exactly T-1 and every one whose sum is exactly T, and takes the lowest W of the first set as W(T-1) and the highest W of the second as W(T). For a gate of unit weights these are the C(n, T-1) and C(n, T) patterns. For olt_wtg2111_1 they are {A, B+C, B+D, C+D} and {A+B, A+C, A+D, B+C+D}. margin_mv is signed: it is the smaller of W(T-1) - Vtrip and Vtrip - W(T), so a trip point outside the gap gives a negative margin and the limit of 0 mV can fail. Vtrip is the point where V(Y) equals V(W) in the same sample, found by sweeping W itself from 0 to VDD through a voltage source on the wired node, with the input inverters connected. The source is joined to W through a resistor that `alter` sets to 1 mOhm for the sweep and to 1 TOhm while the patterns are applied, with no reset between them, so the mismatch draw is kept. A sweep of one input across the gap moves W only between W(T-1) and W(T), so it finds no crossing in exactly the case where the trip point lies outside the gap (a trip point of 0.419 V against W(3) = 0.431 V gave none). A sweep that finds no crossing fails the row. Every pattern and the sweep of one sample run in one ngspice circuit, so they share the mismatch draw. The arithmetic is tested with a trip point just outside each end of the gap. Its specification rows are in the locked limits file.
 
 ## Row template
 
@@ -249,7 +253,7 @@ GDS, extraction output, DEF, SPEF, waveforms and logs are never committed.
 |---|---|---|
 | CI run | 60 minutes on the project's machine, which may have 2 cores | about 25 CPU minutes of characterisation, 3 to 9 minutes of block, about 10 minutes of signoff on the cells and about 15 on the die; recorded at every landing on the machine that ran it |
 | Characterisation | about 6,100 transients at 0.13 to 0.24 s each on schematic netlists | olt_tg3of5_1 on the 8 by 9 grid: 35 ngspice processes, 75 s on eight cores and 210 s on two (step 2, characterisation report); input edges that do not switch the output are not characterised yet |
-| Other steps | within the CI run | the installs, pytest, the sizing study, the mismatch gap benches (20 operating points and one sweep in each of 30 samples for a 3-of-5 gate) and the antenna deck, the die's own flow run, the ring transients and the antenna deck runs, each recorded at every landing on the machine that ran it |
+| Other steps | within the CI run | the installs, pytest, the mismatch gap benches (32 operating points and one sweep in each of 30 samples for a 3-of-5 gate; the sizing study runs outside CI, 90 s on eight cores) and the antenna deck, the die's own flow run, the ring transients and the antenna deck runs, each recorded at every landing on the machine that ran it |
 | Arc accuracy | 5 % or 2 ps, as signoff judges | characterise the same extracted netlist signoff simulates, with the same input waveform |
 | Rebuilt views | 1 % or 0.5 ps | deterministic ngspice runs, fixed seeds |
 | Static current on the die | supplied through the core VDD pads | about 1.5 mA for a ring of ten 3-of-5 gates, about 0.75 mA for the five threshold gates of the flip-flop's ring, which have tied inputs and so always draw, and the threshold array and the median filter by input state |

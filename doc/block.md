@@ -19,7 +19,7 @@ After the flow, `oltap block` reads the final database with openroad, compares i
 
 ## Size and cells
 
-The die is 131.52 by 133.56 um and the core 96.00 by 94.50 um, from (17.76, 18.90) um, which lies on the 0.48 um site grid and on the 3.78 um row grid from the die's origin. The core is wide enough for two TopMetal1 straps of the platform's power grid. Cells other than fillers take 36.3% of the core. The signal wiring is 2857 um in the final database (2818 um in the detailed router's last total, which counts vias differently).
+The die is 131.52 by 133.56 um and the core 96.00 by 94.50 um, from (17.76, 18.90) um, which lies on the 0.48 um site grid and on the 3.78 um row grid from the die's origin. The core is wide enough for two TopMetal1 straps of the platform's power grid. Cells other than fillers take 36.3% of the core. The signal wiring is 2920 um in the final database (2881 um in the detailed router's last total, which counts vias differently).
 
 | Cell | Kind | Instances | Area each (um2) |
 |---|---|---|---|
@@ -39,8 +39,8 @@ OpenSTA reads the final netlist, SDC and parasitics with the kit's Liberty and o
 
 | Corner | Worst setup slack (ns) | Endpoint | Worst hold slack (ns) | Endpoint | Implied period (ns) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 0.672 | dout[1] | 0.122 | ch[1].win0/D | 0.828 |
-| slow_1p08V_125C | 0.386 | dout[7] | 0.040 | ch[1].win0/D | 1.114 |
+| typ_1p20V_25C | 0.671 | dout[7] | 0.120 | ch[1].win0/D | 0.829 |
+| slow_1p08V_125C | 0.386 | dout[7] | 0.039 | ch[1].win0/D | 1.114 |
 
 ## Latch-up
 
@@ -48,8 +48,8 @@ signoff's DRC of the block runs the kit's main deck, which holds LU.b (N+ active
 
 | Rule | Limit (um) | Largest distance (um) | Instance | Cell | Active areas judged |
 |---|---|---|---|---|---|
-| LU.a | 20 | 3.916 | ch\[6\].vote | olt_tg3of5_1 | 283 |
-| LU.b | 20 | 1.630 | ch\[5\].out | sg13g2_dfrbpq_1 | 379 |
+| LU.a | 20 | 3.769 | ch\[6\].vote | olt_tg3of5_1 | 283 |
+| LU.b | 20 | 3.699 | ch\[1\].vote | olt_tg3of5_1 | 379 |
 
 ## Sign-off
 
@@ -69,7 +69,7 @@ The first row is the run whose record this page reads. The other rows are runs m
 
 | Run | Cores | Wall time (s) |
 |---|---|---|
-| the flow in `oltap block` | 8 | 47 |
-| the flow in `oltap block` under taskset -c 0,1, in .ci/run of commit 9cb9cee | 2 | 42 |
-| `.ci/run` on a clean clone of commit 9cb9cee under taskset -c 0,1 (three tests failed there because their router logs were not committed) | 2 | 305 |
+| the flow in `oltap block` | 8 | 90 |
+| the flow in `oltap block` under taskset -c 0,1, in .ci/run of commit b2d497c (the first sizes) | 2 | 48 |
+| `.ci/run` on a clean clone of commit b2d497c under taskset -c 0,1 | 2 | 354 |
 | `.ci/run` on a clean clone of commit 9e3100d | 8 | 162 |

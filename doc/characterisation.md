@@ -2,7 +2,7 @@
 
 # Characterisation
 
-`oltap characterise` writes lib/oltap_typ_1p20V_25C.lib and lib/oltap_slow_1p08V_125C.lib and the timed Verilog models from ngspice runs of the netlists that `signoff extract` writes (build/extracted/CELL.spice, Magic's extraction with wiring capacitance). The kit's lv MOS models are read through the kit's ngspice set-up at the corners of the specification (process, VDD and temperature from the limits file). Units, the 50 % delay thresholds, the 20 to 80 % slew thresholds and the 7 by 7 index of input slew and output load are read from the kit's own Liberty of the same corner. The slew index gets the kit comparison point of 0.05 ns, and the load index gets 0.005 pF and the load of one ring stage, 2.433 fF: the next stage's A capacitance (1.723 fF rising, 1.725 fF falling) and a Metal2 wire of 7.62 um (one cell width and one row height) at the technology LEF's area and edge capacitance, 0.709 fF. The wire is an estimate until the ring rows are routed.
+`oltap characterise` writes lib/oltap_typ_1p20V_25C.lib and lib/oltap_slow_1p08V_125C.lib and the timed Verilog models from ngspice runs of the netlists that `signoff extract` writes (build/extracted/CELL.spice, Magic's extraction with wiring capacitance). The kit's lv MOS models are read through the kit's ngspice set-up at the corners of the specification (process, VDD and temperature from the limits file). Units, the 50 % delay thresholds, the 20 to 80 % slew thresholds and the 7 by 7 index of input slew and output load are read from the kit's own Liberty of the same corner. The slew index gets the kit comparison point of 0.05 ns, and the load index gets 0.005 pF and the load of one ring stage, 2.423 fF: the next stage's A capacitance (1.713 fF rising, 1.715 fF falling) and a Metal2 wire of 7.62 um (one cell width and one row height) at the technology LEF's area and edge capacitance, 0.709 fF. The wire is an estimate until the ring rows are routed.
 
 Every input is driven by one normalised edge, the [models] waveform of the sign-off configuration, which signoff's arcs check also uses. It is the mean of the rising and falling output edge of olt_tg3of5_1 driving the next stage's input and wire at typ_1p20V_25C (`oltap waveform`), stretched so that its 20 to 80 % time equals the slew.
 
@@ -18,13 +18,13 @@ Table entries of oltap_typ_1p20V_25C at the kit comparison point (input slew 50 
 
 | Arc | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|
-| A to Y | 106.7 | 114.3 | 69.6 | 85.0 |
-| B to Y | 106.2 | 113.8 | 69.6 | 85.0 |
-| C to Y | 106.2 | 113.8 | 69.6 | 85.0 |
-| D to Y | 106.1 | 113.7 | 69.6 | 85.0 |
-| E to Y | 106.1 | 113.7 | 69.6 | 85.0 |
+| A to Y | 116.6 | 122.8 | 85.6 | 90.9 |
+| B to Y | 116.0 | 122.2 | 85.6 | 90.9 |
+| C to Y | 116.0 | 122.2 | 85.6 | 91.0 |
+| D to Y | 116.0 | 122.1 | 85.6 | 91.0 |
+| E to Y | 115.9 | 122.1 | 85.6 | 91.0 |
 
-The worst delay at this point is 114.3 ps.
+The worst delay at this point is 122.8 ps.
 
 ## Delays and slews at slow_1p08V_125C
 
@@ -32,13 +32,13 @@ Table entries of oltap_slow_1p08V_125C at the kit comparison point (input slew 5
 
 | Arc | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|
-| A to Y | 201.8 | 161.2 | 144.0 | 126.9 |
-| B to Y | 201.1 | 160.4 | 144.0 | 126.9 |
-| C to Y | 201.0 | 160.4 | 144.0 | 126.9 |
-| D to Y | 201.0 | 160.3 | 144.0 | 126.9 |
-| E to Y | 200.9 | 160.2 | 144.0 | 126.9 |
+| A to Y | 217.0 | 171.0 | 167.6 | 133.2 |
+| B to Y | 216.1 | 170.1 | 167.6 | 133.2 |
+| C to Y | 216.1 | 170.1 | 167.6 | 133.2 |
+| D to Y | 216.0 | 170.0 | 167.6 | 133.2 |
+| E to Y | 215.9 | 169.9 | 167.6 | 133.2 |
 
-The worst delay at this point is 201.8 ps.
+The worst delay at this point is 217.0 ps.
 
 ## Side-state spread
 
@@ -46,26 +46,26 @@ The spread of each arc's delay over its six side states at the kit comparison po
 
 | Corner | Arc | Edge | Fastest | Slowest | Spread | Slowest state |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | A | rise | 106.66 | 106.66 | 0.001 | B=1 C=0 D=0 E=1 |
-| typ_1p20V_25C | A | fall | 114.28 | 114.28 | 0.000 | B=0 C=0 D=1 E=1 |
-| typ_1p20V_25C | B | rise | 106.19 | 106.19 | 0.001 | A=1 C=1 D=0 E=0 |
-| typ_1p20V_25C | B | fall | 113.78 | 113.78 | 0.001 | A=0 C=0 D=1 E=1 |
-| typ_1p20V_25C | C | rise | 106.17 | 106.17 | 0.000 | A=0 B=0 D=1 E=1 |
-| typ_1p20V_25C | C | fall | 113.76 | 113.76 | 0.001 | A=0 B=1 D=1 E=0 |
-| typ_1p20V_25C | D | rise | 106.13 | 106.13 | 0.002 | A=0 B=0 C=1 E=1 |
-| typ_1p20V_25C | D | fall | 113.71 | 113.71 | 0.000 | A=0 B=0 C=1 E=1 |
-| typ_1p20V_25C | E | rise | 106.08 | 106.08 | 0.002 | A=1 B=1 C=0 D=0 |
-| typ_1p20V_25C | E | fall | 113.66 | 113.66 | 0.000 | A=0 B=0 C=1 D=1 |
-| slow_1p08V_125C | A | rise | 201.77 | 201.78 | 0.004 | B=0 C=0 D=1 E=1 |
-| slow_1p08V_125C | A | fall | 161.23 | 161.23 | 0.001 | B=1 C=0 D=0 E=1 |
-| slow_1p08V_125C | B | rise | 201.07 | 201.07 | 0.000 | A=0 C=0 D=1 E=1 |
-| slow_1p08V_125C | B | fall | 160.44 | 160.44 | 0.001 | A=0 C=0 D=1 E=1 |
-| slow_1p08V_125C | C | rise | 201.04 | 201.04 | 0.005 | A=1 B=0 D=0 E=1 |
-| slow_1p08V_125C | C | fall | 160.41 | 160.41 | 0.002 | A=0 B=1 D=1 E=0 |
-| slow_1p08V_125C | D | rise | 200.97 | 200.97 | 0.004 | A=0 B=1 C=1 E=0 |
-| slow_1p08V_125C | D | fall | 160.33 | 160.33 | 0.002 | A=0 B=0 C=1 E=1 |
-| slow_1p08V_125C | E | rise | 200.89 | 200.90 | 0.004 | A=0 B=1 C=1 D=0 |
-| slow_1p08V_125C | E | fall | 160.25 | 160.25 | 0.002 | A=0 B=0 C=1 D=1 |
+| typ_1p20V_25C | A | rise | 116.61 | 116.61 | 0.004 | B=0 C=0 D=1 E=1 |
+| typ_1p20V_25C | A | fall | 122.76 | 122.77 | 0.001 | B=1 C=0 D=0 E=1 |
+| typ_1p20V_25C | B | rise | 116.04 | 116.04 | 0.000 | A=0 C=0 D=1 E=1 |
+| typ_1p20V_25C | B | fall | 122.18 | 122.18 | 0.000 | A=0 C=0 D=1 E=1 |
+| typ_1p20V_25C | C | rise | 116.03 | 116.03 | 0.000 | A=0 B=0 D=1 E=1 |
+| typ_1p20V_25C | C | fall | 122.16 | 122.16 | 0.000 | A=0 B=0 D=1 E=1 |
+| typ_1p20V_25C | D | rise | 115.98 | 115.98 | 0.000 | A=0 B=0 C=1 E=1 |
+| typ_1p20V_25C | D | fall | 122.11 | 122.11 | 0.000 | A=0 B=0 C=1 E=1 |
+| typ_1p20V_25C | E | rise | 115.92 | 115.92 | 0.001 | A=0 B=1 C=1 D=0 |
+| typ_1p20V_25C | E | fall | 122.06 | 122.06 | 0.000 | A=0 B=0 C=1 D=1 |
+| slow_1p08V_125C | A | rise | 216.97 | 216.98 | 0.006 | B=0 C=1 D=0 E=1 |
+| slow_1p08V_125C | A | fall | 171.03 | 171.03 | 0.000 | B=0 C=0 D=1 E=1 |
+| slow_1p08V_125C | B | rise | 216.12 | 216.13 | 0.006 | A=0 C=0 D=1 E=1 |
+| slow_1p08V_125C | B | fall | 170.10 | 170.10 | 0.000 | A=0 C=0 D=1 E=1 |
+| slow_1p08V_125C | C | rise | 216.09 | 216.10 | 0.005 | A=1 B=0 D=0 E=1 |
+| slow_1p08V_125C | C | fall | 170.07 | 170.07 | 0.000 | A=0 B=0 D=1 E=1 |
+| slow_1p08V_125C | D | rise | 216.02 | 216.03 | 0.005 | A=1 B=1 C=0 E=0 |
+| slow_1p08V_125C | D | fall | 169.99 | 169.99 | 0.002 | A=0 B=0 C=1 E=1 |
+| slow_1p08V_125C | E | rise | 215.94 | 215.95 | 0.006 | A=0 B=1 C=1 D=0 |
+| slow_1p08V_125C | E | fall | 169.91 | 169.91 | 0.002 | A=0 B=0 C=1 D=1 |
 
 ## Leakage by k
 
@@ -73,20 +73,20 @@ Static power of the input states with k inputs high, least and greatest over the
 
 | Corner | k | States | Least (pW) | Greatest (pW) | Greatest current |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 0 | 1 | 146.7 | 146.7 | 0.122 nA |
-| typ_1p20V_25C | 1 | 5 | 1.381e+08 | 1.381e+08 | 115.1 uA |
-| typ_1p20V_25C | 2 | 10 | 2.643e+08 | 2.643e+08 | 220.2 uA |
-| typ_1p20V_25C | 3 | 10 | 2.848e+08 | 2.848e+08 | 237.3 uA |
-| typ_1p20V_25C | 4 | 5 | 1.504e+08 | 1.504e+08 | 125.4 uA |
-| typ_1p20V_25C | 5 | 1 | 194.7 | 194.7 | 0.162 nA |
-| typ_1p20V_25C | mean | 32 | | 2.167e+08 | |
-| slow_1p08V_125C | 0 | 1 | 705 | 705 | 0.653 nA |
-| slow_1p08V_125C | 1 | 5 | 6.573e+07 | 6.573e+07 | 60.9 uA |
-| slow_1p08V_125C | 2 | 10 | 1.266e+08 | 1.266e+08 | 117.2 uA |
-| slow_1p08V_125C | 3 | 10 | 1.45e+08 | 1.45e+08 | 134.3 uA |
-| slow_1p08V_125C | 4 | 5 | 7.733e+07 | 7.733e+07 | 71.6 uA |
-| slow_1p08V_125C | 5 | 1 | 1326 | 1326 | 1.23 nA |
-| slow_1p08V_125C | mean | 32 | | 1.072e+08 | |
+| typ_1p20V_25C | 0 | 1 | 126.2 | 126.2 | 0.105 nA |
+| typ_1p20V_25C | 1 | 5 | 1.379e+08 | 1.379e+08 | 114.9 uA |
+| typ_1p20V_25C | 2 | 10 | 2.626e+08 | 2.626e+08 | 218.9 uA |
+| typ_1p20V_25C | 3 | 10 | 2.706e+08 | 2.706e+08 | 225.5 uA |
+| typ_1p20V_25C | 4 | 5 | 1.418e+08 | 1.418e+08 | 118.2 uA |
+| typ_1p20V_25C | 5 | 1 | 178.8 | 178.8 | 0.149 nA |
+| typ_1p20V_25C | mean | 32 | | 2.104e+08 | |
+| slow_1p08V_125C | 0 | 1 | 524.1 | 524.1 | 0.485 nA |
+| slow_1p08V_125C | 1 | 5 | 6.566e+07 | 6.566e+07 | 60.8 uA |
+| slow_1p08V_125C | 2 | 10 | 1.26e+08 | 1.26e+08 | 116.6 uA |
+| slow_1p08V_125C | 3 | 10 | 1.38e+08 | 1.38e+08 | 127.8 uA |
+| slow_1p08V_125C | 4 | 5 | 7.282e+07 | 7.282e+07 | 67.4 uA |
+| slow_1p08V_125C | 5 | 1 | 1245 | 1245 | 1.15 nA |
+| slow_1p08V_125C | mean | 32 | | 1.041e+08 | |
 
 ## Pin capacitance
 
@@ -94,23 +94,23 @@ Charge over swing of the input source, the largest over the six side states at t
 
 | Pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall |
 |---|---|---|---|---|
-| A | 1.723 | 1.725 | 1.674 | 1.676 |
-| B | 1.671 | 1.672 | 1.622 | 1.623 |
-| C | 1.640 | 1.641 | 1.591 | 1.592 |
-| D | 1.617 | 1.618 | 1.567 | 1.569 |
-| E | 1.586 | 1.587 | 1.536 | 1.538 |
+| A | 1.713 | 1.715 | 1.672 | 1.673 |
+| B | 1.641 | 1.642 | 1.598 | 1.600 |
+| C | 1.610 | 1.611 | 1.567 | 1.569 |
+| D | 1.586 | 1.588 | 1.544 | 1.545 |
+| E | 1.555 | 1.557 | 1.513 | 1.514 |
 
 ## Energy
 
-Rise plus fall energy of the arc C to Y at typ_1p20V_25C, slew 18.6 ps and load 1 fF, in fJ. The hand calculation takes W's capacitance and Y's own capacitance, W's conductance and the change of the supply current with W from small-signal runs at 100 MHz of the extracted netlist in the two states (A=0 B=0 D=1 E=1, C low and high). W moves by 591 mV. When W rises, the supply gives 90 % of the current that charges it, and when W falls it gives 16 % less; the rest comes from the static current that stops flowing to VSS meanwhile. Y's own capacitance is charged once from VDD. The step of the static current at the input's crossing cancels over the two edges. The sense inverter's crossing current and the input's coupling into W are left out of the hand calculation.
+Rise plus fall energy of the arc C to Y at typ_1p20V_25C, slew 18.6 ps and load 1 fF, in fJ. The hand calculation takes W's capacitance and Y's own capacitance, W's conductance and the change of the supply current with W from small-signal runs at 100 MHz of the extracted netlist in the two states (A=0 B=0 D=1 E=1, C low and high). W moves by 597 mV. When W rises, the supply gives 89 % of the current that charges it, and when W falls it gives 13 % less; the rest comes from the static current that stops flowing to VSS meanwhile. Y's own capacitance is charged once from VDD. The step of the static current at the input's crossing cancels over the two edges. The sense inverter's crossing current and the input's coupling into W are left out of the hand calculation.
 
 | Source | Energy (fJ) | Ratio to the Liberty |
 |---|---|---|
-| Liberty, rise_power plus fall_power | 4.845 | 1 |
-| Hand calculation (6.68 fF at W, 1.93 fF at Y) | 6.298 | 1.30 |
-| signoff's arcs check, ngspice | 4.944 | 1.02 |
+| Liberty, rise_power plus fall_power | 4.401 | 1 |
+| Hand calculation (6.25 fF at W, 1.64 fF at Y) | 5.765 | 1.31 |
+| signoff's arcs check, ngspice | 4.395 | 1.00 |
 
-signoff's figure is read from build/signoff/oltap/report.json of the last `signoff run`, where its own Liberty figure for the same point is 4.845 fJ. Its definition (energy from the supplies less leakage and the load's C VDD^2) serves this gate within its factor of 1.35.
+signoff's figure is read from build/signoff/oltap/report.json of the last `signoff run`, where its own Liberty figure for the same point is 4.401 fJ. Its definition (energy from the supplies less leakage and the load's C VDD^2) serves this gate within its factor of 1.35.
 
 ## Ring study
 
@@ -120,12 +120,12 @@ The stage delay from ngspice is the period less the inverter's two delays, over 
 
 | Figure | Value |
 |---|---|
-| Period at 2 ps and at 1 ps (ns) | 1.88028 and 1.88027 |
-| Inverter delays, rise and fall (ps) | 44.40 and 39.08 |
-| Input slews of gates 3 to 10, rise and fall (ps) | 49.4 to 49.5 and 57.9 to 58.0 |
-| Stage delay from ngspice (ps) | 89.84 |
-| Stage delay from Liberty, normalised waveform (ps) | 91.26 (+1.58 %) |
-| Stage delay from Liberty, straight ramp (ps) | 88.18 (-1.85 %) |
+| Period at 2 ps and at 1 ps (ns) | 2.02684 and 2.02689 |
+| Inverter delays, rise and fall (ps) | 45.83 and 43.45 |
+| Input slews of gates 3 to 10, rise and fall (ps) | 57.9 to 58.0 and 60.4 to 60.5 |
+| Stage delay from ngspice (ps) | 96.88 |
+| Stage delay from Liberty, normalised waveform (ps) | 98.57 (+1.75 %) |
+| Stage delay from Liberty, straight ramp (ps) | 94.99 (-1.95 %) |
 
 The normalised waveform stays the characteriser's input edge: its error is the smaller of the two, and it predicts the ring slower than it runs where the ramp predicts it faster.
 
@@ -135,7 +135,6 @@ The first row is the run whose record this report reads. The other rows are runs
 
 | Run | Cores | Wall time (s) |
 |---|---|---|
-| `oltap characterise`, 35 ngspice processes | 8 | 74 |
-| `oltap characterise` within `.ci/run` under `taskset -c 0,1` | 2 | 210 |
-| `.ci/run` on a clean clone | 8 | 126 |
-| `.ci/run` on a clean clone under `taskset -c 0,1` | 2 | 273 |
+| `oltap characterise`, 32 ngspice processes | 8 | 68 |
+| `oltap characterise` within `.ci/run` of commit b2d497c under `taskset -c 0,1` (the first sizes) | 2 | 223 |
+| `.ci/run` on a clean clone of commit b2d497c under `taskset -c 0,1` | 2 | 354 |
