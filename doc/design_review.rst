@@ -39,7 +39,7 @@ First review of the plan
      - The T/(n-T) bound divides by zero at T = 5 and the lower bound is 0 at T = 1, so a search of r stops at whatever cap it meets.
      - serious
      - An open bound is closed by the drawable limit, the sense inverter is sized for each r, and among r within 10 % of the best worst-corner margin the least static current wins. Both bounds are printed.
-     - tests of the bounds at T = 1, 3 and 5 and a hand calculation of r_min and r_max for T = 3 (step 4, pending)
+     - tests/test_sizing.py: the bounds at T = 1, 3 and 5 with their open ends and drawable limits, and r_min and r_max for T = 3 against a hand calculation from the paper's printed form; the sizing report prints both bounds beside the limits
    * - R6
      - A ring of ten 3-of-5 gates and an inverter runs about 7 % slower per stage than a ramp-driven Liberty predicts, because the free input crosses the trip point late in its edge.
      - serious
@@ -59,7 +59,7 @@ First review of the plan
      - A second method compared unlike quantities: the linear transconductance ratio (2.86) with the saturation current ratio (1.94), and VT by maximum transconductance (0.548 V) with VT at constant current (0.450 V).
      - minor
      - Each fitted figure is compared with the same quantity found by a second method, and the known offset of the two VT definitions is stated.
-     - the sizing tests (step 4, pending). This step compares one level of W with a simulation of merged devices (doc/dc_levels.md).
+     - tests/test_fits.py: VT by maximum transconductance against VT at 100 nA per square with the offset's sign and size stated (0 to 150 mV), and kn', kp' and un/up against linear-region currents at 0.3 V overdrive within 10 %, at both corners and with the widths both ways round; the sizing report gives both figures
    * - R10
      - A ring load of 1.7 fF lies in the first interval of the kit's load index (1 to 23.4 fF), where bilinear interpolation reads the fall delay 10 to 13 % low.
      - minor
@@ -574,8 +574,8 @@ A fresh reviewer read the sizing study's requirements, the first plan and the ch
    * - I4
      - With the chosen sense inverter's VIL and VIH, the PMOS can also be past its linear region at VIL.
      - minor
-     - The report's linear-region sentences are computed from the equal-drive inverter's limits only. Not changed.
-     - not covered; named in the closing note of the sizing change
+     - The report also computes the region of each device at the chosen sense inverter's VIL and VIH, for every gate and corner, and prints a line for each device past its edge.
+     - the sizing report, each gate's section; the region function is tested in tests/test_sizing.py
    * - I5
      - The quoted trip band (0.47 to 0.74 V) was not the band of the drawable one-finger grid (0.52 to 0.66 V at typ).
      - minor
@@ -629,8 +629,8 @@ A fresh reviewer read the sizing study's requirements, the first plan and the ch
    * - I15
      - A netlist whose wired node is not named W leaves the bench's source on a dangling node silently.
      - minor
-     - Not built; the bench does not yet check that V(Y) swings across the sweep.
-     - ``plan:check:gap_bench_w_name``
+     - The bench prints its figures only when V(Y) falls from above 0.9 VDD to below 0.1 VDD over the sweep of W, so a cell without a net W leaves the row without a figure, which fails it, and the log names the cause.
+     - tests/test_gapbench.py (a stand-in whose wired node is named WX prints no margin)
    * - I16
      - Which static currents the bench prints was unclear.
      - minor

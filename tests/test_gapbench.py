@@ -245,3 +245,11 @@ def test_sweep_without_crossing_fails_and_prints_no_margin(tmp_path):
     printed = (tmp_path / "run" / spice.OUTPUT).read_text()
     assert "failed" in printed
     assert not [line for line in printed.splitlines() if line.strip().startswith(("margin_mv", "vtrip_mv"))]
+
+
+def test_misnamed_wired_node_prints_no_margin(tmp_path):
+    levels = {f"level{k}": level for k, level in enumerate(LEVELS)}
+    deck = runnable("tg3of5_wired_node_misnamed.spice", trip=0.62, order=1, spread=SPREAD, **levels)
+    printed = spice.run(deck, tmp_path / "run")
+    assert "does not fall from above 0.9 VDD to below 0.1 VDD" in printed
+    assert not [line for line in printed.splitlines() if line.strip().startswith(("margin_mv", "vtrip_mv"))]

@@ -216,6 +216,11 @@ def gate_section(name, gate, corners):
             b = check["bounds"][corner]
             out += [f"| {corner} | {c['vil']:.4f} | {c['vih']:.4f} | {ratio(b['r_min'])} | {ratio(b['r_max'])} | "
                     f"{mv(c['below_vih'])} | {mv(c['vil_above'])} |"]
+        for corner, sides in check["linear"].items():
+            for side, notes in sides.items():
+                for note in notes:
+                    out += ["", f"At {corner}, with this sense inverter's {'VIH' if side == 'r_min' else 'VIL'}, "
+                            f"{note.split(' (')[0]} is past the edge of its linear region for {side} ({note.split(' (')[1]}."]
         worst = min(min(c["below_vih"], c["vil_above"]) for c in check["corners"].values())
         out += ["", f"The chosen r {'leaves positive margins' if worst > 0 else 'cannot leave positive margins'} against "
                 f"VIL and VIH at both corners (least {mv(worst)} mV)."]

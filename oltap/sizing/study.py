@@ -252,7 +252,11 @@ def sense_check(cell, final, corners, devices, drawable, folder):
                        devices[corner.name].mobility_ratio, levels[corner.name].vil, levels[corner.name].vih)
                    for corner in corners]
     per_corner, joint = both_corners(cell.T, sum(cell.weights), chosen_fits, gate_limits(drawable, cell))
-    return {"corners": found, "bounds": {name: asdict(b) for name, b in per_corner.items()}, "joint": asdict(joint)}
+    n = sum(cell.weights)
+    linear = {fit.corner: {"r_min": outside_linear(fit, fit.vih) if cell.T > 1 else [],
+                           "r_max": outside_linear(fit, fit.vil) if cell.T < n else []} for fit in chosen_fits}
+    return {"corners": found, "bounds": {name: asdict(b) for name, b in per_corner.items()}, "joint": asdict(joint),
+            "linear": linear}
 
 
 def study(args):

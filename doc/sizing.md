@@ -2,7 +2,7 @@
 
 # Sizing of the threshold gates
 
-A (T/n) gate is n inverters wired to the node W and a sense inverter. The width ratio r = Wp/Wn of the input inverters places the widest step of W between k = T-1 and k = T inputs high, and the sense inverter's trip point is placed inside that step. `oltap size` follows section II.B of Lee and Jen's paper, CMOS Threshold Gate and Networks for Order Statistic Filtering, with ngspice runs of the kit's lv MOS models at both corners of the specification, L = 0.13 um. Every figure on this page comes from the run of `oltap size` that wrote build/sizing/sizing.json (97 s on 8 cores), on the schematic netlists, not on extracted layouts.
+A (T/n) gate is n inverters wired to the node W and a sense inverter. The width ratio r = Wp/Wn of the input inverters places the widest step of W between k = T-1 and k = T inputs high, and the sense inverter's trip point is placed inside that step. `oltap size` follows section II.B of Lee and Jen's paper, CMOS Threshold Gate and Networks for Order Statistic Filtering, with ngspice runs of the kit's lv MOS models at both corners of the specification, L = 0.13 um. Every figure on this page comes from the run of `oltap size` that wrote build/sizing/sizing.json (121 s on 8 cores), on the schematic netlists, not on extracted layouts.
 
 ## Device fits
 
@@ -84,6 +84,10 @@ With the chosen sense inverter's own VIL and VIH, the bounds are computed again,
 | typ_1p20V_25C | 0.5334 | 0.6799 | 1.502 | 3.069 | +196.6 | +254.0 |
 | slow_1p08V_125C | 0.4822 | 0.6140 | 1.296 | 2.830 | +216.8 | +200.5 |
 
+At typ_1p20V_25C, with this sense inverter's VIH, the NMOS is past the edge of its linear region for r_min (VDS = 0.680 V above VGS - VTN = 0.636 V).
+
+At slow_1p08V_125C, with this sense inverter's VIH, the NMOS is past the edge of its linear region for r_min (VDS = 0.614 V above VGS - VTN = 0.521 V).
+
 The chosen r leaves positive margins against VIL and VIH at both corners (least +196.6 mV).
 
 | k | W lowest, highest at typ_1p20V_25C (V) | Static current at typ_1p20V_25C | W lowest, highest at slow_1p08V_125C (V) | Static current at slow_1p08V_125C |
@@ -125,6 +129,8 @@ With the chosen sense inverter's own VIL and VIH, the bounds are computed again,
 |---|---|---|---|---|---|---|
 | typ_1p20V_25C | 0.5888 | 0.7355 | 0.000 | 0.531 | +464.5 | +304.9 |
 | slow_1p08V_125C | 0.5350 | 0.6626 | 0.000 | 0.479 | +417.4 | +279.9 |
+
+At slow_1p08V_125C, with this sense inverter's VIL, the NMOS is past the edge of its linear region for r_max (VDS = 0.535 V above VGS - VTN = 0.521 V).
 
 The chosen r leaves positive margins against VIL and VIH at both corners (least +279.9 mV).
 
@@ -171,6 +177,12 @@ With the chosen sense inverter's own VIL and VIH, the bounds are computed again,
 |---|---|---|---|---|---|---|
 | typ_1p20V_25C | 0.5771 | 0.7238 | 0.579 | 1.406 | +239.6 | +285.9 |
 | slow_1p08V_125C | 0.5225 | 0.6517 | 0.487 | 1.274 | +238.5 | +247.2 |
+
+At typ_1p20V_25C, with this sense inverter's VIH, the NMOS is past the edge of its linear region for r_min (VDS = 0.724 V above VGS - VTN = 0.636 V).
+
+At slow_1p08V_125C, with this sense inverter's VIH, the NMOS is past the edge of its linear region for r_min (VDS = 0.652 V above VGS - VTN = 0.521 V).
+
+At slow_1p08V_125C, with this sense inverter's VIL, the NMOS is past the edge of its linear region for r_max (VDS = 0.523 V above VGS - VTN = 0.521 V).
 
 The chosen r leaves positive margins against VIL and VIH at both corners (least +238.5 mV).
 
@@ -221,6 +233,12 @@ With the chosen sense inverter's own VIL and VIH, the bounds are computed again,
 | typ_1p20V_25C | 0.4370 | 0.5832 | 3.177 | 7.564 | +209.8 | +263.0 |
 | slow_1p08V_125C | 0.3950 | 0.5284 | 2.870 | 7.256 | +241.1 | +227.2 |
 
+At typ_1p20V_25C, with this sense inverter's VIL, the PMOS is past the edge of its linear region for r_max (VSD = 0.763 V above VSG - VTP = 0.720 V).
+
+At slow_1p08V_125C, with this sense inverter's VIH, the NMOS is past the edge of its linear region for r_min (VDS = 0.528 V above VGS - VTN = 0.521 V).
+
+At slow_1p08V_125C, with this sense inverter's VIL, the PMOS is past the edge of its linear region for r_max (VSD = 0.685 V above VSG - VTP = 0.609 V).
+
 The chosen r leaves positive margins against VIL and VIH at both corners (least +209.8 mV).
 
 | k | W lowest, highest at typ_1p20V_25C (V) | Static current at typ_1p20V_25C | W lowest, highest at slow_1p08V_125C (V) | Static current at slow_1p08V_125C |
@@ -260,6 +278,8 @@ With the chosen sense inverter's own VIL and VIH, the bounds are computed again,
 |---|---|---|---|---|---|---|
 | typ_1p20V_25C | 0.4370 | 0.5832 | 8.472 | infinite | +223.3 | +437.0 |
 | slow_1p08V_125C | 0.3950 | 0.5284 | 7.653 | infinite | +99.5 | +395.0 |
+
+At slow_1p08V_125C, with this sense inverter's VIH, the NMOS is past the edge of its linear region for r_min (VDS = 0.528 V above VGS - VTN = 0.521 V).
 
 The chosen r leaves positive margins against VIL and VIH at both corners (least +99.5 mV).
 
@@ -306,6 +326,12 @@ With the chosen sense inverter's own VIL and VIH, the bounds are computed again,
 |---|---|---|---|---|---|---|
 | typ_1p20V_25C | 0.4441 | 0.5896 | 1.418 | 2.855 | +203.1 | +228.5 |
 | slow_1p08V_125C | 0.4013 | 0.5341 | 1.277 | 2.731 | +231.8 | +192.0 |
+
+At typ_1p20V_25C, with this sense inverter's VIL, the PMOS is past the edge of its linear region for r_max (VSD = 0.756 V above VSG - VTP = 0.720 V).
+
+At slow_1p08V_125C, with this sense inverter's VIH, the NMOS is past the edge of its linear region for r_min (VDS = 0.534 V above VGS - VTN = 0.521 V).
+
+At slow_1p08V_125C, with this sense inverter's VIL, the PMOS is past the edge of its linear region for r_max (VSD = 0.679 V above VSG - VTP = 0.609 V).
 
 The chosen r leaves positive margins against VIL and VIH at both corners (least +192.0 mV).
 
