@@ -27,10 +27,12 @@ export CORNERS = typ slow
 export DONT_USE_CELLS += olt_*
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/keep_cells.tcl
 
-# core origin on the 0.48 um site and the 0.42 um Metal3 track; 96 um wide for two TopMetal1 straps of
-# the platform's grid, and 25 rows on the row height from the die's origin
-export DIE_AREA = 0 0 131.52 133.56
-export CORE_AREA = 17.76 18.90 113.76 113.40
+# core origin on the 0.48 um site and on the row height from the die's origin; 96 um wide for two TopMetal1
+# straps of the platform's grid, and 25 rows. The margins of 20 um and more keep the power ring about 4 um
+# inside the die's edge: at 17.8 um it came within 1.3 um, and the detailed router took 25 iterations to
+# clear a spacing fault between clk and VDD there.
+export DIE_AREA = 0 0 136.32 139.86
+export CORE_AREA = 20.16 22.68 116.16 117.18
 
 export MAKE_TRACKS = $(BLOCK_DIR)/make_tracks.tcl
 export TAPCELL_TCL = $(BLOCK_DIR)/tapcell.tcl

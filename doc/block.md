@@ -19,19 +19,19 @@ After the flow, `oltap block` reads the final database with openroad, compares i
 
 ## Size and cells
 
-The die is 131.52 by 133.56 um and the core 96.00 by 94.50 um, from (17.76, 18.90) um, which lies on the 0.48 um site grid and on the 3.78 um row grid from the die's origin. The core is wide enough for two TopMetal1 straps of the platform's power grid. Cells other than fillers take 36.3% of the core. The signal wiring is 2920 um in the final database (2881 um in the detailed router's last total, which counts vias differently).
+The die is 136.32 by 139.86 um and the core 96.00 by 94.50 um, from (20.16, 22.68) um, which lies on the 0.48 um site grid and on the 3.78 um row grid from the die's origin. The core is wide enough for two TopMetal1 straps of the platform's power grid. Cells other than fillers take 36.6% of the core. The signal wiring is 2934 um in the final database (2893 um in the detailed router's last total, which counts vias differently).
 
 | Cell | Kind | Instances | Area each (um2) |
 |---|---|---|---|
-| olt_fill | CORE_SPACER | 3184 | 1.814 |
+| olt_fill | CORE_SPACER | 3168 | 1.814 |
 | olt_tap | CORE_WELLTAP | 121 | 3.629 |
 | olt_tg3of5_1 | CORE | 8 | 14.515 |
-| sg13g2_buf_1 | CORE | 20 | 7.258 |
-| sg13g2_buf_2 | CORE | 2 | 9.072 |
+| sg13g2_buf_1 | CORE | 22 | 7.258 |
+| sg13g2_buf_2 | CORE | 1 | 9.072 |
 | sg13g2_buf_4 | CORE | 9 | 14.515 |
-| sg13g2_buf_8 | CORE | 4 | 23.587 |
+| sg13g2_buf_8 | CORE | 5 | 23.587 |
 | sg13g2_dfrbpq_1 | CORE | 48 | 48.989 |
-| all | | 3396 | |
+| all | | 3382 | |
 
 ## Timing
 
@@ -39,8 +39,8 @@ OpenSTA reads the final netlist, SDC and parasitics with the kit's Liberty and o
 
 | Corner | Worst setup slack (ns) | Endpoint | Worst hold slack (ns) | Endpoint | Implied period (ns) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 0.671 | dout[7] | 0.120 | ch[1].win0/D | 0.829 |
-| slow_1p08V_125C | 0.386 | dout[7] | 0.039 | ch[1].win0/D | 1.114 |
+| typ_1p20V_25C | 0.663 | dout[0] | 0.124 | ch[0].win0/D | 0.837 |
+| slow_1p08V_125C | 0.373 | dout[0] | 0.043 | ch[0].win0/D | 1.127 |
 
 ## Latch-up
 
@@ -48,8 +48,8 @@ signoff's DRC of the block runs the kit's main deck, which holds LU.b (N+ active
 
 | Rule | Limit (um) | Largest distance (um) | Instance | Cell | Active areas judged |
 |---|---|---|---|---|---|
-| LU.a | 20 | 3.769 | ch\[6\].vote | olt_tg3of5_1 | 283 |
-| LU.b | 20 | 3.699 | ch\[1\].vote | olt_tg3of5_1 | 379 |
+| LU.a | 20 | 3.769 | ch\[0\].vote | olt_tg3of5_1 | 285 |
+| LU.b | 20 | 1.630 | ch\[3\].win1 | sg13g2_dfrbpq_1 | 381 |
 
 ## Sign-off
 
@@ -60,7 +60,7 @@ signoff's routed check in the last sign-off run: pass.
 | uses/olt_fill | pass | as now drawn |
 | uses/olt_tap | pass | as now drawn |
 | uses/olt_tg3of5_1 | pass | as now drawn |
-| lvs | pass | 1772 devices match |
+| lvs | pass | 1780 devices match |
 | drc/KLayout | pass | no violation |
 
 ## Wall time
@@ -69,7 +69,8 @@ The first row is the run whose record this page reads. The other rows are runs m
 
 | Run | Cores | Wall time (s) |
 |---|---|---|
-| the flow in `oltap block` | 8 | 90 |
-| the flow in `oltap block` under taskset -c 0,1, in .ci/run of commit b2d497c (the first sizes) | 2 | 48 |
-| `.ci/run` on a clean clone of commit b2d497c under taskset -c 0,1 | 2 | 354 |
-| `.ci/run` on a clean clone of commit 9e3100d | 8 | 162 |
+| the flow in `oltap block` | 8 | 51 |
+| the flow in `oltap block` under taskset -c 0,1, run by hand with these settings | 2 | 47 |
+| the flow in `.ci/run` of commit 4561a4c under taskset -c 0,1, with the die's margin at 17.8 um (25 router iterations) | 2 | 216 |
+| `.ci/run` on a clean clone of commit 4561a4c under taskset -c 0,1 | 2 | 526 |
+| `.ci/run` on a clean clone of commit bb11649 | 8 | 232 |

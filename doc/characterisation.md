@@ -136,5 +136,6 @@ The first row is the run whose record this report reads. The other rows are runs
 | Run | Cores | Wall time (s) |
 |---|---|---|
 | `oltap characterise`, 32 ngspice processes | 8 | 68 |
-| `oltap characterise` within `.ci/run` of commit b2d497c under `taskset -c 0,1` (the first sizes) | 2 | 223 |
-| `.ci/run` on a clean clone of commit b2d497c under `taskset -c 0,1` | 2 | 354 |
+| `oltap characterise` within `.ci/run` of commit 4561a4c under `taskset -c 0,1` | 2 | 207 |
+| `.ci/run` on a clean clone of commit 4561a4c under `taskset -c 0,1` | 2 | 526 |
+| `.ci/run` on a clean clone of commit bb11649 | 8 | 232 |
