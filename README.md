@@ -19,7 +19,7 @@ The project needs these tools of the machine image on PATH: ngspice, Icarus Veri
 
 `oltap block` (run by `make` after the characterisation) places and routes the block olt_osf5 (block/olt_osf5: eight five-tap median channels of olt_tg3of5_1 and the kit's flip-flops) with OpenROAD-flow-scripts on its ihp-sg13g2 platform, writing under build/block. It then counts the block's cells, runs OpenSTA at both corners and the tap check (`oltap taps`, the largest distance from a transistor's active area to a well or substrate tie), and writes build/block/olt_osf5.json. A missing view, an unset FLOW_HOME or a failed flow stage stops it with the file or the stage named. doc/block.md is written from its record by `oltap blockdoc` after a sign-off run.
 
-`oltap size` (run by hand, outside `make`) fits the kit's devices, computes the bounds of the width ratio from section II.B of the paper, searches the ratio and the sense inverter of every threshold gate of the cell table at both corners and writes doc/sizing.md. The cell table takes its sizes, and a gate that is sized but not drawn yet has `drawn = false`. `oltap gapbench` writes the gap bench of each drawn threshold gate, benches/gap_NAME.sp, which signoff runs on the extracted netlist.
+`oltap size` (outside `make`) fits the kit's devices, computes the bounds of the width ratio from section II.B of the paper, searches the ratio and the sense inverter of every threshold gate of the cell table at both corners and writes doc/sizing.md. The cell table takes its sizes, and a gate that is sized but not drawn yet has `drawn = false`. `oltap gapbench` writes the gap bench of each drawn threshold gate, benches/gap_NAME.sp, which signoff runs on the extracted netlist.
 
 ## Sign-off
 

@@ -70,7 +70,7 @@ The first row is the run whose record this page reads. The other rows are runs m
 | Run | Cores | Wall time (s) |
 |---|---|---|
 | the flow in `oltap block` | 8 | 51 |
-| the flow in `oltap block` under taskset -c 0,1, run by hand with these settings | 2 | 47 |
+| the flow in `oltap block --cores 2` under taskset -c 0,1, outside .ci/run, with these settings | 2 | 47 |
 | the flow in `.ci/run` of commit 4561a4c under taskset -c 0,1, with the die's margin at 17.8 um (25 router iterations) | 2 | 216 |
 | `.ci/run` on a clean clone of commit 4561a4c under taskset -c 0,1 | 2 | 526 |
 | `.ci/run` on a clean clone of commit bb11649 | 8 | 232 |
