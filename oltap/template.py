@@ -56,8 +56,9 @@ def read_lef_site(kit, name):
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 
-def read_lef_layer(kit, layer, keys):
-    """Numbers of one LAYER block of the technology LEF, by key (a key may be two words)."""
+def read_lef_layer(kit, layer, keys, words=False):
+    """Numbers of one LAYER block of the technology LEF, by key (a key may be two words); with words,
+    the first word after each key as it stands (TYPE, DIRECTION)."""
     lef = kit.root / TECH_LEF
     if not lef.is_file():
         raise KitError(f"technology LEF missing: {lef}")
@@ -68,10 +69,11 @@ def read_lef_layer(kit, layer, keys):
     found = {}
     for key in keys:
         pattern = r"\s+".join(re.escape(word) for word in key.split())
-        match = re.search(rf"^\s*{pattern}\s+([-+0-9.eE]+)\s*;", block.group(1), re.MULTILINE)
+        value = r"(\S+)" if words else r"([-+0-9.eE]+)"
+        match = re.search(rf"^\s*{pattern}\s+{value}\s*;", block.group(1), re.MULTILINE)
         if not match:
             raise KitError(f"technology LEF {lef} gives no {key} for layer {layer}")
-        found[key] = float(match.group(1))
+        found[key] = match.group(1) if words else float(match.group(1))
     return found
 
 

@@ -14,21 +14,7 @@ TOLERANCE = 1e-6
 
 
 def read_lef_words(kit, layer, keys):
-    """Words of one LAYER block of the technology LEF, by key, where read_lef_layer reads numbers."""
-    lef = kit.root / TECH_LEF
-    if not lef.is_file():
-        raise KitError(f"technology LEF missing: {lef}")
-    block = re.search(rf"^\s*LAYER\s+{re.escape(layer)}\s*$(.*?)^\s*END\s+{re.escape(layer)}\s*$", lef.read_text(),
-                      re.MULTILINE | re.DOTALL)
-    if not block:
-        raise KitError(f"technology LEF {lef} has no LAYER {layer}")
-    found = {}
-    for key in keys:
-        match = re.search(rf"^\s*{re.escape(key)}\s+(\S+)\s*;", block.group(1), re.MULTILINE)
-        if not match:
-            raise KitError(f"technology LEF {lef} gives no {key} for layer {layer}")
-        found[key] = match.group(1)
-    return found
+    return read_lef_layer(kit, layer, keys, words=True)
 
 
 def lef_tracks(kit, layer):
