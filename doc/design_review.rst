@@ -509,7 +509,7 @@ A fresh reviewer read the block's requirements, the first plan and the changed R
    * - H8
      - doc/block.md holds the flow's wall time, which changed from 55.8 to 50.2 s between two identical runs, so writing it in ``make`` would change a committed file on every run.
      - serious
-     - ``oltap blockdoc`` runs by hand after a sign-off run, outside ``make``, as ``oltap chardoc`` does, and the Flow table lists it. Each figure names its run.
+     - ``oltap blockdoc`` runs after a sign-off run, outside ``make``, as ``oltap chardoc`` does, and the Flow table lists it. Each figure names its run.
      - tests/test_blockdoc.py (a report without the routed check, a missing, garbled or short record, none of which writes the page)
    * - H9
      - A SPEF read at one corner leaves the other unannotated and still reports no unannotated driver.

@@ -324,14 +324,14 @@ def test_failed_flow_names_its_stage(tmp_path, stage):
     flow.results_folder(work).mkdir(parents=True)
     (flow.results_folder(work) / "6_final.odb").write_text("an earlier run's database")
     with pytest.raises(BlockError, match=rf"failed at stage {stage} \("):
-        flow.run_flow(work, ["olt_tap"], failing_flow(tmp_path, stage), 1)
+        flow.run_flow(work, tmp_path / "build", ["olt_tap"], failing_flow(tmp_path, stage), 1)
     assert not (flow.results_folder(work) / "6_final.odb").exists()
 
 
 def test_failed_flow_before_any_stage(tmp_path):
     work = tmp_path / "block"
     with pytest.raises(BlockError, match="before its first stage"):
-        flow.run_flow(work, ["olt_tap"], failing_flow(tmp_path, None), 1)
+        flow.run_flow(work, tmp_path / "build", ["olt_tap"], failing_flow(tmp_path, None), 1)
 
 
 def stats_with_loose(count):

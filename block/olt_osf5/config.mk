@@ -1,7 +1,11 @@
 # OpenROAD-flow-scripts configuration of olt_osf5 on the ihp-sg13g2 platform; `oltap block` passes
-# OLTAP_ROOT (the project's root), OLTAP_CELLS (the cell table's cells) and WORK_HOME (build/block)
+# OLTAP_ROOT (the project's root), OLTAP_BUILD (its build folder), OLTAP_CELLS (the cell table's cells) and
+# WORK_HOME (build/block)
 ifeq ($(OLTAP_ROOT),)
   $(error olt_osf5: OLTAP_ROOT is not set; run the block with `oltap block`)
+endif
+ifeq ($(OLTAP_BUILD),)
+  $(error olt_osf5: OLTAP_BUILD is not set; run the block with `oltap block`)
 endif
 ifeq ($(OLTAP_CELLS),)
   $(error olt_osf5: OLTAP_CELLS is not set; run the block with `oltap block`)
@@ -17,10 +21,10 @@ export VERILOG_FILES = $(BLOCK_DIR)/olt_osf5.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 
 # the cells as now drawn and characterised, from build/
-export ADDITIONAL_LEFS = $(foreach cell,$(OLTAP_CELLS),$(OLTAP_ROOT)/build/lef/$(cell).lef)
-export ADDITIONAL_GDS = $(foreach cell,$(OLTAP_CELLS),$(OLTAP_ROOT)/build/gds/$(cell).gds)
-export ADDITIONAL_TYP_LIBS = $(OLTAP_ROOT)/build/lib/oltap_typ_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS = $(OLTAP_ROOT)/build/lib/oltap_slow_1p08V_125C.lib
+export ADDITIONAL_LEFS = $(foreach cell,$(OLTAP_CELLS),$(OLTAP_BUILD)/lef/$(cell).lef)
+export ADDITIONAL_GDS = $(foreach cell,$(OLTAP_CELLS),$(OLTAP_BUILD)/gds/$(cell).gds)
+export ADDITIONAL_TYP_LIBS = $(OLTAP_BUILD)/lib/oltap_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(OLTAP_BUILD)/lib/oltap_slow_1p08V_125C.lib
 export CORNERS = typ slow
 
 # instantiated by name only; the resizer and the synthesis map must never pick them

@@ -5,9 +5,9 @@ set results $::env(RESULTS)
 
 define_corners typ slow
 read_liberty -corner typ $platform/sg13g2_stdcell_typ_1p20V_25C.lib
-read_liberty -corner typ $::env(OLTAP_ROOT)/build/lib/oltap_typ_1p20V_25C.lib
+read_liberty -corner typ $::env(OLTAP_BUILD)/lib/oltap_typ_1p20V_25C.lib
 read_liberty -corner slow $platform/sg13g2_stdcell_slow_1p08V_125C.lib
-read_liberty -corner slow $::env(OLTAP_ROOT)/build/lib/oltap_slow_1p08V_125C.lib
+read_liberty -corner slow $::env(OLTAP_BUILD)/lib/oltap_slow_1p08V_125C.lib
 
 read_verilog $results/6_final.v
 link_design olt_osf5

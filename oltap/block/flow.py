@@ -8,7 +8,10 @@ from pathlib import Path
 
 from .. import ROOT
 from ..cells import read_cells
-from ..characterise.setup import read_corners, LIMITS_FILE
+from ..characterise import CharacteriseError
+from ..characterise.command import logic_cells
+from ..characterise.setup import read_corners
+from ..spice import cores
 from . import BlockError
 
 BLOCK = "olt_osf5"
@@ -22,10 +25,6 @@ CHECKS = ("setup", "hold")
 
 # the detailed router's last total and the database's sum of wire lengths count vias differently
 WIRE_AGREEMENT = 0.05
-
-
-def cores():
-    return len(os.sched_getaffinity(0))
 
 
 def results_folder(work):
@@ -82,7 +81,7 @@ def failed_stage(logs):
     return found[-1].stem, found[-1]
 
 
-def run_flow(work, cells, home, threads):
+def run_flow(work, build, cells, home, threads):
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(Path(work) / folder, ignore_errors=True)
     runtime = Path(work) / "xdg"
@@ -90,7 +89,8 @@ def run_flow(work, cells, home, threads):
     runtime.chmod(0o700)
     log = Path(work) / "flow.log"
     command = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={SOURCE / 'config.mk'}",
-               f"OLTAP_ROOT={ROOT}", f"WORK_HOME={Path(work).resolve()}", f"NUM_CORES={threads}",
+               f"OLTAP_ROOT={ROOT}", f"OLTAP_BUILD={Path(build).resolve()}", f"WORK_HOME={Path(work).resolve()}",
+               f"NUM_CORES={threads}",
                f"OLTAP_CELLS={' '.join(cells)}", "finish"]
     environment = dict(os.environ, XDG_RUNTIME_DIR=str(runtime.resolve()), FLOW_HOME=str(home))
     start = time.monotonic()
@@ -283,7 +283,10 @@ def main(args):
     corners = corner_names(args.limits)
     table = read_cells(args.table)
     cells = list(table)
-    logic = [name for name, cell in table.items() if "function" in cell.row]
+    try:
+        logic = [cell.name for cell in logic_cells(table, [], args.table)]
+    except CharacteriseError as error:
+        raise BlockError(f"{BLOCK}: {error}") from None
     build = Path(args.build)
     work = build / "block"
     record = work / f"{BLOCK}.json"
@@ -294,11 +297,11 @@ def main(args):
         raise BlockError(f"{BLOCK}: the track script disagrees with the technology LEF: {'; '.join(problems)}")
 
     threads = args.cores or cores()
-    seconds = run_flow(work, cells, home, threads)
+    seconds = run_flow(work, build, cells, home, threads)
     results, logs = results_folder(work), logs_folder(work)
     liberty_read(logs / "2_1_floorplan.log", corners, build)
 
-    environment = {"RESULTS": str(results.resolve()), "OLTAP_ROOT": str(ROOT), "FLOW_HOME": str(home)}
+    environment = {"RESULTS": str(results.resolve()), "OLTAP_BUILD": str(build.resolve()), "FLOW_HOME": str(home)}
     _, rows = tool_lines(["openroad", "-python", "-no_init", "-exit", str(SOURCE / "stats.py")], environment,
                          "oltap-stat", "openroad's statistics of the final database")
     stats = parse_stats(rows, f"{BLOCK}: statistics of {results / '6_final.odb'}")

@@ -62,6 +62,16 @@ def simulate(deck, folder):
         raise SizingError(f"run {folder}: {error}") from None
 
 
+def swept(corner, title, body, source, step, columns, folder):
+    """One DC sweep of source from 0 to VDD over the deck's body, and the table of its columns."""
+    folder = Path(folder)
+    lines = [*preamble(title, corner), *body, ".control", f"dc {source} 0 {corner.vdd:g} {step:g}",
+             *write_table(columns), ".endc", ".end", ""]
+    (folder / TABLE).unlink(missing_ok=True)
+    simulate("\n".join(lines), folder)
+    return read_table(folder / TABLE, columns, corner.vdd, step)
+
+
 def read_table(path, columns, vdd, step):
     """The sweep columns of a wrdata table; a missing, garbled or short table raises naming the run."""
     path = Path(path)
@@ -112,23 +122,16 @@ def fit_devices(corner, wn, wp, folder):
     """VTN, |VTP| and the transconductance factors per square of sg13_lv_nmos at wn and sg13_lv_pmos at wp
     (um, L = 0.13 um) at |VDS| = 50 mV, from one DC sweep of both gates from 0 to VDD."""
     folder = Path(folder)
-    vdd = corner.vdd
-    lines = preamble(f"device fits at {corner.name}", corner)
-    lines += [
+    body = [
         "VG G 0 0",
         "EGP GP 0 VDD G 1",
         f"VDN DN 0 {VDS:g}",
-        f"VDP DP 0 {vdd - VDS:g}",
+        f"VDP DP 0 {corner.vdd - VDS:g}",
         device("MN", "DN", "G", "0", schematic.NMOS, wn),
         device("MP", "DP", "GP", "VDD", schematic.PMOS, wp),
-        ".control",
-        f"dc VG 0 {vdd:g} {GATE_STEP:g}",
-        *write_table(["i(VDN)", "i(VDP)"]),
-        ".endc", ".end", "",
     ]
-    (folder / TABLE).unlink(missing_ok=True)
-    simulate("\n".join(lines), folder)
-    vgs, source_n, source_p = read_table(folder / TABLE, ["i(VDN)", "i(VDP)"], vdd, GATE_STEP)
+    vgs, source_n, source_p = swept(corner, f"device fits at {corner.name}", body, "VG", GATE_STEP,
+                                    ["i(VDN)", "i(VDP)"], folder)
 
     # the drain sources see the NMOS current flow out of their positive node and the PMOS current into it
     vtn, beta_n = extrapolate(vgs, -source_n, VDS, f"run {folder} NMOS")
@@ -163,21 +166,12 @@ def transfer_levels(vin, vout, name="transfer curve"):
 
 def sense_levels(corner, wn, wp, folder):
     """VIL, VIH and the trip point of the sense inverter (um) from its DC transfer curve in 1 mV steps."""
-    folder = Path(folder)
-    vdd = corner.vdd
-    lines = preamble(f"sense inverter at {corner.name}", corner)
-    lines += [
+    body = [
         "VIN IN 0 0",
         device("MN", "OUT", "IN", "0", schematic.NMOS, wn),
         device("MP", "OUT", "IN", "VDD", schematic.PMOS, wp),
-        ".control",
-        f"dc VIN 0 {vdd:g} {INPUT_STEP:g}",
-        *write_table(["v(OUT)"]),
-        ".endc", ".end", "",
     ]
-    (folder / TABLE).unlink(missing_ok=True)
-    simulate("\n".join(lines), folder)
-    vin, vout = read_table(folder / TABLE, ["v(OUT)"], vdd, INPUT_STEP)
+    vin, vout = swept(corner, f"sense inverter at {corner.name}", body, "VIN", INPUT_STEP, ["v(OUT)"], folder)
     return Sense(corner.name, wn, wp, *transfer_levels(vin, vout, f"run {folder}"))
 
 
@@ -203,24 +197,16 @@ def constant_current_vt(corner, wn, wp, folder):
     100 nA per square at the extrapolated VT, so the constant-current VT lies below it. The offset
     VT(extrapolated) - VT(constant current) is positive, and larger for the device with the larger factor
     per square, because 100 nA per square then lies deeper in weak inversion."""
-    folder = Path(folder)
-    vdd = corner.vdd
-    lines = preamble(f"constant-current thresholds at {corner.name}", corner)
-    lines += [
+    body = [
         "VG G 0 0",
         "EGP GP 0 0 G 1",
         f"VDN DN 0 {VDS:g}",
         f"VDP DP 0 {-VDS:g}",
         device("MN", "DN", "G", "0", schematic.NMOS, wn),
         device("MP", "DP", "GP", "0", schematic.PMOS, wp),
-        ".control",
-        f"dc VG 0 {vdd:g} {GATE_STEP:g}",
-        *write_table(["i(VDN)", "i(VDP)"]),
-        ".endc", ".end", "",
     ]
-    (folder / TABLE).unlink(missing_ok=True)
-    simulate("\n".join(lines), folder)
-    vg, source_n, source_p = read_table(folder / TABLE, ["i(VDN)", "i(VDP)"], vdd, GATE_STEP)
+    vg, source_n, source_p = swept(corner, f"constant-current thresholds at {corner.name}", body, "VG", GATE_STEP,
+                                   ["i(VDN)", "i(VDP)"], folder)
 
     found = []
     for name, current, w in (("NMOS", -source_n, wn), ("PMOS", source_p, wp)):

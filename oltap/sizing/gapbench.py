@@ -27,12 +27,9 @@ def bench_name(cell_name):
 def patterns(cell):
     """Every input vector by its weighted sum, each vector a tuple of 0 and 1 in pin order, first pin first."""
     weights, inputs = cell.weights, cell.inputs
-    if not isinstance(weights, list):
-        raise SizingError(f"{cell.where}: field weights must be a list, not {weights!r}")
+    # the cell table's reader holds weights to positive integers; zip would drop a pin silently
     if len(weights) != len(inputs):
         raise SizingError(f"{cell.where}: field weights has {len(weights)} entries for {len(inputs)} inputs")
-    if any(not isinstance(w, int) or isinstance(w, bool) or w < 1 for w in weights):
-        raise SizingError(f"{cell.where}: field weights must hold positive integers")
     groups = {}
     for vector in itertools.product((0, 1), repeat=len(inputs)):
         groups.setdefault(sum(w for bit, w in zip(vector, weights) if bit), []).append(vector)
@@ -43,8 +40,7 @@ def gap_patterns(cell):
     """The vectors of weighted sum T-1 and those of sum T."""
     groups = patterns(cell)
     threshold = cell.T
-    if not isinstance(threshold, int) or isinstance(threshold, bool) or not 1 <= threshold <= sum(cell.weights):
-        raise SizingError(f"{cell.where}: field T = {threshold!r} is outside 1 to {sum(cell.weights)}")
+    # a T outside 1 to the weight sum also leaves one of the two sums without vectors
     for k in (threshold - 1, threshold):
         if k not in groups:
             raise SizingError(f"{cell.where}: field T = {threshold} needs input vectors of weighted sum {k}, "

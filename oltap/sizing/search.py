@@ -1,10 +1,9 @@
-import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import dclevels, schematic, spice
 from ..cells import Cell
-from . import SizingError
+from . import SizingError, fits
 
 R_POINTS = 16
 S_POINTS = 48
@@ -96,8 +95,8 @@ def trip_deck(corner, pairs):
     lines = dclevels.preamble(f"sense inverter trip points at {corner.name}", corner, corner.models)
     lines += ["VIN IN 0 0"]
     for number, (wn, wp) in enumerate(pairs):
-        lines += ["X" + schematic.device(f"MN{number}", f"Y{number}", "IN", "VSS", "VSS", schematic.NMOS, wn),
-                  "X" + schematic.device(f"MP{number}", f"Y{number}", "IN", "VDD", "VDD", schematic.PMOS, wp)]
+        lines += [fits.device(f"MN{number}", f"Y{number}", "IN", "VSS", schematic.NMOS, wn),
+                  fits.device(f"MP{number}", f"Y{number}", "IN", "VDD", schematic.PMOS, wp)]
     lines += [".control", f"dc VIN 0 {corner.vdd:g} {corner.vdd / SWEEP_STEPS:g}"]
     lines += [f"meas dc trip{number} find v(IN) when v(Y{number})=v(IN)" for number in range(len(pairs))]
     lines += [".endc", ".end", ""]

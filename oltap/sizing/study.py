@@ -1,5 +1,4 @@
 import json
-import math
 import time
 from dataclasses import asdict
 from pathlib import Path
@@ -7,15 +6,15 @@ from pathlib import Path
 from .. import dclevels, schematic, spice
 from ..cells import read_cells
 from ..characterise import CharacteriseError, liberty, runs
-from ..characterise.library import kit_liberty
+from ..characterise.library import Job, kit_liberty, run_job
 from ..characterise.setup import read_corners, read_waveform, typical
 from ..characterise.stimulus import Thresholds
 from ..kit import KitError, default_kit
 from ..template import TemplateError, default_template
 from . import SizingError, fits
 from .bounds import Fit, Limits, both_corners, outside_linear, printed_r_min
-from .search import (NEAR_BEST, R_POINTS, S_POINTS, TRIP_AGREEMENT, Candidate, Sizes, choose, gap, geometric, levels_job,
-                     pair_for, run_levels, run_trips, static_current, worst_margin)
+from .search import (NEAR_BEST, R_POINTS, S_POINTS, TRIP_AGREEMENT, Candidate, Sizes, best_sense, choose, gap,
+                     geometric, levels_job, pair_for, run_levels, run_trips, static_current, variant)
 
 REFERENCE = "olt_tg3of5_1"
 # NMOS widths of the width study: the narrowest device, the first sizes' width and a wider one
@@ -66,40 +65,31 @@ def sense_pairs(drawable):
     return pairs
 
 
+def gate_runs(cell, sized, corners, folder, tag):
+    """The gate at every size of sized and every corner, on one pool: sizes to corner name to its run."""
+    jobs = [levels_job(cell, sizes, corner, folder / f"{tag}_{i:02d}_{corner.name}")
+            for i, sizes in enumerate(sized) for corner in corners]
+    found = {}
+    for job, result in zip(jobs, spice.map_runs(run_levels, jobs)):
+        found.setdefault(job.key[0], {})[job.key[1]] = result
+    return found
+
+
 def evaluate(cell, ratios, base, drawable, corners, trips, folder):
+    """Every drawable ratio with its best sense inverter, from the gate's own runs at every corner."""
     # the sense inverter has one finger; trips holds the pairs of every narrowest device searched
     senses = [pair for pair in trips[corners[0].name] if min(pair) >= drawable.narrowest - 1e-9]
-    """Every drawable ratio with its best sense inverter, from the gate's own runs at every corner."""
-    sized = []
-    for r in ratios:
-        pair = pair_for(r, base, drawable)
-        if pair:
-            sized.append(Sizes(*pair, SENSE_BASE, SENSE_BASE))
+    sized = [Sizes(*pair, SENSE_BASE, SENSE_BASE) for pair in (pair_for(r, base, drawable) for r in ratios) if pair]
     if not sized:
         return []
-    jobs = [levels_job(cell, sizes, corner, folder / f"levels_{i:02d}_{corner.name}")
-            for i, sizes in enumerate(sized) for corner in corners]
-    done = spice.map_runs(run_levels, jobs)
-    levels = {}
-    for job, result in zip(jobs, done):
-        levels.setdefault(job.key[0], {})[job.key[1]] = gap(result, cell)
 
-    chosen = []
-    for sizes in sized:
-        best = None
-        for sense in senses:
-            margin, _ = worst_margin(levels[sizes], trips, sense)
-            if best is None or margin > best[1]:
-                best = (sense, margin)
-        chosen.append(Sizes(sizes.wn, sizes.wp, *best[0]))
+    # W does not depend on the sense inverter, so one run of each ratio gives the levels for every pair
+    levels = {sizes: {name: gap(run, cell) for name, run in by_corner.items()}
+              for sizes, by_corner in gate_runs(cell, sized, corners, folder, "levels").items()}
+    chosen = [Sizes(sizes.wn, sizes.wp, *best_sense(levels[sizes], trips, senses)[0]) for sizes in sized]
 
     # the gate again with its own sense inverter: its trip point, margins and static current
-    jobs = [levels_job(cell, sizes, corner, folder / f"gate_{i:02d}_{corner.name}")
-            for i, sizes in enumerate(chosen) for corner in corners]
-    done = spice.map_runs(run_levels, jobs)
-    runs_by = {}
-    for job, result in zip(jobs, done):
-        runs_by.setdefault(job.key[0], {})[job.key[1]] = result
+    runs_by = gate_runs(cell, chosen, corners, folder, "gate")
     found = []
     typ = typical(corners).name
     for sizes in chosen:
@@ -154,41 +144,29 @@ def describe(candidate):
 
 def netlist_file(cell, sizes, path):
     """The schematic of the sized cell as a subcircuit that ngspice reads with the kit's models."""
-    sized_cell = cell_with(cell, sizes)
+    sized_cell = variant(cell, sizes)
     body = dclevels.devices(schematic.netlist(sized_cell), cell.name)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join([f".subckt {cell.name} {' '.join(cell.ports)}", *body, ".ends", ""]))
     return path
 
 
-def cell_with(cell, sizes):
-    from .search import variant
-    return variant(cell, sizes)
-
-
 def schematic_delay(cell, sizes, corner, waveform, folder):
     """The worst delay over every arc, side state and edge at the kit comparison point, on the schematic."""
-    thresholds = Thresholds.from_kit(liberty.read_kit(kit_liberty(corner.name)))
-    sized = cell_with(cell, sizes)
+    thresholds = {corner.name: Thresholds.from_kit(liberty.read_kit(kit_liberty(corner.name)))}
+    sized = variant(cell, sizes)
     netlist = netlist_file(cell, sizes, folder / "netlist.spice")
     point = runs.Point(SLEW_NS, LOAD_PF)
-    jobs = []
-    for arc in runs.arcs(sized):
-        plan = [(state, point) for state in arc.states]
-        jobs.append((arc, plan, folder / arc.pin))
-
-    def one(job):
-        arc, plan, where = job
-        deck = runs.timing_deck(sized, netlist, corner, arc, plan, waveform, thresholds)
-        text = runs.run_deck(deck, where, "R", plan, f"{cell.name} {arc.pin} at {corner.name}")
-        return runs.timing_results(text, sized, arc, plan, corner, waveform, thresholds, f"{cell.name} {arc.pin}")
+    jobs = [Job("schematic", corner, arc, tuple((state, point) for state in arc.states), folder / arc.pin, "R")
+            for arc in runs.arcs(sized)]
+    done = spice.map_runs(lambda job: run_job(sized, netlist, job, waveform, thresholds), jobs)
 
     worst = None
-    for (arc, _, _), results in zip(jobs, spice.map_runs(one, jobs)):
+    for job, results in zip(jobs, done):
         for result in results:
             for edge, figures in (("rise", result.rise), ("fall", result.fall)):
                 if worst is None or figures.delay > worst[0]:
-                    worst = (figures.delay, arc.pin, edge, result.state)
+                    worst = (figures.delay, job.arc.pin, edge, result.state)
     return worst
 
 

@@ -2,7 +2,7 @@
 
 # Sizing of the threshold gates
 
-A (T/n) gate is n inverters wired to the node W and a sense inverter. The width ratio r = Wp/Wn of the input inverters places the widest step of W between k = T-1 and k = T inputs high, and the sense inverter's trip point is placed inside that step. `oltap size` follows section II.B of Lee and Jen's paper, CMOS Threshold Gate and Networks for Order Statistic Filtering, with ngspice runs of the kit's lv MOS models at both corners of the specification, L = 0.13 um. Every figure on this page comes from the run of `oltap size` that wrote build/sizing/sizing.json (121 s on 8 cores), on the schematic netlists, not on extracted layouts.
+A (T/n) gate is n inverters wired to the node W and a sense inverter. The width ratio r = Wp/Wn of the input inverters places the widest step of W between k = T-1 and k = T inputs high, and the sense inverter's trip point is placed inside that step. `oltap size` follows section II.B of Lee and Jen's paper, CMOS Threshold Gate and Networks for Order Statistic Filtering, with ngspice runs of the kit's lv MOS models at both corners of the specification, L = 0.13 um. Every figure on this page comes from the run of `oltap size` that wrote build/sizing/sizing.json (106 s on 8 cores), on the schematic netlists, not on extracted layouts.
 
 ## Device fits
 
@@ -112,9 +112,9 @@ Range searched: r from 0.312 to 0.476.
 
 | r | Sense PMOS/NMOS | Margin (mV) | Static current (uA) | Delay (ps) |
 |---|---|---|---|---|
-| 0.312 | 4.133 | +364.5 | 245.0 | not measured: olt_tg1of5_1 A, state B=0 C=0 D=0 E=0, slew 0.05 ns, load 0.005 pF: the supply current has not settled after the falling input |
-| 0.321 | 4.133 | +352.2 | 244.2 | not measured: olt_tg1of5_1 A, state B=0 C=0 D=0 E=0, slew 0.05 ns, load 0.005 pF: the supply current has not settled after the falling input |
-| 0.330 | 4.133 | +338.3 | 243.4 | not measured: olt_tg1of5_1 A, state B=0 C=0 D=0 E=0, slew 0.05 ns, load 0.005 pF: the supply current has not settled after the falling input |
+| 0.312 | 4.133 | +364.5 | 245.0 | not measured: olt_tg1of5_1 at typ_1p20V_25C, arc A to Y (schematic), state B=0 C=0 D=0 E=0, slew 0.05 ns, load 0.005 pF: the supply current has not settled after the falling input |
+| 0.321 | 4.133 | +352.2 | 244.2 | not measured: olt_tg1of5_1 at typ_1p20V_25C, arc A to Y (schematic), state B=0 C=0 D=0 E=0, slew 0.05 ns, load 0.005 pF: the supply current has not settled after the falling input |
+| 0.330 | 4.133 | +338.3 | 243.4 | not measured: olt_tg1of5_1 at typ_1p20V_25C, arc A to Y (schematic), state B=0 C=0 D=0 E=0, slew 0.05 ns, load 0.005 pF: the supply current has not settled after the falling input |
 
 Chosen by the search: NMOS 0.910 um, PMOS 0.300 um; sense NMOS 0.300 um, PMOS 1.240 um (r = 0.330).
 
@@ -263,7 +263,7 @@ Range searched: r from 9.193 to 20.667.
 
 | r | Sense PMOS/NMOS | Margin (mV) | Static current (uA) | Delay (ps) |
 |---|---|---|---|---|
-| 20.667 | 0.312 | +158.0 | 876.1 | not measured: olt_tg5of5_1 A, state B=1 C=1 D=1 E=1, slew 0.05 ns, load 0.005 pF: the supply current has not settled after the rising input |
+| 20.667 | 0.312 | +158.0 | 876.1 | not measured: olt_tg5of5_1 at typ_1p20V_25C, arc A to Y (schematic), state B=1 C=1 D=1 E=1, slew 0.05 ns, load 0.005 pF: the supply current has not settled after the rising input |
 
 Chosen by the search: NMOS 0.300 um, PMOS 6.200 um; sense NMOS 0.960 um, PMOS 0.300 um (r = 20.667).
 
@@ -305,7 +305,7 @@ Range searched: r from 1.532 to 2.855.
 
 | r | Sense PMOS/NMOS | Margin (mV) | Static current (uA) | Delay (ps) |
 |---|---|---|---|---|
-| 1.600 | 0.349 | +263.7 | 214.0 | not measured: olt_wtg2111_1 A, state B=0 C=0 D=1, slew 0.05 ns, load 0.005 pF: the output transition after the falling input is 27 ps, shorter than 10 time steps of 3 ps |
+| 1.600 | 0.349 | +263.7 | 214.0 | not measured: olt_wtg2111_1 at typ_1p20V_25C, arc A to Y (schematic), state B=0 C=0 D=1, slew 0.05 ns, load 0.005 pF: the output transition after the falling input is 27 ps, shorter than 10 time steps of 3 ps |
 | 1.667 | 0.484 | +267.4 | 215.4 | 184.3 |
 | 1.733 | 0.710 | +270.5 | 216.6 | 169.9 |
 | 1.817 | 1.110 | +269.7 | 218.6 | 141.3 |
