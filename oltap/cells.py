@@ -1,9 +1,11 @@
+import functools
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT
+from .files import read_toml_text
+from .kit import default_kit
 
 CELL_TABLE = ROOT / "cells.toml"
 SUPPLIES = ("VDD", "VSS")
@@ -25,8 +27,118 @@ FAMILIES = {
 INTERNAL_NETS = {"threshold": (WIRED_NODE,), "tap": (), "fill": ()}
 
 
+# a name that GDS, CDL, LEF, Liberty and Verilog all carry as it is
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
 class CellTableError(Exception):
     pass
+
+
+class FunctionError(Exception):
+    """A function expression that breaks the grammar; position counts characters from 1."""
+
+    def __init__(self, message, position):
+        super().__init__(message)
+        self.message = message
+        self.position = position
+
+
+FUNCTION_TOKEN = re.compile(r"(?P<space>\s+)|(?P<pin>[A-Za-z_][A-Za-z0-9_]*)|(?P<op>[!&|()])|(?P<bad>.)", re.S)
+
+
+def function_tokens(text):
+    """(kind, text, position) of each token, kind being "pin", the operator itself or "end"."""
+    tokens = []
+    for match in FUNCTION_TOKEN.finditer(text):
+        kind = match.lastgroup
+        if kind == "space":
+            continue
+        if kind == "bad":
+            raise FunctionError(f"the character {match.group()!r} is not a pin, !, &, | or a parenthesis",
+                                match.start() + 1)
+        tokens.append((kind if kind == "pin" else match.group(), match.group(), match.start() + 1))
+    tokens.append(("end", "", len(text) + 1))
+    return tokens
+
+
+def parse_function(text, pins):
+    """The tree of a function expression over the pins: ("pin", name), ("not", x), ("and", x, y), ("or", x, y).
+
+    The grammar is expression = term {"|" term}, term = factor {"&" factor},
+    factor = "!" factor | "(" expression ")" | pin."""
+    if not isinstance(text, str) or not text.strip():
+        raise FunctionError("the expression is empty", 1)
+    tokens = function_tokens(text)
+    at = 0
+
+    def peek():
+        return tokens[at]
+
+    def take():
+        nonlocal at
+        at += 1
+        return tokens[at - 1]
+
+    def expected(what):
+        kind, value, position = peek()
+        seen = "the end" if kind == "end" else repr(value)
+        return FunctionError(f"{what} expected, {seen} found", position)
+
+    def expression():
+        tree = term()
+        while peek()[0] == "|":
+            take()
+            tree = ("or", tree, term())
+        return tree
+
+    def term():
+        tree = factor()
+        while peek()[0] == "&":
+            take()
+            tree = ("and", tree, factor())
+        return tree
+
+    def factor():
+        kind, value, position = peek()
+        if kind == "!":
+            take()
+            return ("not", factor())
+        if kind == "(":
+            take()
+            tree = expression()
+            if peek()[0] != ")":
+                raise expected(f"')' to close the '(' at position {position}")
+            take()
+            return tree
+        if kind == "pin":
+            take()
+            if value not in pins:
+                raise FunctionError(f"{value} is not an input pin (inputs: {' '.join(pins)})", position)
+            return ("pin", value)
+        raise expected("a pin, '!' or '('")
+
+    tree = expression()
+    if peek()[0] != "end":
+        raise expected("'&', '|' or the end")
+    return tree
+
+
+def function_pins(tree):
+    if tree[0] == "pin":
+        return {tree[1]}
+    return set().union(*(function_pins(branch) for branch in tree[1:]))
+
+
+def value_of(tree, values):
+    kind = tree[0]
+    if kind == "pin":
+        return int(values[tree[1]])
+    if kind == "not":
+        return 1 - value_of(tree[1], values)
+    if kind == "and":
+        return value_of(tree[1], values) & value_of(tree[2], values)
+    return value_of(tree[1], values) | value_of(tree[2], values)
 
 
 def reserved_nets(family):
@@ -64,8 +176,28 @@ def row_where(name, table=None):
     return f"cell table {table} row [{name}]" if table else f"cell table row [{name}]"
 
 
+def check_name(name, table=None, kit=None):
+    where = row_where(name, table)
+    if not CELL_NAME.fullmatch(name):
+        raise CellTableError(f"{where}: the row name must be a letter, then letters, digits and underscores, "
+                             f"so that every view can carry it")
+    kit = kit or default_kit()
+    if name in kit.cell_names:
+        raise CellTableError(f"{where}: the row name is a cell of the kit's library sg13g2_stdcell")
+
+
+def check_function(row, where):
+    try:
+        tree = parse_function(row["function"], row["inputs"])
+    except FunctionError as error:
+        raise CellTableError(f"{where}: field function {row['function']!r} at position {error.position}: "
+                             f"{error.message}") from None
+    return tree
+
+
 def check_row(name, row, table=None):
     where = row_where(name, table)
+    check_name(name, table)
     # drawn = false marks a row that is sized but not drawn yet; only the sizing study reads it
     if not isinstance(row.pop("drawn", True), bool):
         raise CellTableError(f"{where}: field drawn must be true or false")
@@ -108,11 +240,7 @@ def check_row(name, row, table=None):
         pins = [*inputs, row["output"]]
         if any(not isinstance(p, str) or not re.fullmatch(r"[A-Z][A-Z0-9_]*", p) for p in pins) or len(set(pins)) != len(pins):
             raise CellTableError(f"{where}: field inputs or output has a repeated or malformed pin name")
-        used = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", row["function"]))
-        if not used <= set(inputs):
-            raise CellTableError(f"{where}: field function names {sorted(used - set(inputs))}, which are not inputs")
-        if re.search(r"[^A-Z0-9_&|!() ]", row["function"]):
-            raise CellTableError(f"{where}: field function holds a character other than pins, & | ! and parentheses")
+        check_function(row, where)
     return Cell(name, family, row, table)
 
 
@@ -121,10 +249,7 @@ def read_cells(path=CELL_TABLE, drawn_only=True):
     path = Path(path)
     if not path.is_file():
         raise CellTableError(f"cell table missing: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CellTableError(f"cell table {path} cannot be read: {error}") from None
+    data = read_toml_text(path, "cell table", CellTableError)
     cells = {}
     for name, row in data.items():
         if not isinstance(row, dict):
@@ -136,8 +261,11 @@ def read_cells(path=CELL_TABLE, drawn_only=True):
     return cells
 
 
+@functools.lru_cache(maxsize=256)
+def function_tree(function, pins):
+    return parse_function(function, pins)
+
+
 def evaluate(function, values):
     """The function column under one input assignment (a dict of pin to 0 or 1)."""
-    expression = re.sub(r"[A-Z][A-Z0-9_]*", lambda m: str(int(values[m.group(0)])), function)
-    expression = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    return int(bool(eval(expression, {"__builtins__": {}}, {})))
+    return value_of(function_tree(function, tuple(sorted(values))), values)

@@ -7,6 +7,7 @@ import traceback
 from pathlib import Path
 
 from . import ROOT
+from .files import NewFolders, build_folder_problem
 
 # the Verilog models come from oltap characterise, with the delays of the typical Liberty
 VIEWS = {"gds": ".gds", "cdl": ".cdl", "lef": ".lef"}
@@ -92,14 +93,13 @@ def draw(args):
 
     # every view is drawn into a fresh folder beside the views and moved in only when every cell drew,
     # so a failure leaves the previous views as they were
-    build = Path(args.build)
-    build.mkdir(parents=True, exist_ok=True)
-    staged = Path(tempfile.mkdtemp(prefix=".draw-", dir=build))
-    try:
-        drawn, height = draw_views(cells, names, staged)
-        replace_views(build, staged, names, whole=not args.cells)
-    finally:
-        shutil.rmtree(staged, ignore_errors=True)
+    with NewFolders(args.build) as build:
+        staged = Path(tempfile.mkdtemp(prefix=".draw-", dir=build))
+        try:
+            drawn, height = draw_views(cells, names, staged)
+            replace_views(build, staged, names, whole=not args.cells)
+        finally:
+            shutil.rmtree(staged, ignore_errors=True)
     for name, width in drawn:
         print(f"{name}: {width / 1000:.2f} by {height / 1000:.2f} um, {build / 'gds' / (name + '.gds')}")
 
@@ -232,6 +232,10 @@ def main(argv=None):
     p.set_defaults(run=gapbench)
     args = parser.parse_args(argv)
     errors = project_errors()
+    problem = build_folder_problem(args.build) if getattr(args, "build", None) else None
+    if problem:
+        print(f"oltap {args.command}: {problem}", file=sys.stderr)
+        return 1
     try:
         args.run(args)
     except errors as error:

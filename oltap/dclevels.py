@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import schematic
 from .cells import WIRED_NODE, Cell, read_cells
+from .files import NewFolders
 from .spice import CORNERS, SpiceError, map_runs, parse, run, workers
 
 NODE = WIRED_NODE
@@ -694,11 +695,12 @@ def main(args):
         raise SystemExit(f"oltap dclevels: {args.cell} is not a threshold gate")
 
     netlist = schematic.netlist(cell)
-    plan = jobs(cell, netlist, Path(args.build) / "dclevels")
-    try:
-        text = report(cell, collect(cell, plan, map_runs(simulate, plan)))
-    except DcLevelsError as error:
-        raise SystemExit(f"oltap dclevels: {error}") from None
+    with NewFolders(Path(args.build) / "dclevels") as folder:
+        plan = jobs(cell, netlist, folder)
+        try:
+            text = report(cell, collect(cell, plan, map_runs(simulate, plan)))
+        except DcLevelsError as error:
+            raise SystemExit(f"oltap dclevels: {error}") from None
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)

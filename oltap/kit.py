@@ -8,6 +8,7 @@ KIT_NAME = "ihp-sg13g2"
 LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 DECK_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
+CELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 
 class KitError(Exception):
@@ -108,6 +109,19 @@ class Kit:
         if value % grid:
             raise KitError(f"rule file {self.rule_file}: rule {name} = {self.rule(name)} is off the {self.grid} um grid")
         return value
+
+    @property
+    def cell_names(self):
+        """Every cell of the kit's standard-cell library, by its MACRO lines."""
+        if getattr(self, "_cell_names", None) is None:
+            lef = self.root / CELL_LEF
+            if not lef.is_file():
+                raise KitError(f"cell LEF missing: {lef}")
+            names = frozenset(re.findall(r"^MACRO\s+(\S+)\s*$", lef.read_text(errors="replace"), re.MULTILINE))
+            if not names:
+                raise KitError(f"cell LEF {lef} defines no MACRO")
+            self._cell_names = names
+        return self._cell_names
 
     @property
     def models(self):

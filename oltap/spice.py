@@ -54,11 +54,12 @@ def spiceinit():
 def run(deck, folder, timeout=TIMEOUT, ngspice="ngspice"):
     """Run one deck in batch mode in its own folder and return what ngspice printed."""
     folder = Path(folder)
+    setup = spiceinit().read_text()
     folder.mkdir(parents=True, exist_ok=True)
 
     # ngspice starts two OpenMP threads per run whatever OMP_NUM_THREADS says, and a full pool of
     # such runs spins several times slower, so the copy of the kit's set-up file sets num_threads to 1
-    (folder / ".spiceinit").write_text(spiceinit().read_text() + "\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(setup + "\nset num_threads=1\n")
     (folder / DECK).write_text(deck)
     (folder / OUTPUT).unlink(missing_ok=True)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")

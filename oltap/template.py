@@ -1,8 +1,9 @@
 import copy
+import math
 import re
-import tomllib
 from pathlib import Path
 
+from .files import read_toml_text
 from .kit import KitError, default_kit
 
 TEMPLATE_FILE = Path(__file__).with_name("template.toml")
@@ -19,6 +20,9 @@ REQUIRED = {
     "tap": ["min_sites", "max_distance"],
 }
 
+# the values that name a site or a layer; every other value is a length or a count
+WORDS = {("row", "site"), ("rails", "layer"), ("pins", "layer"), ("pins", "track_layer")}
+
 
 class TemplateError(Exception):
     pass
@@ -28,16 +32,19 @@ def read_template(path=TEMPLATE_FILE):
     path = Path(path)
     if not path.is_file():
         raise TemplateError(f"template file missing: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"template file {path} cannot be read: {error}") from None
+    data = read_toml_text(path, "template file", TemplateError)
     for table, keys in REQUIRED.items():
-        if table not in data:
+        if not isinstance(data.get(table), dict):
             raise TemplateError(f"template file {path} has no table [{table}]")
         for key in keys:
             if key not in data[table]:
                 raise TemplateError(f"template file {path}: [{table}] has no {key}")
+        for key, value in data[table].items():
+            if (table, key) in WORDS:
+                if not isinstance(value, str):
+                    raise TemplateError(f"template file {path}: [{table}] {key} must be a name, not {value!r}")
+            elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TemplateError(f"template file {path}: [{table}] {key} must be a number, not {value!r}")
     return Template(data, path)
 
 

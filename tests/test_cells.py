@@ -1,4 +1,5 @@
 import itertools
+import re
 import tomllib
 from pathlib import Path
 
@@ -161,18 +162,106 @@ def test_inputs_unlike_n(tmp_path, table):
 
 
 def test_function_names_no_input(tmp_path, table):
-    with pytest.raises(CellTableError, match=r"\[olt_tg3of5_1\]: field function names \['F'\]"):
+    with pytest.raises(CellTableError, match=r"\[olt_tg3of5_1\]: field function .* at position 16: F is not an input pin"):
         read_with(tmp_path, table, function="(A&B&C) | (D&E&F)")
 
 
 def test_function_names_output(tmp_path, table):
-    with pytest.raises(CellTableError, match=r"\[olt_tg3of5_1\]: field function names \['Y'\]"):
+    with pytest.raises(CellTableError, match=r"\[olt_tg3of5_1\]: field function .* at position 11: Y is not an input pin"):
         read_with(tmp_path, table, function="(A&B&C) | Y")
 
 
 def test_function_foreign_character(tmp_path, table):
-    with pytest.raises(CellTableError, match=r"\[olt_tg3of5_1\]: field function holds a character"):
+    with pytest.raises(CellTableError, match=r"\[olt_tg3of5_1\]: field function .* at position 3: the character '\+'"):
         read_with(tmp_path, table, function="A + B")
+
+
+# the function column's grammar
+
+@pytest.mark.parametrize("function, position, message", [
+    ("A & & B", 5, r"a pin, '!' or '\(' expected, '&' found"),
+    ("(A & B", 7, r"'\)' to close the '\(' at position 1 expected, the end found"),
+    ("A & B)", 6, r"'&', '\|' or the end expected, '\)' found"),
+    ("((A | B) & C", 13, r"'\)' to close the '\(' at position 1 expected"),
+    ("", 1, "the expression is empty"),
+    ("   ", 1, "the expression is empty"),
+    ("A B", 3, r"'&', '\|' or the end expected, 'B' found"),
+    ("A |", 4, r"a pin, '!' or '\(' expected, the end found"),
+    ("!", 2, r"a pin, '!' or '\(' expected, the end found"),
+    ("()", 2, r"a pin, '!' or '\(' expected, '\)' found"),
+    ("A & b", 5, "b is not an input pin"),
+    ("__import__", 1, "__import__ is not an input pin"),
+    ("A; B", 2, "the character ';'"),
+])
+def test_bad_function_refused_at_read_time(tmp_path, table, function, position, message):
+    with pytest.raises(CellTableError) as error:
+        read_with(tmp_path, table, function=function)
+    text = str(error.value)
+    assert str(tmp_path / "cells.toml") in text and "row [olt_tg3of5_1]: field function" in text
+    assert f"at position {position}: " in text, text
+    assert re.search(message, text), text
+
+
+def test_function_not_a_string(tmp_path, table):
+    with pytest.raises(CellTableError, match=r"row \[olt_tg3of5_1\]: field function must be str"):
+        read_with(tmp_path, table, function=3)
+
+
+@pytest.mark.parametrize("function, values, expected", [
+    ("A | B & C", {"A": 1, "B": 0, "C": 0}, 1),
+    ("A | B & C", {"A": 0, "B": 1, "C": 0}, 0),
+    ("(A | B) & C", {"A": 1, "B": 0, "C": 0}, 0),
+    ("!A & B", {"A": 0, "B": 1}, 1),
+    ("!(A & B)", {"A": 1, "B": 0}, 1),
+    ("!!A", {"A": 1}, 1),
+    ("A&B|C", {"A": 0, "B": 1, "C": 1}, 1),
+])
+def test_function_precedence(function, values, expected):
+    assert evaluate(function, values) == expected
+
+
+def test_parse_function_tree():
+    assert cell_table.parse_function("!(A&B)|C", ["A", "B", "C"]) == \
+        ("or", ("not", ("and", ("pin", "A"), ("pin", "B"))), ("pin", "C"))
+
+
+# row names
+
+@pytest.mark.parametrize("name", ["olt tg3of5_1", "olt-tg3of5_1", "3olt_tg", "olt/tg3of5_1", "_olt", "olt.tg", "olt_tg3of5_1 "])
+def test_name_that_a_view_cannot_carry(tmp_path, table, name):
+    path = tmp_path / "cells.toml"
+    path.write_text(f'["{name}"]\nfamily = "tap"\nsites = 2\n')
+    with pytest.raises(CellTableError) as error:
+        read_cells(path)
+    assert f"{path} row [{name}]: the row name must be a letter" in str(error.value)
+
+
+@pytest.mark.parametrize("name", ["sg13g2_fill_1", "sg13g2_inv_1", "sg13g2_dfrbpq_1"])
+def test_name_of_a_kit_cell(tmp_path, name):
+    path = tmp_path / "cells.toml"
+    path.write_text(f'[{name}]\nfamily = "fill"\nsites = 1\n')
+    with pytest.raises(CellTableError, match=rf"row \[{name}\]: the row name is a cell of the kit's library"):
+        read_cells(path)
+
+
+def test_names_beside_kit_cells_are_taken(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('[sg13g2_fill_1x]\nfamily = "fill"\nsites = 1\n\n[Olt_Fill_9]\nfamily = "fill"\nsites = 1\n')
+    assert list(read_cells(path)) == ["sg13g2_fill_1x", "Olt_Fill_9"]
+
+
+def test_kit_cell_names_read_from_the_kit():
+    from oltap.kit import default_kit
+    names = default_kit().cell_names
+    assert {"sg13g2_fill_1", "sg13g2_inv_1", "sg13g2_dfrbpq_1", "sg13g2_tiehi"} <= names
+    assert not any(name.startswith("olt_") for name in names)
+
+
+def test_table_not_utf8(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_bytes(b'[olt_tap]\nfamily = "tap"\n# caf\xe9\nsites = 2\n')
+    with pytest.raises(CellTableError, match=rf"cell table {re.escape(str(path))} line 3: the byte 0xe9 is not UTF-8"):
+        read_cells(path)
 
 
 def test_pin_repeated(tmp_path, table):

@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -10,8 +11,8 @@ from pathlib import Path
 import pytest
 
 from oltap import ROOT, spice
-from oltap.cells import read_cells
-from oltap.characterise import CharacteriseError, command, library, liberty, runs, setup, stimulus
+from oltap.cells import evaluate, read_cells
+from oltap.characterise import CharacteriseError, command, library, liberty, model, runs, setup, stimulus
 from oltap.characterise.runs import Edge, Point, Result
 from oltap.characterise.stimulus import Thresholds
 
@@ -24,6 +25,8 @@ COMMITTED_LIBERTY = ROOT / "lib" / f"oltap_{TYPICAL}.lib"
 COMMITTED_VERILOG = ROOT / "verilog" / f"{CELL}.v"
 DC_LEVELS = ROOT / "doc" / "dc_levels.md"
 PROBE_RUN = CASES / "characterise_probe_run.out"
+LEAKAGE_RUN = CASES / "characterise_leakage_run.out"
+WRONG_FUNCTION = CASES / "characterise_cells_wrong_function.toml"
 PROBE_STATE = {"B": 0, "C": 0, "D": 1, "E": 1}
 PROBE_POINT = Point(0.0186, 0.001)
 
@@ -282,6 +285,90 @@ def test_failed_measure_of_an_earlier_run_names_that_run(tmp_path):
     assert str(error.value).startswith("case deck, state B=0 C=0 D=1 E=1, slew 0.05 ns, load 0.005 pF: run 1 of 2 failed")
 
 
+# the output against the function column
+
+def test_canned_operating_points_follow_the_function(cell, corners):
+    powers = runs.leakage_results(LEAKAGE_RUN.read_text(), cell, runs.input_states(cell), corners[TYPICAL], "case deck")
+    assert len(powers) == 32
+    assert powers[0] == pytest.approx(1.05169e-10 * 1.2, rel=1e-12)
+    assert powers[7] == pytest.approx(0.000225526 * 1.2, rel=1e-12)
+
+
+def test_canned_operating_points_refuse_a_wrong_function(corners):
+    cell = read_cells(WRONG_FUNCTION)[CELL]
+    with pytest.raises(CharacteriseError) as error:
+        runs.leakage_results(LEAKAGE_RUN.read_text(), cell, runs.input_states(cell), corners[TYPICAL], "case deck")
+    message = str(error.value)
+    assert message.startswith(f"cell table {WRONG_FUNCTION} row [{CELL}]: the output does not follow the function column")
+    assert "with A=0 B=0 C=0 D=0 E=1 at typ_1p20V_25C, Y is at 7.517e-07 V where 'A | B | C | D | E' gives 1" in message
+    assert "\n" not in message
+
+
+@pytest.mark.parametrize("wanted", [0, 1])
+@pytest.mark.parametrize("offset, fails", [(0.0999, False), (0.1001, True), (-0.1001, True)])
+def test_output_level_inside_and_just_past_the_limit(cell, corners, wanted, offset, fails):
+    corner = corners[SLOW]
+    states = runs.input_states(cell)
+    levels = [corner.vdd * evaluate(cell.function, state) for state in states]
+    index = max(number for number, state in enumerate(states) if evaluate(cell.function, state) == wanted)
+    # a positive offset moves the level towards the other rail, a negative one beyond its own
+    levels[index] += (offset if wanted == 0 else -offset) * corner.vdd
+    if not fails:
+        runs.check_function(cell, states, levels, corner)
+        return
+    with pytest.raises(CharacteriseError, match="does not follow the function column") as error:
+        runs.check_function(cell, states, levels, corner)
+    assert f"with {runs.state_name(states[index])} at {SLOW}, Y is at {levels[index]:.4g} V" in str(error.value)
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("level missing", "garbled result line"),
+    ("level a word", "not a number"),
+    ("last missing", "31 of 32 results printed"),
+])
+def test_operating_points_garbled(cell, corners, garble, message):
+    text = LEAKAGE_RUN.read_text()
+    if garble == "level missing":
+        text = text.replace("L 8 0.000225526 1.19993", "L 8 0.000225526")
+    elif garble == "level a word":
+        text = text.replace("L 8 0.000225526 1.19993", "L 8 0.000225526 high")
+    else:
+        text = text.replace("L 32 1.48983E-10 1.2", "")
+    with pytest.raises(CharacteriseError, match=message):
+        runs.leakage_results(text, cell, runs.input_states(cell), corners[TYPICAL], "case deck")
+
+
+def link_views(build, folders=("extracted", "lef")):
+    """The drawn cell's extracted netlist and LEF of the project's build, linked into another build."""
+    for folder, suffix in (("extracted", ".spice"), ("lef", ".lef")):
+        if folder in folders:
+            (build / folder).mkdir(parents=True, exist_ok=True)
+            (build / folder / f"{CELL}{suffix}").symlink_to(BUILD / folder / f"{CELL}{suffix}")
+
+
+def test_operating_points_of_another_corner_refused(tmp_path, cell, corners, waveform):
+    static = ({SLOW: [0.0] * 32}, 0.0)
+    with pytest.raises(CharacteriseError, match=f"{CELL}: no operating points at {TYPICAL}"):
+        library.characterise_cell(cell, BUILD / "extracted" / f"{CELL}.spice", BUILD / "lef" / f"{CELL}.lef",
+                                  [corners[TYPICAL]], waveform, tmp_path / "runs", static=static)
+    assert not (tmp_path / "runs").exists()
+
+
+def test_wrong_function_stops_before_any_timing_run(tmp_path):
+    build = tmp_path / "build"
+    link_views(build)
+    views = previous_views(build)
+    done, _ = characterise(tmp_path, "--table", str(WRONG_FUNCTION), build=build)
+    assert done.returncode == 1
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1, done.stderr
+    assert f"cell table {WRONG_FUNCTION} row [{CELL}]: the output does not follow the function column" in lines[0]
+    assert f"with A=0 B=0 C=0 D=0 E=1 at {TYPICAL}" in lines[0]
+    folders = sorted(str(path.relative_to(build / "characterise" / CELL)) for path in (build / "characterise" / CELL).glob("*/*"))
+    assert folders == [f"{SLOW}/leakage", f"{TYPICAL}/leakage"]
+    assert_previous_views(build, views)
+
+
 # specify delays and the comparison point
 
 def test_specify_delays_are_the_typical_comparison_entries(cell):
@@ -307,6 +394,150 @@ def test_comparison_entry_at_the_point_and_off_the_index():
         table = liberty.Table("case", index_1, index_2, ((1, 2), (3, 4)))
         with pytest.raises(CharacteriseError, match="comparison point is not in the table's index"):
             command.comparison_entry(table, "case table")
+
+
+# output limits
+
+LIMIT = 2.5
+SLEWS = (0.02, 2.5)
+LOADS = (0.001, 0.01, 0.1, 0.3)
+BELOW = (0.5, 0.8, 1.2, 2.0)
+EARLY = (1.0, 2.0, 3.0, 4.0)
+LATE = (0.5, 1.0, 2.0, 3.0)
+
+
+def transition_arc(pin, rise, fall):
+    """An arc whose transitions at the largest slew are rise and fall over LOADS.
+
+    The row of the smallest slew is far above the limit, so a reading of the wrong row shows."""
+    def table(row):
+        return liberty.Table("case", SLEWS, LOADS, ((10.0,) * len(LOADS), row))
+    delay = table((0.1,) * len(LOADS))
+    return liberty.Arc(pin, "positive_unate", delay, delay, table(rise), table(fall))
+
+
+def larger_transition(arcs, load):
+    return max(liberty.interpolate(getattr(arc, kind), SLEWS[-1], load)
+               for arc in arcs for kind in ("rise_transition", "fall_transition"))
+
+
+@pytest.mark.parametrize("row, expected", [
+    ((2.4999, 3.0, 4.0, 5.0), 0.001 + 0.009 * 0.0001 / 0.5001),
+    ((1.0, 1.5, 2.0, 2.5001), 0.1 + 0.2 * 0.5 / 0.5001),
+    ((1.0, 1.5, 2.0, 2.5), 0.3),
+    ((2.5, 3.0, 4.0, 5.0), 0.001),
+])
+@pytest.mark.parametrize("larger", ["rise", "fall"])
+def test_max_capacitance_where_the_transition_reaches_the_limit(row, expected, larger):
+    arc = transition_arc("A", row, BELOW) if larger == "rise" else transition_arc("A", BELOW, row)
+    load, reached = model.max_capacitance([arc], LIMIT, "case")
+    assert reached and load == pytest.approx(expected, rel=1e-12)
+    assert larger_transition([arc], load) == pytest.approx(LIMIT, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", ["rise first", "fall first"])
+def test_max_capacitance_takes_the_larger_transition(order):
+    arc = transition_arc("A", EARLY, LATE) if order == "rise first" else transition_arc("A", LATE, EARLY)
+    load, reached = model.max_capacitance([arc], LIMIT, "case")
+    assert reached and load == pytest.approx(0.055, rel=1e-12)
+    assert larger_transition([arc], load) == pytest.approx(LIMIT, rel=1e-12)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_max_capacitance_over_related_pins(first):
+    arcs = [transition_arc("A", LATE, BELOW), transition_arc("B", BELOW, EARLY)]
+    load, reached = model.max_capacitance(arcs if first else arcs[::-1], LIMIT, "case")
+    assert reached and load == pytest.approx(0.055, rel=1e-12)
+
+
+def test_max_capacitance_never_reached_takes_the_largest_load():
+    load, reached = model.max_capacitance([transition_arc("A", (1.0, 1.5, 2.0, 2.4999), BELOW)], LIMIT, "case")
+    assert (load, reached) == (0.3, False)
+
+
+@pytest.mark.parametrize("larger", ["rise", "fall"])
+def test_max_capacitance_above_the_limit_at_the_least_load_fails(larger):
+    row = (2.5001, 3.0, 4.0, 5.0)
+    arc = transition_arc("A", row, BELOW) if larger == "rise" else transition_arc("A", BELOW, row)
+    with pytest.raises(CharacteriseError) as error:
+        model.max_capacitance([arc], LIMIT, "case pin Y")
+    assert str(error.value).startswith(f"case pin Y: {larger}_transition from A at slew 2.5 is 2.5001 at the least load "
+                                       f"0.001, above the kit's max_transition 2.5")
+
+
+def scaled_outcome(kinds, scale, corner):
+    """The project's characterisation record with the named tables of every arc at one corner scaled."""
+    outcome = json.loads((BUILD / "characterise" / f"{CELL}.json").read_text())
+    for arc in outcome["corners"][corner]["arcs"].values():
+        for kind in kinds:
+            arc["tables"][kind] = [[value * scale for value in row] for row in arc["tables"][kind]]
+    return outcome
+
+
+def test_cell_model_above_the_limit_names_the_cell_pin_and_corner(cell):
+    kit = liberty.read_kit(library.kit_liberty(SLOW))
+    outcome = scaled_outcome(["fall_transition"], 1000.0, SLOW)
+    with pytest.raises(CharacteriseError) as error:
+        model.cell_model(cell, outcome, SLOW, kit)
+    assert str(error.value).startswith(f"{CELL} pin Y at {SLOW}: fall_transition from A at slew 2.5074 is ")
+
+
+def test_library_model_says_where_the_limit_is_never_reached(cell):
+    kit = liberty.read_kit(library.kit_liberty(TYPICAL))
+    outcome = scaled_outcome(["rise_transition", "fall_transition"], 0.1, TYPICAL)
+    built = model.library_model([cell], {CELL: outcome}, TYPICAL, kit, "case")
+    text = " ".join(built.comments)
+    assert f"The transition of {CELL} pin Y stays below it over the whole table" in text
+    loads = outcome["corners"][TYPICAL]["grid"]["loads"]
+    assert built.cells[0].outputs[0].max_capacitance == max(loads)
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_max_capacitance_against_a_second_reading(cell, corner):
+    path = ROOT / "lib" / f"oltap_{corner}.lib"
+    parsed = liberty.read_model(path.read_text(), path)
+    limit = liberty.read_kit(library.kit_liberty(corner)).max_transition()
+    entry = parsed["cells"][CELL]
+    assert [pin["max_transition"] for pin in entry["inputs"].values()] == [limit] * len(cell.inputs)
+    load = entry["outputs"]["Y"]["max_capacitance"]
+    tables = [parsed["tables"][(CELL, "Y", pin, kind)] for pin in cell.inputs
+              for kind in ("rise_transition", "fall_transition")]
+    largest = tables[0].index_1[-1]
+    assert largest == limit
+    # the cell's rising output is slower than the limit at the largest load, so the crossing lies inside the index
+    assert tables[0].index_2[0] < load < tables[0].index_2[-1]
+    assert max(liberty.interpolate(table, largest, load) for table in tables) == pytest.approx(limit, rel=0.02)
+
+
+def header_comment(text):
+    return " ".join(line.strip() for line in text.split("*/", 2)[1].split("/*", 1)[1].splitlines())
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_liberty_header_gives_the_index_as_written(corner):
+    path = ROOT / "lib" / f"oltap_{corner}.lib"
+    text = path.read_text()
+    templates = liberty.parse(text, path).children("lu_table_template")
+    sizes = {tuple(len(liberty.numbers(template.get(key), key)) for key in ("index_1", "index_2")) for template in templates}
+    assert len(sizes) == 1
+    rows, columns = sizes.pop()
+    assert (f"The tables are {rows} by {columns}, the 7 by 7 index of {library.DELAY_TEMPLATE} in "
+            f"sg13g2_stdcell_{corner}.lib") in header_comment(text)
+
+
+def test_index_text_from_the_grids():
+    kit = liberty.read_kit(library.kit_liberty(TYPICAL))
+    cells = [Namespace(name=name) for name in ("olt_case_a", "olt_case_b", "olt_case_c")]
+
+    def grid(slews, loads):
+        return {"corners": {TYPICAL: {"grid": {"slews": [0.1] * slews, "loads": [0.1] * loads}}}}
+    one = " ".join(model.index_text(cells[:1], {"olt_case_a": grid(8, 9)}, TYPICAL, kit))
+    assert one == (f"The tables are 8 by 9, the 7 by 7 index of TIMING_DELAY_7x7ds1 in sg13g2_stdcell_{TYPICAL}.lib "
+                   "with the kit comparison point (0.05 ns, 0.005 pF) and the load of one ring stage added.")
+    grids = {"olt_case_a": grid(8, 9), "olt_case_b": grid(7, 8), "olt_case_c": grid(8, 9)}
+    several = " ".join(model.index_text(cells, grids, TYPICAL, kit))
+    assert several.startswith("The tables of olt_case_a and olt_case_c are 8 by 9, those of olt_case_b 7 by 8, "
+                              "each the 7 by 7 index of TIMING_DELAY_7x7ds1")
 
 
 # leakage against the DC levels report
@@ -428,36 +659,115 @@ def test_read_corners_refuses(case, message):
     assert str(CASES / case) in str(error.value)
 
 
-# a failed run leaves no Liberty
+# a failed run leaves the previous views
 
-@pytest.mark.parametrize("case", ["missing netlist", "waveform not monotonic"])
-def test_failed_run_removes_stale_views(tmp_path, case):
-    build = tmp_path / "build"
-    stale = [build / "lib" / f"oltap_{TYPICAL}.lib", build / "verilog" / f"{CELL}.v"]
-    for path in stale:
+PREVIOUS = (f"lib/oltap_{TYPICAL}.lib", f"lib/oltap_{SLOW}.lib", f"verilog/{CELL}.v", "verilog/olt_case_old_1.v",
+            f"characterise/{CELL}.json", "characterise/ring_study.json")
+
+
+def previous_views(build):
+    """Views of an earlier run, each with its own text."""
+    views = {}
+    for name in PREVIOUS:
+        path = build / name
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("stale view of an earlier run\n")
-    arguments = [] if case == "missing netlist" else ["--config", str(CASES / "characterise_config_not_monotonic.toml")]
+        path.write_bytes(f"{name} of an earlier run\n".encode())
+        views[path] = path.read_bytes()
+    return views
+
+
+def view_files(build):
+    return sorted(path for folder, pattern in command.VIEWS for path in (build / folder).glob(pattern))
+
+
+def assert_previous_views(build, views):
+    assert {path: path.read_bytes() for path in views} == views
+    assert view_files(build) == sorted(views)
+    assert not list(build.glob(".characterise-*"))
+
+
+@pytest.mark.parametrize("case", ["unknown corner", "no function", "missing netlist", "missing LEF"])
+def test_bad_input_leaves_the_previous_views(tmp_path, case):
+    build = tmp_path / "build"
+    views = previous_views(build)
+    if case == "unknown corner":
+        arguments, named = ["--corners", "typ"], [f"limits file {setup.LIMITS_FILE} has no corner typ"]
+    elif case == "no function":
+        arguments, named = ["olt_tap"], [f"cell table {ROOT / 'cells.toml'} row [olt_tap]", "no function"]
+    elif case == "missing netlist":
+        arguments, named = [], [f"extracted netlist missing: {build / 'extracted' / f'{CELL}.spice'}"]
+    else:
+        link_views(build, ["extracted"])
+        arguments, named = [], [f"LEF of the drawn cell missing: {build / 'lef' / f'{CELL}.lef'}"]
     done, _ = characterise(tmp_path, *arguments, build=build)
-    assert done.returncode != 0
-    assert [path for path in stale if path.exists()] == []
+    assert done.returncode == 1
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1, done.stderr
+    for text in named:
+        assert text in lines[0]
+    assert_previous_views(build, views)
+
+
+def canned_run(tmp_path, monkeypatch, corners=(TYPICAL, SLOW)):
+    """command.main on the project's characterisation record in place of the runs, into a build of its own."""
+    outcome = json.loads((BUILD / "characterise" / f"{CELL}.json").read_text())
+    monkeypatch.setattr(command, "static_runs", lambda cell, netlist, chosen, folder: ({c.name: [] for c in chosen}, 0.0))
+    monkeypatch.setattr(command, "characterise_cell", lambda cell, *rest, **options: outcome)
+    build = tmp_path / "build"
+    link_views(build)
+    arguments = Namespace(build=str(build), cells=[], table=str(ROOT / "cells.toml"), corners=list(corners),
+                          config=str(ROOT / "signoff" / "oltap.toml"), limits=str(setup.LIMITS_FILE))
+    return build, lambda: command.main(arguments)
+
+
+def test_finished_run_replaces_every_previous_view(tmp_path, monkeypatch):
+    build, run = canned_run(tmp_path, monkeypatch)
+    views = previous_views(build)
+    run()
+    written = [build / "lib" / f"oltap_{TYPICAL}.lib", build / "lib" / f"oltap_{SLOW}.lib",
+               build / "verilog" / f"{CELL}.v", build / "characterise" / f"{CELL}.json"]
+    assert view_files(build) == sorted(written)
+    assert all(path.read_bytes() != views[path] for path in written)
+    assert not list(build.glob(".characterise-*"))
+
+
+def test_failure_while_writing_leaves_the_previous_views(tmp_path, monkeypatch):
+    build, run = canned_run(tmp_path, monkeypatch)
+    views = previous_views(build)
+
+    def refuse(*rest):
+        raise CharacteriseError("case: the Verilog model cannot be written")
+    monkeypatch.setattr(command.verilog, "write", refuse)
+    with pytest.raises(CharacteriseError, match="case: the Verilog model"):
+        run()
+    assert_previous_views(build, views)
+
+
+def test_failure_while_replacing_puts_the_previous_views_back(tmp_path, monkeypatch):
+    build, run = canned_run(tmp_path, monkeypatch)
+    views = previous_views(build)
+    replace = os.replace
+
+    # the Liberty files are already in place when the Verilog model's move fails
+    def failing(source, target):
+        if Path(target).parent == build / "verilog" and ".characterise-" in str(source) and "old" not in Path(source).parts:
+            raise OSError("case: no room")
+        replace(source, target)
+    monkeypatch.setattr(os, "replace", failing)
+    with pytest.raises(OSError, match="no room"):
+        run()
+    assert_previous_views(build, views)
 
 
 def test_verilog_takes_the_typical_corner_whatever_the_order(tmp_path, monkeypatch):
-    outcome = json.loads((BUILD / "characterise" / f"{CELL}.json").read_text())
-    monkeypatch.setattr(command, "characterise_cell", lambda cell, *rest: outcome)
-    build = tmp_path / "build"
-    build.mkdir()
-    arguments = Namespace(build=str(build), cells=[], table=str(ROOT / "cells.toml"), corners=[SLOW, TYPICAL],
-                          config=str(ROOT / "signoff" / "oltap.toml"), limits=str(setup.LIMITS_FILE))
-    try:
-        command.main(arguments)
-    except CharacteriseError:
-        return
+    build, run = canned_run(tmp_path, monkeypatch, corners=(SLOW, TYPICAL))
+    run()
     path = build / "lib" / f"oltap_{TYPICAL}.lib"
     parsed = liberty.read_model(path.read_text(), path)
     text = (build / "verilog" / f"{CELL}.v").read_text()
-    for pin, rise, fall in re.findall(r"\((\w+) => Y\) = \(([^,()]+), ([^,()]+)\);", text):
+    found = re.findall(r"\((\w+) => Y\) = \(([^,()]+), ([^,()]+)\);", text)
+    assert [pin for pin, *_ in found] == ["A", "B", "C", "D", "E"]
+    for pin, rise, fall in found:
         table = parsed["tables"][(CELL, "Y", pin, "cell_rise")]
         assert float(rise) == float(f"{command.comparison_entry(table, pin):.6g}"), pin
 

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import tomllib
@@ -200,3 +201,66 @@ def test_failed_draw_keeps_extracted_netlists(tmp_path):
     run = oltap("draw", "--table", str(CASES / "cells_second_row_narrow.toml"), "--build", str(tmp_path / "build"))
     assert run.returncode != 0
     assert (extracted / "olt_tg3of5_1.spice").read_text() == "earlier layout"
+
+
+# bad rows and paths leave the previous views and no new folder
+
+@pytest.mark.parametrize("case, row, field", [
+    ("cells_name_space.toml", "olt tg3of5_1", "the row name must be a letter"),
+    ("cells_name_slash.toml", "olt/tg3of5_1", "the row name must be a letter"),
+    ("cells_name_kit.toml", "sg13g2_fill_1", "the row name is a cell of the kit's library"),
+    ("cells_function_double_operator.toml", GATE, "field function 'A & & B' at position 5"),
+    ("cells_function_unbalanced.toml", GATE, "field function '(A&B&C) | (C&D&E' at position 17"),
+    ("cells_function_empty.toml", GATE, "field function '' at position 1: the expression is empty"),
+])
+def test_bad_row_keeps_previous_views(tmp_path, case, row, field):
+    build = tmp_path / "build"
+    assert oltap("draw", "--build", str(build)).returncode == 0
+    before = snapshot(build)
+    run = oltap("draw", "--table", str(CASES / case), "--build", str(build))
+    assert_one_line(run, str(CASES / case), f"row [{row}]", field)
+    assert snapshot(build) == before
+
+
+def test_failed_draw_into_a_new_folder_leaves_no_folder(tmp_path):
+    build = tmp_path / "new" / "build"
+    run = oltap("draw", "--table", str(CASES / "cells_second_row_narrow.toml"), "--build", str(build))
+    assert_one_line(run, "row [olt_tg3of5_2]", "field wn")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_failed_draw_into_an_old_folder_keeps_it(tmp_path):
+    build = tmp_path / "build"
+    (build / "empty").mkdir(parents=True)
+    run = oltap("draw", "--table", str(CASES / "cells_second_row_narrow.toml"), "--build", str(build))
+    assert run.returncode != 0
+    assert sorted(path.name for path in build.iterdir()) == ["empty"]
+
+
+@pytest.mark.parametrize("command", [["draw"], ["characterise"], ["dclevels"], ["block"], ["size", "olt_tg3of5_1"]])
+@pytest.mark.parametrize("below", ["", "sub"])
+def test_build_naming_a_file(tmp_path, command, below):
+    path = tmp_path / "build"
+    path.write_text("a file")
+    build = path / below if below else path
+    run = oltap(*command, "--build", str(build))
+    line = assert_one_line(run, f"--build {build}", f"{path} is a file, not a folder")
+    assert line.startswith(f"oltap {command[0]}: ")
+    assert path.read_text() == "a file"
+
+
+def test_failed_dclevels_leaves_no_empty_folder(tmp_path):
+    # a kit whose ngspice set-up is missing: every other part of it is the real kit's
+    kit = tmp_path / "pdk" / "ihp-sg13g2"
+    real = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    (kit / "libs.tech").mkdir(parents=True)
+    (kit / "libs.ref").symlink_to(real / "libs.ref")
+    (kit / "libs.tech" / "klayout").symlink_to(real / "libs.tech" / "klayout")
+    build = tmp_path / "build"
+    out = tmp_path / "dc_levels.md"
+    run = subprocess.run([sys.executable, "-m", "oltap", "dclevels", "--build", str(build), "--out", str(out)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300,
+                         env={**os.environ, "PDK_ROOT": str(tmp_path / "pdk")})
+    assert_one_line(run, ".spiceinit")
+    assert not build.exists()
+    assert not out.exists()

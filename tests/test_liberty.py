@@ -31,6 +31,71 @@ def test_kit_typical_read_by_name(kit):
     assert template.index[0][0] == 0.0186 and template.index[1][-1] == 0.3
 
 
+def test_kit_max_transition_of_both_corners():
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        kit = read_kit(kit_root() / KIT_LIBERTY.replace("typ_1p20V_25C", corner))
+        assert kit.max_transition() == 2.5074
+        assert len(kit.input_pins) > 100
+
+
+LIMITS = CASES / "liberty_input_limits.lib"
+LIMIT_LINES = [number for number, line in enumerate(LIMITS.read_text().splitlines())
+               if line.strip().startswith("max_transition :")]
+
+
+def limits_case(tmp_path, change):
+    """The input-limits case with its max_transition lines changed by change(lines, their numbers)."""
+    lines = LIMITS.read_text().splitlines()
+    change(lines, LIMIT_LINES)
+    path = tmp_path / "case_limits.lib"
+    path.write_text("\n".join(lines) + "\n")
+    return read_kit(path), path
+
+
+def test_input_max_transition_read_by_name():
+    kit = read_kit(LIMITS)
+    assert len(LIMIT_LINES) == 3 and kit.max_transition() == 2.5074
+    assert [(cell, pin) for cell, pin, _, _ in kit.input_pins] == [("case_nand2_1", "A"), ("case_nand2_1", "B"),
+                                                                     ("case_inv_1", "A")]
+
+
+def test_input_max_transition_missing_everywhere(tmp_path):
+    def drop(lines, numbers):
+        for number in reversed(numbers):
+            del lines[number]
+    kit, path = limits_case(tmp_path, drop)
+    with pytest.raises(LibertyError) as error:
+        kit.max_transition()
+    assert str(error.value) == f"{path}: no input pin gives max_transition"
+
+
+@pytest.mark.parametrize("which", [0, -1])
+def test_input_max_transition_missing_on_one_pin(tmp_path, which):
+    kit, path = limits_case(tmp_path, lambda lines, numbers: lines.__setitem__(numbers[which], ""))
+    with pytest.raises(LibertyError, match="gives no max_transition, where 2 other input pins do") as error:
+        kit.max_transition()
+    pin = "case_nand2_1 input pin A" if which == 0 else "case_inv_1 input pin A"
+    assert str(error.value).startswith(f"{path}:") and pin in str(error.value)
+
+
+@pytest.mark.parametrize("which", [0, -1])
+@pytest.mark.parametrize("value", ["2.5073", "2.5075"])
+def test_input_max_transition_disagrees(tmp_path, which, value):
+    kit, path = limits_case(tmp_path, lambda lines, numbers: lines.__setitem__(
+        numbers[which], f"      max_transition : {value};"))
+    with pytest.raises(LibertyError, match="the input pins' max_transition differ") as error:
+        kit.max_transition()
+    assert str(error.value).startswith(f"{path}: ") and value in str(error.value) and "2.5074" in str(error.value)
+
+
+def test_input_max_transition_not_a_number(tmp_path):
+    kit, path = limits_case(tmp_path, lambda lines, numbers: lines.__setitem__(
+        numbers[1], '      max_transition : "slow";'))
+    with pytest.raises(LibertyError, match="max_transition is not a number") as error:
+        kit.max_transition()
+    assert str(error.value).startswith(f"{path}:") and "case_nand2_1 pin B" in str(error.value)
+
+
 def test_missing_file(tmp_path):
     path = tmp_path / "nokit_typ.lib"
     with pytest.raises(LibertyError, match="missing") as error:
@@ -136,7 +201,8 @@ def case_model(kit):
               table("delay_2x3", 0.0143333333, 0.05), table("delay_2x3", 0.0122222222, 0.04))
     energy = Power("A", table("power_2x3", 0.00712345678, 0.0003), table("power_2x3", -0.000273631, 0.0005))
     output = OutputPin("Y", "!(A*B)", 0.3, 0.001, [arc], [energy])
-    inputs = [InputPin("A", 0.00254256, 0.00254437, 0.00254074), InputPin("B", 0.0025361234, 0.0025895, 0.00248274)]
+    inputs = [InputPin("A", 0.00254256, 0.00254437, 0.00254074, 2.5074),
+              InputPin("B", 0.0025361234, 0.0025895, 0.00248274, 1.23456789)]
     leakage = [Leakage("!A&!B", 49.0589123), Leakage("A&!B", 43.355), Leakage("A&B", 164.789)]
     cell = CellModel("case_nand2_1", 7.2576, 81.2456, leakage, inputs, [output])
     return LibraryModel("case_typ_1p20V_25C", ["characterised from case decks", "second line"], kit, [delay, power], [cell])
@@ -158,7 +224,8 @@ def test_round_trip(kit, tmp_path):
     assert entry["area"] == cell.area and entry["cell_leakage_power"] == cell.cell_leakage_power
     assert entry["leakage"] == {leakage.when: rounded(leakage.value) for leakage in cell.leakage}
     assert entry["inputs"]["B"] == {"capacitance": rounded(0.0025361234), "rise_capacitance": 0.0025895,
-                                    "fall_capacitance": 0.00248274}
+                                    "fall_capacitance": 0.00248274, "max_transition": rounded(1.23456789)}
+    assert entry["inputs"]["A"]["max_transition"] == 2.5074
     assert read["senses"] == {(cell.name, "Y", "A"): "negative_unate"}
 
     written = {}
@@ -197,6 +264,19 @@ def test_written_text_parses(kit):
                                                         "power_lut_template", "cell"]
     assert library.get("time_unit") == "1ns" and library.get("capacitive_load_unit") == ["1", "pf"]
     assert library.get("default_max_transition") is None
+    pins = {pin.args[0]: pin for pin in library.children("cell")[0].children("pin")}
+    assert pins["A"].get("max_transition") == "2.5074" and pins["Y"].get("max_transition") is None
+
+
+def test_read_model_refuses_an_input_without_max_transition(kit):
+    text = write(case_model(kit))
+    lines = text.splitlines()
+    found = [number for number, line in enumerate(lines) if line.strip().startswith("max_transition :")]
+    assert len(found) == 2
+    del lines[found[1]]
+    with pytest.raises(LibertyError, match="cell case_nand2_1 pin B: no max_transition") as error:
+        read_model("\n".join(lines), "case.lib")
+    assert str(error.value).startswith("case.lib:")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -206,6 +286,8 @@ def test_written_text_parses(kit):
         "rise_power", Table("delay_2x3", (0.01, 0.1), (1, 2, 3), ((1, 2, 3), (4, 5, 6)))), "no power_lut_template delay_2x3"),
     (lambda cell: cell.leakage.append(Leakage("A&B", 1.0)), "given twice"),
     (lambda cell: cell.inputs[0].__setattr__("capacitance", float("inf")), "capacitance"),
+    (lambda cell: cell.inputs[1].__setattr__("max_transition", None), "pin B: max_transition"),
+    (lambda cell: cell.inputs[0].__setattr__("max_transition", float("nan")), "pin A: max_transition"),
 ])
 def test_write_refuses(kit, change, message):
     model = case_model(kit)

@@ -165,3 +165,35 @@ def test_copy_reads_as_the_template(tmp_path, template):
     copy = read_template(path)
     assert isinstance(copy, Template)
     assert copy.data == template.data
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("site_width = 0.48", 'site_width = "0.48"', r"\[row\] site_width must be a number, not '0.48'"),
+    ("width = 0.44", "width = true", r"\[rails\] width must be a number, not True"),
+    ("Metal2 = 0.48", "Metal2 = [0.48]", r"\[tracks\] Metal2 must be a number"),
+    ("min_sites = 2", "min_sites = nan", r"\[tap\] min_sites must be a number, not nan"),
+    ('site = "CoreSite"', "site = 1", r"\[row\] site must be a name, not 1"),
+    ('track_layer = "Metal2"', "track_layer = 2", r"\[pins\] track_layer must be a name, not 2"),
+])
+def test_template_value_of_the_wrong_type(tmp_path, old, new, message):
+    path = tmp_path / "template.toml"
+    text = TEMPLATE_FILE.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(TemplateError, match=message) as error:
+        read_template(path)
+    assert str(path) in str(error.value)
+
+
+def test_template_table_not_a_table(tmp_path):
+    path = tmp_path / "template.toml"
+    path.write_text("tap = 1\n" + TEMPLATE_FILE.read_text().replace("[tap]\n", "[tap_old]\n"))
+    with pytest.raises(TemplateError, match=r"no table \[tap\]"):
+        read_template(path)
+
+
+def test_template_not_utf8(tmp_path):
+    path = tmp_path / "template.toml"
+    path.write_bytes(b"\xff" + TEMPLATE_FILE.read_bytes())
+    with pytest.raises(TemplateError, match=r"template file .* line 1: the byte 0xff is not UTF-8"):
+        read_template(path)

@@ -8,12 +8,13 @@ from .. import ROOT, verilog
 from ..cells import read_cells
 from ..kit import Kit
 from . import CharacteriseError, liberty
-from .library import COMPARISON, LIBRARY, characterise_cell, kit_liberty
+from .library import COMPARISON, LIBRARY, characterise_cell, check_kit, check_views, kit_liberty, static_runs
 from .model import library_model, units
 from .setup import pick_corners, read_corners, read_waveform
 from .setup import typical as setup_typical
 
 SPECIFY_NOTE = "each delay is the typical Liberty's cell_rise and cell_fall entry at 0.05 ns input slew and 0.005 pF load"
+VIEWS = (("lib", "*.lib"), ("verilog", "*.v"), ("characterise", "*.json"))
 
 
 def shown(path):
@@ -52,14 +53,38 @@ def specify_delays(cell, parsed, where):
     return SPECIFY_NOTE, delays
 
 
+def replace_views(build, staged):
+    """Move the staged Liberty, Verilog and records into build in place of every earlier one.
+
+    The earlier files go aside into the stage first and come back if a move fails, so the views are
+    never a mixture of two runs."""
+    aside = staged / "old"
+    moved, placed = [], []
+    for folder, _ in VIEWS:
+        (aside / folder).mkdir(parents=True)
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    try:
+        for folder, pattern in VIEWS:
+            for path in sorted((build / folder).glob(pattern)):
+                os.replace(path, aside / folder / path.name)
+                moved.append((folder, path))
+        for folder, pattern in VIEWS:
+            for path in sorted((staged / folder).glob(pattern)):
+                os.replace(path, build / folder / path.name)
+                placed.append(build / folder / path.name)
+    except BaseException:
+        for path in placed:
+            path.unlink(missing_ok=True)
+        for folder, path in moved:
+            os.replace(aside / folder / path.name, path)
+        raise
+
+
 def main(args):
     build = Path(args.build)
 
-    # views of an earlier run go first, so that a run that fails, on any input, leaves none that a later step takes as good
-    for pattern in ("lib/*.lib", "verilog/*.v", "characterise/*.json"):
-        for path in build.glob(pattern):
-            path.unlink()
-
+    # every input is checked before the first run, and the views are written into a stage that replaces
+    # the earlier ones only when every cell and corner is done, so a failure leaves those as they were
     cells = read_cells(args.table)
     chosen = logic_cells(cells, list(dict.fromkeys(args.cells)), args.table)
     corners = read_corners(args.limits)
@@ -68,35 +93,39 @@ def main(args):
     waveform = read_waveform(args.config)
     kit = Kit()
     kits = {corner.name: liberty.read_kit(kit_liberty(corner.name, kit)) for corner in corners}
+    for corner in corners:
+        check_kit(kits[corner.name])
     if units(kits[typical])["time"] != 1e-9:
         raise CharacteriseError(f"{kits[typical].path}: the Verilog models take 1 ns as the Liberty's time unit")
+    views = {cell.name: (build / "extracted" / f"{cell.name}.spice", build / "lef" / f"{cell.name}.lef") for cell in chosen}
+    for cell in chosen:
+        check_views(cell, *views[cell.name])
     libraries = {corner.name: build / "lib" / f"{LIBRARY.format(corner=corner.name)}.lib" for corner in corners}
+
+    # the output of every cell follows its function at every corner before any edge is timed
+    static = {cell.name: static_runs(cell, views[cell.name][0], corners, build / "characterise" / cell.name)
+              for cell in chosen}
 
     outcomes = {}
     for cell in chosen:
-        outcomes[cell.name] = characterise_cell(
-            cell, build / "extracted" / f"{cell.name}.spice", build / "lef" / f"{cell.name}.lef", corners, waveform,
-            build / "characterise" / cell.name, kit)
+        outcomes[cell.name] = characterise_cell(cell, *views[cell.name], corners, waveform,
+                                                build / "characterise" / cell.name, kit, static=static[cell.name])
 
     build.mkdir(parents=True, exist_ok=True)
     staged = Path(tempfile.mkdtemp(prefix=".characterise-", dir=build))
     try:
+        for folder, _ in VIEWS:
+            (staged / folder).mkdir()
         texts = {}
         for corner in corners:
             text = liberty.write(library_model(chosen, outcomes, corner.name, kits[corner.name], shown(args.config)))
             texts[corner.name] = text
-            (staged / libraries[corner.name].name).write_text(text)
+            (staged / "lib" / libraries[corner.name].name).write_text(text)
         parsed = liberty.read_model(texts[typical], libraries[typical])
         for cell in chosen:
-            verilog.write(cell, staged, specify_delays(cell, parsed, f"{libraries[typical]} {cell.name}"))
-            (staged / f"{cell.name}.json").write_text(json.dumps(outcomes[cell.name], indent=1) + "\n")
-        for folder in ("lib", "verilog", "characterise"):
-            (build / folder).mkdir(parents=True, exist_ok=True)
-        for cell in chosen:
-            os.replace(staged / f"{cell.name}.json", build / "characterise" / f"{cell.name}.json")
-            os.replace(staged / f"{cell.name}.v", build / "verilog" / f"{cell.name}.v")
-        for corner in corners:
-            os.replace(staged / libraries[corner.name].name, libraries[corner.name])
+            verilog.write(cell, staged / "verilog", specify_delays(cell, parsed, f"{libraries[typical]} {cell.name}"))
+            (staged / "characterise" / f"{cell.name}.json").write_text(json.dumps(outcomes[cell.name], indent=1) + "\n")
+        replace_views(build, staged)
     finally:
         shutil.rmtree(staged, ignore_errors=True)
     for cell in chosen:

@@ -201,12 +201,32 @@ class KitLibrary:
     nominal: dict
     operating_conditions: tuple
     templates: dict
+    # (cell, pin, line, max_transition text or None) of every input pin of the file's cells
+    input_pins: tuple = ()
 
     def template(self, name, kind=None):
         found = self.templates.get(name)
         if found is None or (kind is not None and found.kind != kind):
             raise LibertyError(f"{self.path}: no {kind or ' or '.join(TEMPLATE_KINDS)} {name}")
         return found
+
+    def max_transition(self):
+        """The max_transition of the file's input pins, which every one of them gives alike."""
+        given = [(cell, pin, line, value) for cell, pin, line, value in self.input_pins if value is not None]
+        if not given:
+            raise LibertyError(f"{self.path}: no input pin gives max_transition")
+        for cell, pin, line, value in self.input_pins:
+            if value is None:
+                raise LibertyError(f"{self.path}:{line}: cell {cell} input pin {pin} gives no max_transition, "
+                                   f"where {len(given)} other input pins do")
+        values = {}
+        for cell, pin, line, value in given:
+            values.setdefault(number(value, f"{self.path}:{line}: cell {cell} pin {pin} max_transition"),
+                              f"cell {cell} pin {pin}")
+        if len(values) != 1:
+            shown = ", ".join(f"{value:g} ({where})" for value, where in values.items())
+            raise LibertyError(f"{self.path}: the input pins' max_transition differ: {shown}")
+        return next(iter(values))
 
 
 def read_template(group, path):
@@ -270,7 +290,17 @@ def read_kit(path):
             if template.name in templates:
                 raise LibertyError(f"{where}: template {template.name} is defined twice")
             templates[template.name] = template
-    return KitLibrary(path, library.args[0], units, thresholds, nominal, operating, templates)
+
+    inputs = []
+    for cell in library.children("cell"):
+        for pin in cell.children("pin"):
+            if pin.get("direction") != "input":
+                continue
+            value = pin.get("max_transition")
+            if value is not None and not isinstance(value, str):
+                raise LibertyError(f"{path}:{pin.line}: max_transition is not a simple attribute")
+            inputs += [(" ".join(cell.args), name, pin.line, value) for name in pin.args]
+    return KitLibrary(path, library.args[0], units, thresholds, nominal, operating, templates, tuple(inputs))
 
 
 def increasing(values, where):
@@ -331,6 +361,7 @@ class InputPin:
     capacitance: float
     rise_capacitance: float
     fall_capacitance: float
+    max_transition: float
 
 
 @dataclass
@@ -505,6 +536,7 @@ def write_cell(out, cell, templates):
         here = f"{where} pin {pin.name}"
         out.open("pin", bare(pin.name, where))
         out.attribute("direction", '"input"')
+        out.number("max_transition", pin.max_transition, here)
         out.number("capacitance", pin.capacitance, here)
         out.number("rise_capacitance", pin.rise_capacitance, here)
         out.number("fall_capacitance", pin.fall_capacitance, here)
@@ -589,7 +621,7 @@ def read_model(text, path):
     """Cells and tables of a Liberty that write made.
 
     Gives {"name": library, "cells": {cell: {"area", "cell_leakage_power", "leakage": {when: value},
-    "inputs": {pin: {"capacitance", "rise_capacitance", "fall_capacitance"}},
+    "inputs": {pin: {"capacitance", "rise_capacitance", "fall_capacitance", "max_transition"}},
     "outputs": {pin: {"function", "min_capacitance", "max_capacitance"}}}},
     "senses": {(cell, pin, related_pin): timing_sense},
     "tables": {(cell, pin, related_pin, table_kind): Table}}.
@@ -628,8 +660,8 @@ def read_model(text, path):
                 raise LibertyError(f"{here}: the pin is given twice")
             direction = simple(pin, "direction", here)
             if direction == "input":
-                entry["inputs"][pin_name] = {key: simple_number(pin, key, here)
-                                             for key in ("capacitance", "rise_capacitance", "fall_capacitance")}
+                entry["inputs"][pin_name] = {key: simple_number(pin, key, here) for key in
+                                             ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition")}
                 continue
             if direction != "output":
                 raise LibertyError(f"{here}: direction {direction!r} is neither input nor output")

@@ -118,39 +118,70 @@ def result_dict(result):
             "static_low": result.static_low, "static_high": result.static_high}
 
 
-def characterise_cell(cell, netlist, lef_path, corners, waveform, folder, kit=None, ring_pin=None):
-    """Every figure of one cell at every corner; returns a dict that the Liberty writer and the report read."""
-    kit = kit or Kit()
-    folder = Path(folder)
+def check_kit(kit_library):
+    """The kit's delay template, of two indices, once its power template and its max_transition are found."""
+    delay = kit_library.template(DELAY_TEMPLATE)
+    kit_library.template(POWER_TEMPLATE)
+    if len(delay.index) != 2:
+        raise CharacteriseError(f"{kit_library.path}: {DELAY_TEMPLATE} is not a table of two indices")
+    kit_library.max_transition()
+    return delay
+
+
+def check_views(cell, netlist, lef_path):
+    """The cell's width and height and its arcs, once its extracted netlist and LEF are found."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharacteriseError(f"{cell.name}: extracted netlist missing: {netlist} (run signoff extract first)")
     width, height = cell_size(lef_path)
-    arcs = runs.arcs(cell)
-    ring_pin = ring_pin or arcs[0].pin
+    return width, height, runs.arcs(cell)
+
+
+def static_runs(cell, netlist, corners, folder):
+    """({corner: [W]}, seconds): the static power of every input state at every corner, once each state's
+    output follows the function column."""
     began = time.monotonic()
+    folder = Path(folder)
+    states = tuple(runs.input_states(cell))
+    jobs = [Job("leakage", corner, None, states, folder / corner.name / "leakage", "L") for corner in corners]
+    done = spice.map_runs(lambda job: run_job(cell, netlist, job, None, None), jobs)
+    return {job.corner.name: powers for job, powers in zip(jobs, done)}, time.monotonic() - began
+
+
+def characterise_cell(cell, netlist, lef_path, corners, waveform, folder, kit=None, ring_pin=None, static=None):
+    """Every figure of one cell at every corner; returns a dict that the Liberty writer and the report read.
+
+    static is what static_runs gave for these corners; without it the cell's operating points run here first."""
+    kit = kit or Kit()
+    folder = Path(folder)
+    netlist = Path(netlist)
+    width, height, arcs = check_views(cell, netlist, lef_path)
+    ring_pin = ring_pin or arcs[0].pin
 
     kits, thresholds, grids, probes = {}, {}, {}, {}
     for corner in corners:
         kits[corner.name] = liberty.read_kit(kit_liberty(corner.name, kit))
         thresholds[corner.name] = Thresholds.from_kit(kits[corner.name])
-        delay = kits[corner.name].template(DELAY_TEMPLATE)
-        kits[corner.name].template(POWER_TEMPLATE)
-        if len(delay.index) != 2:
-            raise CharacteriseError(f"{kits[corner.name].path}: {DELAY_TEMPLATE} is not a table of two indices")
+        delay = check_kit(kits[corner.name])
         probes[corner.name] = probe_points(*delay.index)
         grids[corner.name] = delay
 
-    # side states at the probe points, and leakage, for every corner and input at once
+    # every output level is checked against the function before any edge is timed
+    static, static_seconds = static or static_runs(cell, netlist, corners, folder)
+    missing = [corner.name for corner in corners if corner.name not in static]
+    if missing:
+        raise CharacteriseError(f"{cell.name}: no operating points at {', '.join(missing)}")
+    began = time.monotonic()
+
+    # side states at the probe points, for every corner and input at once
     jobs = []
     for corner in corners:
         for arc in arcs:
             plan = tuple((state, point) for state in arc.states for point in probes[corner.name])
             jobs.append(Job("probe", corner, arc, plan, folder / corner.name / f"probe_{arc.pin}", "P"))
-        jobs.append(Job("leakage", corner, None, tuple(runs.input_states(cell)), folder / corner.name / "leakage", "L"))
     done = spice.map_runs(lambda job: run_job(cell, netlist, job, waveform, thresholds), jobs)
-    probe_seconds = time.monotonic() - began
-    found = {(job.corner.name, job.kind, job.arc.pin if job.arc else None): result for job, result in zip(jobs, done)}
+    probe_seconds = time.monotonic() - began + static_seconds
+    found = {(job.corner.name, job.kind, job.arc.pin): result for job, result in zip(jobs, done)}
 
     # the ring's load: the next stage's input and its wire, from the typical corner
     typical = setup.typical(corners)
@@ -194,7 +225,7 @@ def characterise_cell(cell, netlist, lef_path, corners, waveform, folder, kit=No
                 grid_jobs.append(Job("grid", corner, arc, plan,
                                      folder / corner.name / f"grid_{arc.pin}_{states.index(name) + 1}", "G"))
         entry["leakage"] = [{"state": runs.state_name(state), "power": power}
-                            for state, power in zip(runs.input_states(cell), found[(corner.name, "leakage", None)])]
+                            for state, power in zip(runs.input_states(cell), static[corner.name], strict=True)]
         outcome["corners"][corner.name] = entry
         entry["_grid"] = grid
 
@@ -211,8 +242,8 @@ def characterise_cell(cell, netlist, lef_path, corners, waveform, folder, kit=No
         for arc in arcs:
             entry["arcs"][arc.pin]["tables"] = worst_tables(by_arc[(corner.name, arc.pin)], grid)
     outcome["seconds"] = {"probe_and_leakage": round(probe_seconds, 1), "grid": round(grid_seconds, 1),
-                          "total": round(time.monotonic() - began, 1), "cores": spice.cores(),
-                          "processes": len(jobs) + len(grid_jobs)}
+                          "total": round(time.monotonic() - began + static_seconds, 1), "cores": spice.cores(),
+                          "processes": len(corners) + len(jobs) + len(grid_jobs)}
     return outcome
 
 
@@ -224,12 +255,12 @@ def input_capacitance(result, arc, rising):
 
 def run_job(cell, netlist, job, waveform, thresholds):
     where = f"{cell.name} at {job.corner.name}"
-    limits = thresholds[job.corner.name]
     if job.kind == "leakage":
         where += ", leakage"
         deck = runs.leakage_deck(cell, netlist, job.corner, job.runs)
         text = runs.run_deck(deck, job.folder, job.tag, job.runs, where)
-        return runs.leakage_results(text, job.runs, job.corner, where)
+        return runs.leakage_results(text, cell, job.runs, job.corner, where)
+    limits = thresholds[job.corner.name]
     where += f", arc {job.arc.pin} to {job.arc.output} ({job.kind})"
     deck = runs.timing_deck(cell, netlist, job.corner, job.arc, job.runs, waveform, limits, tag=job.tag)
     text = runs.run_deck(deck, job.folder, job.tag, job.runs, where)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spice
-from ..cells import evaluate
+from ..cells import evaluate, row_where
 from . import CharacteriseError
 from .stimulus import duration, edge
 
@@ -18,6 +18,7 @@ OUTPUT_TRANSITION_NS_PER_PF = 6.0
 SETTLED_SHARE = 0.01
 STATIC_SHARE = 0.005
 STATIC_FLOOR_A = 1e-9
+FUNCTION_SHARE = 0.10
 RUN_TIMEOUT = 1800
 
 # what each timing run prints, in order, after its run number
@@ -277,13 +278,14 @@ def run_deck(deck, folder, tag, plan, where, timeout=RUN_TIMEOUT):
 
 
 def leakage_deck(cell, netlist, corner, states):
+    """The operating point of every input state, printing the supply current and the output's voltage."""
     lines = preamble(f"oltap characterise {cell.name} leakage at {corner.name}", cell, netlist, corner)
     lines += [f"v{p.lower()} {p} 0 dc 0" for p in cell.inputs]
     lines += [f"xdut {' '.join(cell.ports)} {cell.name}", "", ".control"]
     for number, state in enumerate(states, 1):
         lines += [f"echo \"LRUN {number}\""]
         lines += [f"alter v{p.lower()} dc = {corner.vdd * state[p]:g}" for p in cell.inputs]
-        lines += ["op", "let leak = -i(vvdd)", f"echo \"L {number} $&leak\""]
+        lines += ["op", "let leak = -i(vvdd)", f"let level = v({cell.output})", f"echo \"L {number} $&leak $&level\""]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -292,13 +294,28 @@ def input_states(cell):
     return [dict(zip(cell.inputs, values)) for values in itertools.product((0, 1), repeat=len(cell.inputs))]
 
 
-def leakage_results(text, states, corner, where):
-    """Static power in W of every input state."""
-    rows = read_rows(text, "L", len(states), 1, where)
+def check_function(cell, states, levels, corner):
+    """Each state's output voltage against the function column, within FUNCTION_SHARE of VDD of its rail.
+
+    The function and the netlist are written apart, so a row whose function disagrees with its
+    structure is caught here, before the timing runs measure edges that never come."""
+    for state, level in zip(states, levels, strict=True):
+        wanted = evaluate(cell.function, state)
+        rail = corner.vdd * wanted
+        if abs(level - rail) > FUNCTION_SHARE * corner.vdd:
+            raise CharacteriseError(
+                f"{row_where(cell.name, cell.table)}: the output does not follow the function column: with "
+                f"{state_name(state)} at {corner.name}, {cell.output} is at {level:.4g} V where {cell.function!r} "
+                f"gives {wanted}, more than {FUNCTION_SHARE * 100:g} % of VDD from {rail:g} V")
+
+
+def leakage_results(text, cell, states, corner, where):
+    """Static power in W of every input state, once every state's output follows the function column."""
+    rows = read_rows(text, "L", len(states), 2, where)
+    check_function(cell, states, [level for _, level in rows], corner)
     powers = []
-    for state, (current,) in zip(states, rows):
+    for state, (current, _) in zip(states, rows):
         if current < 0:
             raise CharacteriseError(f"{where}, state {state_name(state)}: the supply delivers {current:g} A, less than zero")
         powers.append(current * corner.vdd)
     return powers
-
