@@ -23,8 +23,20 @@ FAMILIES = {
     "fill": {"sites": int},
 }
 
+# the flip-flop's stages in the order of the data path, each with the NMOS and PMOS width of its devices
+# (in a clocked inverter, each device of the stack)
+FLIPFLOP_STAGES = ("input", "clock", "phase", "master_pass", "master", "master_feedback",
+                   "slave_pass", "slave", "slave_feedback", "output")
+FAMILIES["flipflop"] = {
+    "inputs": list, "output": str, "clocked_on": str, "next_state": str,
+    **{f"{stage}_{kind}": float for stage in FLIPFLOP_STAGES for kind in ("wn", "wp")},
+}
+
 # nets that the schematic writer and the layout generators use inside a cell of each family
-INTERNAL_NETS = {"threshold": (WIRED_NODE,), "tap": (), "fill": ()}
+INTERNAL_NETS = {
+    "threshold": (WIRED_NODE,), "tap": (), "fill": (),
+    "flipflop": ("CKN", "CKP", "DN", "M", "MB", "S", "SB", "MFN", "MFP", "SFN", "SFP"),
+}
 
 
 # a name that GDS, CDL, LEF, Liberty and Verilog all carry as it is
@@ -164,7 +176,7 @@ class Cell:
 
     @property
     def ports(self):
-        if self.family == "threshold":
+        if self.family in ("threshold", "flipflop"):
             return [*self.inputs, self.output, *SUPPLIES]
         return list(SUPPLIES)
 
@@ -193,6 +205,39 @@ def check_function(row, where):
         raise CellTableError(f"{where}: field function {row['function']!r} at position {error.position}: "
                              f"{error.message}") from None
     return tree
+
+
+def check_pins(row, family, where):
+    inputs = row["inputs"]
+    reserved = {net.upper(): net for net in reserved_nets(family)}
+    for key, pins in (("inputs", inputs), ("output", [row["output"]])):
+        for pin in pins:
+            # CDL and SPICE merge names that differ only in case
+            if isinstance(pin, str) and pin.upper() in reserved:
+                raise CellTableError(f"{where}: field {key} names the pin {pin}, which clashes with the {family} "
+                                     f"family's own net {reserved[pin.upper()]} (reserved: {', '.join(reserved_nets(family))})")
+    pins = [*inputs, row["output"]]
+    if any(not isinstance(p, str) or not re.fullmatch(r"[A-Z][A-Z0-9_]*", p) for p in pins) or len(set(pins)) != len(pins):
+        raise CellTableError(f"{where}: field inputs or output has a repeated or malformed pin name")
+
+
+def check_flipflop(row, where):
+    """The ff group of an edge-triggered cell: clocked_on is one input pin, next_state an expression of the other."""
+    inputs = row["inputs"]
+    trees = {}
+    for key in ("clocked_on", "next_state"):
+        try:
+            trees[key] = parse_function(row[key], inputs)
+        except FunctionError as error:
+            raise CellTableError(f"{where}: field {key} {row[key]!r} at position {error.position}: {error.message}") from None
+    clock = trees["clocked_on"]
+    if clock[0] != "pin":
+        raise CellTableError(f"{where}: field clocked_on {row['clocked_on']!r} must name one input pin, "
+                             f"because the cell takes its data at the rising edge of that pin")
+    data = function_pins(trees["next_state"])
+    if clock[1] in data:
+        raise CellTableError(f"{where}: field next_state {row['next_state']!r} names the clock pin {clock[1]} "
+                             f"of field clocked_on")
 
 
 def check_row(name, row, table=None):
@@ -230,17 +275,14 @@ def check_row(name, row, table=None):
             raise CellTableError(f"{where}: field weights must hold positive integers")
         if not 1 <= row["T"] <= sum(row["weights"]):
             raise CellTableError(f"{where}: field T = {row['T']} is outside 1 to {sum(row['weights'])}")
-        reserved = {net.upper(): net for net in reserved_nets(family)}
-        for key, pins in (("inputs", inputs), ("output", [row["output"]])):
-            for pin in pins:
-                # CDL and SPICE merge names that differ only in case
-                if isinstance(pin, str) and pin.upper() in reserved:
-                    raise CellTableError(f"{where}: field {key} names the pin {pin}, which clashes with the {family} "
-                                         f"family's own net {reserved[pin.upper()]} (reserved: {', '.join(reserved_nets(family))})")
-        pins = [*inputs, row["output"]]
-        if any(not isinstance(p, str) or not re.fullmatch(r"[A-Z][A-Z0-9_]*", p) for p in pins) or len(set(pins)) != len(pins):
-            raise CellTableError(f"{where}: field inputs or output has a repeated or malformed pin name")
+        check_pins(row, family, where)
         check_function(row, where)
+    if family == "flipflop":
+        if len(row["inputs"]) != 2:
+            raise CellTableError(f"{where}: field inputs has {len(row['inputs'])} pins, where a flip-flop has "
+                                 f"its data pin and then its clock pin")
+        check_pins(row, family, where)
+        check_flipflop(row, where)
     return Cell(name, family, row, table)
 
 

@@ -45,7 +45,22 @@ def draw_views(cells, names, folder):
         schematic.write(cell, folder / "cdl")
         lef.write(cell, gds, folder / "lef", ctx.kit, ctx.template)
         drawn.append((name, width))
+    check_pitch(cells, dict(drawn), ctx)
     return drawn, ctx.template.height
+
+
+def check_pitch(cells, widths, ctx):
+    """The template's bit pitch against the slices of the five-tap filter, drawing those not drawn in this run."""
+    from .layout import LayoutError, draw
+
+    widths = dict(widths)
+    for part in ctx.template["slices"]["filter"]:
+        for name in part:
+            if name not in widths and name in cells:
+                widths[name] = draw(cells[name], ctx)[1]
+    problem = ctx.template.pitch_problem(widths)
+    if problem:
+        raise LayoutError(problem)
 
 
 def replace_views(build, staged, names, whole):
@@ -151,6 +166,13 @@ def size(args):
     print(f"{args.out}: written")
 
 
+def ffsize(args):
+    from .sizing.flipflop import study, table_lines
+    record = study(args)
+    print(f"{args.out}: written")
+    print("\n".join(table_lines(record)))
+
+
 def add_paths(parser, config=True):
     parser.add_argument("--table", default=str(ROOT / "cells.toml"))
     parser.add_argument("--build", default=str(ROOT / "build"))
@@ -226,6 +248,13 @@ def main(argv=None):
     p.add_argument("--out", default=str(ROOT / "doc" / "sizing.md"))
     add_paths(p, config=False)
     p.set_defaults(run=size)
+    p = commands.add_parser("ffsize", parents=[common],
+                            help="first widths of the flip-flop from transient runs of its schematic; doc/flipflop.md")
+    p.add_argument("cell", nargs="?", default="olt_dff_1", help="flip-flop row of the cell table")
+    p.add_argument("--corners", nargs="*", help="corner names of the limits file (default: all)")
+    p.add_argument("--out", default=str(ROOT / "doc" / "flipflop.md"))
+    add_paths(p)
+    p.set_defaults(run=ffsize)
     p = commands.add_parser("gapbench", parents=[common], help="the gap bench deck benches/gap_NAME.sp of threshold gates")
     from .sizing.gapbench import add_arguments as gap_arguments, main as gapbench
     gap_arguments(p)

@@ -175,7 +175,7 @@ class MosRow:
     Diffusion i lies between finger i-1 and finger i, so a row of m fingers has m+1 diffusions.
     Every finger is aligned to the row's edge (the bottom for NMOS, the top for PMOS)."""
 
-    def __init__(self, rules, kind, x_first, edge, fingers, diffusions):
+    def __init__(self, rules, kind, x_first, edge, fingers, diffusions, gaps=None):
         if kind not in ("nmos", "pmos"):
             raise DeviceError(f"unknown device kind {kind}")
         if len(diffusions) != len(fingers) + 1:
@@ -196,8 +196,20 @@ class MosRow:
         self.diffusions = diffusions
         self.edge = edge
         self.sign = 1 if kind == "nmos" else -1
-        self.x_diffusion = [x_first + i * rules.gate_pitch for i in range(len(fingers) + 1)]
-        self.x_gate = [x + rules.gate_pitch // 2 for x in self.x_diffusion[:-1]]
+        # gaps[i] is the distance from gate i to gate i + 1: the contacted pitch by default, and down to
+        # a gate and a poly space where the diffusion between them carries no contact
+        gaps = list(gaps) if gaps is not None else [rules.gate_pitch] * (len(fingers) - 1)
+        if len(gaps) != len(fingers) - 1:
+            raise DeviceError("a row of m fingers needs m - 1 gaps")
+        for gap in gaps:
+            if gap < rules.gate_length + rules.gate_space or gap % (2 * rules.grid):
+                raise DeviceError(f"a gap of {gap} nm between gates is under Gat.a + Gat.b or off the grid")
+        half = rules.gate_pitch // 2
+        self.x_gate = [x_first + half]
+        for gap in gaps:
+            self.x_gate.append(self.x_gate[-1] + gap)
+        self.x_diffusion = [x_first] + [(a + b) // 2 for a, b in zip(self.x_gate, self.x_gate[1:])] + [self.x_gate[-1] + half]
+        self.gaps = gaps
 
     def span(self, width):
         return (self.edge, self.edge + width) if self.sign > 0 else (self.edge - width, self.edge)
@@ -209,13 +221,14 @@ class MosRow:
     def diffusion_span(self, i):
         return self.span(self.diffusion_width(i))
 
-    def draw_active(self, shapes):
+    def active_rects(self):
         """One rectangle per finger; where a finger is wider than its neighbour, its rectangle runs
         Act.c past its gate, so the step in the Activ edge lies in the narrower finger's diffusion."""
         r = self.rules
         end = r.contact // 2 + r.active_over_contact
         reach = r.gate_length // 2 + r.active_extension
         last = len(self.fingers) - 1
+        rects = []
         for i, finger in enumerate(self.fingers):
             x0 = self.x_diffusion[i] - end if i == 0 else self.x_diffusion[i]
             x1 = self.x_diffusion[i + 1] + end if i == last else self.x_diffusion[i + 1]
@@ -224,9 +237,14 @@ class MosRow:
             if i < last and self.fingers[i + 1].width < finger.width:
                 x1 = max(x1, self.x_gate[i] + reach)
             y0, y1 = self.span(finger.width)
-            shapes.add("Activ", x0, y0, x1, y1)
+            rects.append((x0, y0, x1, y1))
         if end + r.gate_pitch // 2 - r.gate_length // 2 < r.active_extension:
             raise DeviceError(f"the row's end diffusion is shorter than Act.c {r.active_extension} nm")
+        return rects
+
+    def draw_active(self, shapes):
+        for rect in self.active_rects():
+            shapes.add("Activ", *rect)
 
     def bounds(self):
         end = self.rules.contact // 2 + self.rules.active_over_contact

@@ -151,7 +151,7 @@ def macro(cell, gds_path, kit=None, template=None):
         pin_regions[port] = pieces
         pin_shapes[port] = rectangles(pieces)
 
-    inputs = set(getattr(cell, "inputs", []) if cell.family == "threshold" else [])
+    inputs = set(getattr(cell, "inputs", []))
     layers = None
     lines = [f"MACRO {cell.name}",
              "  CLASS CORE" + {"tap": " WELLTAP", "fill": " SPACER"}.get(cell.family, "") + " ;",

@@ -31,11 +31,54 @@ def threshold_devices(cell):
     return lines
 
 
+def inverter(tag, out, gate, cell, stage):
+    return [device(f"MN{tag}", out, gate, "VSS", "VSS", NMOS, cell.row[f"{stage}_wn"]),
+            device(f"MP{tag}", out, gate, "VDD", "VDD", PMOS, cell.row[f"{stage}_wp"])]
+
+
+def pass_gate(tag, a, b, n_gate, p_gate, cell, stage):
+    return [device(f"MN{tag}", b, n_gate, a, "VSS", NMOS, cell.row[f"{stage}_wn"]),
+            device(f"MP{tag}", b, p_gate, a, "VDD", PMOS, cell.row[f"{stage}_wp"])]
+
+
+def clocked_inverter(tag, out, gate, n_clock, p_clock, n_middle, p_middle, cell, stage):
+    """The data gate at the rail and the clock gate next to the output, on each side of the stack."""
+    wn, wp = cell.row[f"{stage}_wn"], cell.row[f"{stage}_wp"]
+    return [device(f"MN{tag}D", n_middle, gate, "VSS", "VSS", NMOS, wn),
+            device(f"MN{tag}C", out, n_clock, n_middle, "VSS", NMOS, wn),
+            device(f"MP{tag}D", p_middle, gate, "VDD", "VDD", PMOS, wp),
+            device(f"MP{tag}C", out, p_clock, p_middle, "VDD", PMOS, wp)]
+
+
+def flipflop_devices(cell):
+    """A master-slave flip-flop that takes its data at the rising edge of the clock.
+
+    The master's pass gate is open while CKN is high (the clock low) and its feedback holds while the
+    clock is high; the slave does the opposite. D reaches Q through four inverters and two pass gates.
+    The structure takes the first input as the data pin and the second as the clock pin."""
+    data, clock = cell.inputs
+    return [
+        *inverter("I", "DN", data, cell, "input"),
+        *inverter("C", "CKN", clock, cell, "clock"),
+        *inverter("H", "CKP", "CKN", cell, "phase"),
+        *pass_gate("MT", "DN", "M", "CKN", "CKP", cell, "master_pass"),
+        *inverter("M", "MB", "M", cell, "master"),
+        *clocked_inverter("MF", "M", "MB", "CKP", "CKN", "MFN", "MFP", cell, "master_feedback"),
+        *pass_gate("ST", "MB", "S", "CKP", "CKN", cell, "slave_pass"),
+        *inverter("S", "SB", "S", cell, "slave"),
+        *clocked_inverter("SF", "S", "SB", "CKN", "CKP", "SFN", "SFP", cell, "slave_feedback"),
+        *inverter("O", cell.output, "SB", cell, "output"),
+    ]
+
+
+WRITERS = {"threshold": threshold_devices, "flipflop": flipflop_devices}
+
+
 def netlist(cell):
     ports = cell.ports
-    pininfo = " ".join(f"{p}:{'I' if cell.family == 'threshold' and p in cell.inputs else 'O' if p not in ('VDD', 'VSS') else 'B'}"
-                       for p in ports)
-    body = threshold_devices(cell) if cell.family == "threshold" else []
+    inputs = set(getattr(cell, "inputs", []) if cell.family in WRITERS else [])
+    pininfo = " ".join(f"{p}:{'I' if p in inputs else 'O' if p not in ('VDD', 'VSS') else 'B'}" for p in ports)
+    body = WRITERS[cell.family](cell) if cell.family in WRITERS else []
     lines = [HEADER, "", f".SUBCKT {cell.name} {' '.join(ports)}", f"*.PININFO {pininfo}", *body, ".ENDS", ""]
     return "\n".join(lines)
 

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import select
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -181,3 +182,98 @@ def version(ngspice="ngspice"):
     if not found:
         raise SpiceError(f"{ngspice} -v gave no version")
     return found[0]
+
+
+class Session:
+    """One ngspice process in pipe mode on a deck, for a search whose next run depends on the last.
+
+    The kit's models are read once. Each call of `command` sends lines and returns what ngspice
+    printed for them; the whole exchange is kept in the folder's output file."""
+
+    def __init__(self, deck, folder, timeout=TIMEOUT, ngspice="ngspice"):
+        self.folder = Path(folder)
+        self.timeout = timeout
+        self.count = 0
+        self.pending = b""
+        setup = spiceinit().read_text()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(setup + "\nset num_threads=1\n")
+        (self.folder / DECK).write_text(deck)
+        self.log = open(self.folder / OUTPUT, "w")
+        env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen([ngspice, "-p", DECK], cwd=self.folder, env=env, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            self.log.close()
+            raise SpiceError(f"{ngspice} is not on PATH") from None
+        self.command()
+
+    def command(self, *lines):
+        """ngspice's output for the lines; an error line, an exit or a silence past the time-out raises."""
+        self.count += 1
+        marker = f"oltap-done-{self.count}"
+        text = "".join(f"{line}\n" for line in lines) + f"echo {marker}\n"
+        self.log.write(text)
+        try:
+            self.process.stdin.write(text.encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.fail(f"exited with {self.process.wait()} before reading its commands")
+        printed = []
+        deadline = time.monotonic() + self.timeout
+        while True:
+            line = self.line(deadline)
+            self.log.write(line)
+            # the prompt line echoes the command itself, so only the marker alone ends the exchange
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        errors = [line.strip() for line in printed if re.match(r"\s*error\b", line, re.IGNORECASE)]
+        if errors:
+            self.fail(f"reported: {errors[0]}")
+        return "".join(printed)
+
+    def line(self, deadline):
+        stream = self.process.stdout.fileno()
+        while b"\n" not in self.pending:
+            left = deadline - time.monotonic()
+            if left <= 0 or not select.select([stream], [], [], left)[0]:
+                self.fail(f"did not finish a command within {self.timeout} s")
+            chunk = os.read(stream, 65536)
+            if not chunk:
+                self.fail(f"exited with {self.process.wait()}")
+            self.pending += chunk
+        line, self.pending = self.pending.split(b"\n", 1)
+        return line.decode(errors="replace") + "\n"
+
+    def fail(self, what):
+        self.close(stop=True)
+        raise SpiceError(f"ngspice in {self.folder} {what}")
+
+    def close(self, stop=False):
+        """Quit ngspice, or stop it at once after a failure, when it may no longer read its input."""
+        if self.process.poll() is None and stop:
+            self.process.kill()
+            self.process.wait()
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=10)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        for stream in (self.process.stdin, self.process.stdout):
+            try:
+                stream.close()
+            except BrokenPipeError:
+                pass
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

@@ -18,6 +18,7 @@ REQUIRED = {
     "bands": ["nmos_bottom", "nmos_top", "pmos_bottom", "pmos_top"],
     "ties": ["vss_bottom", "vss_top", "vss_psd_overhang", "vdd_bottom", "vdd_top"],
     "tap": ["min_sites", "max_distance"],
+    "slices": ["bit_pitch", "filter"],
 }
 
 # the values that name a site or a layer; every other value is a length or a count
@@ -40,7 +41,12 @@ def read_template(path=TEMPLATE_FILE):
             if key not in data[table]:
                 raise TemplateError(f"template file {path}: [{table}] has no {key}")
         for key, value in data[table].items():
-            if (table, key) in WORDS:
+            if (table, key) == ("slices", "filter"):
+                if (not isinstance(value, list) or not value
+                        or any(not isinstance(part, list) or not part or any(not isinstance(name, str) for name in part)
+                               for part in value)):
+                    raise TemplateError(f"template file {path}: [slices] filter must be a list of lists of cell names")
+            elif (table, key) in WORDS:
                 if not isinstance(value, str):
                     raise TemplateError(f"template file {path}: [{table}] {key} must be a name, not {value!r}")
             elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -125,6 +131,8 @@ class Template:
         for table, keys in REQUIRED.items():
             for key in keys:
                 value = t[table][key]
+                if table == "slices":
+                    continue
                 if isinstance(value, float) and round(value * 1000) % grid:
                     out.append(f"[{table}] {key} = {value} is off the {kit.grid} um grid")
 
@@ -194,6 +202,25 @@ class Template:
         need(t["tap"]["max_distance"] <= min(rule("LU.a"), rule("LU.b")) + eps,
              f"tap distance {t['tap']['max_distance']} > LU.a {rule('LU.a')}")
         return out
+
+    def pitch_problem(self, widths):
+        """Why the bit pitch is not the widest filter slice in whole sites, or None; widths are nm by cell."""
+        pitch = self.data["slices"]["bit_pitch"]
+        if isinstance(pitch, bool) or not isinstance(pitch, int) or pitch <= 0:
+            return f"template file {self.path}: [slices] bit_pitch must be a whole number of sites, not {pitch!r}"
+        sizes = []
+        for part in self.data["slices"]["filter"]:
+            missing = [name for name in part if name not in widths]
+            if missing:
+                return (f"template file {self.path}: [slices] filter names {', '.join(missing)}, which is not a "
+                        f"drawn row of the cell table")
+            nm = sum(widths[name] for name in part)
+            sizes.append((-(-nm // self.site), " + ".join(part)))
+        widest, names = max(sizes)
+        if widest != pitch:
+            return (f"template file {self.path}: [slices] bit_pitch = {pitch} sites, but the widest slice of the "
+                    f"five-tap filter ({names}) is {widest} sites")
+        return None
 
     def check(self, kit=None):
         found = self.problems(kit)

@@ -5,10 +5,11 @@ import gdstk
 
 from ..devices import DeviceError
 from .common import Context, LayoutError
+from .flipflop import draw_flipflop
 from .threshold import draw_threshold
 from .ties import draw_fill, draw_tap
 
-GENERATORS = {"threshold": draw_threshold, "tap": draw_tap, "fill": draw_fill}
+GENERATORS = {"threshold": draw_threshold, "flipflop": draw_flipflop, "tap": draw_tap, "fill": draw_fill}
 
 
 def draw(cell, ctx=None):
