@@ -167,10 +167,16 @@ def size(args):
 
 
 def ffsize(args):
+    from .sizing.ffdoc import after_sizing
     from .sizing.flipflop import study, table_lines
     record = study(args)
-    print(f"{args.out}: written")
+    after_sizing(record, args)
     print("\n".join(table_lines(record)))
+
+
+def ffdoc(args):
+    from .sizing.ffdoc import main as run
+    run(args)
 
 
 def add_paths(parser, config=True):
@@ -255,6 +261,12 @@ def main(argv=None):
     p.add_argument("--out", default=str(ROOT / "doc" / "flipflop.md"))
     add_paths(p)
     p.set_defaults(run=ffsize)
+    p = commands.add_parser("ffdoc", parents=[common],
+                            help="doc/flipflop.md from the flip-flop's sizing record, with its Liberty figures by "
+                                 "OpenSTA against the kit's flip-flop and an ngspice check of the kit's figures")
+    p.add_argument("--out", default=str(ROOT / "doc" / "flipflop.md"))
+    add_paths(p)
+    p.set_defaults(run=ffdoc)
     p = commands.add_parser("gapbench", parents=[common], help="the gap bench deck benches/gap_NAME.sp of threshold gates")
     from .sizing.gapbench import add_arguments as gap_arguments, main as gapbench
     gap_arguments(p)

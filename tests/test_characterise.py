@@ -517,11 +517,12 @@ def header_comment(text):
 def test_liberty_header_gives_the_index_as_written(corner):
     path = ROOT / "lib" / f"oltap_{corner}.lib"
     text = path.read_text()
-    templates = liberty.parse(text, path).children("lu_table_template")
+    templates = [template for template in liberty.parse(text, path).children("lu_table_template")
+                 if template.get("variable_1") == "input_net_transition"]
     sizes = {tuple(len(liberty.numbers(template.get(key), key)) for key in ("index_1", "index_2")) for template in templates}
     assert len(sizes) == 1
     rows, columns = sizes.pop()
-    assert (f"The tables are {rows} by {columns}, the 7 by 7 index of {library.DELAY_TEMPLATE} in "
+    assert (f"The delay and power tables are {rows} by {columns}, the 7 by 7 index of {library.DELAY_TEMPLATE} in "
             f"sg13g2_stdcell_{corner}.lib") in header_comment(text)
 
 
@@ -532,11 +533,11 @@ def test_index_text_from_the_grids():
     def grid(slews, loads):
         return {"corners": {TYPICAL: {"grid": {"slews": [0.1] * slews, "loads": [0.1] * loads}}}}
     one = " ".join(model.index_text(cells[:1], {"olt_case_a": grid(8, 9)}, TYPICAL, kit))
-    assert one == (f"The tables are 8 by 9, the 7 by 7 index of TIMING_DELAY_7x7ds1 in sg13g2_stdcell_{TYPICAL}.lib "
+    assert one == (f"The delay and power tables are 8 by 9, the 7 by 7 index of TIMING_DELAY_7x7ds1 in sg13g2_stdcell_{TYPICAL}.lib "
                    "with the kit comparison point (0.05 ns, 0.005 pF) and the load of one ring stage added.")
     grids = {"olt_case_a": grid(8, 9), "olt_case_b": grid(7, 8), "olt_case_c": grid(8, 9)}
     several = " ".join(model.index_text(cells, grids, TYPICAL, kit))
-    assert several.startswith("The tables of olt_case_a and olt_case_c are 8 by 9, those of olt_case_b 7 by 8, "
+    assert several.startswith("The delay and power tables of olt_case_a and olt_case_c are 8 by 9, those of olt_case_b 7 by 8, "
                               "each the 7 by 7 index of TIMING_DELAY_7x7ds1")
 
 
@@ -715,7 +716,7 @@ def canned_run(tmp_path, monkeypatch, corners=(TYPICAL, SLOW)):
     monkeypatch.setattr(command, "characterise_cell", lambda cell, *rest, **options: outcome)
     build = tmp_path / "build"
     link_views(build)
-    arguments = Namespace(build=str(build), cells=[], table=str(ROOT / "cells.toml"), corners=list(corners),
+    arguments = Namespace(build=str(build), cells=[CELL], table=str(ROOT / "cells.toml"), corners=list(corners),
                           config=str(ROOT / "signoff" / "oltap.toml"), limits=str(setup.LIMITS_FILE))
     return build, lambda: command.main(arguments)
 

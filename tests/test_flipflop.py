@@ -107,6 +107,13 @@ def pin_region(shapes, name):
     return db.Region([polygon for polygon in region.each() if polygon.inside(db.Point(x, y))])
 
 
+def metal2_clear(shapes, x, kit):
+    """Whether a Metal2 wire on the track at x, as wide as a Via1's Metal2, keeps Mn.b from the cell's Metal2."""
+    wire = max(kit.nm("Mn.a") // 2, kit.nm("V1.a") // 2 + kit.nm("Mn.c"))
+    return all(x + wire + kit.nm("Mn.b") <= x0 or x1 + kit.nm("Mn.b") <= x - wire
+               for x0, y0, x1, y1 in shapes.rects["Metal2"])
+
+
 def landing_tracks(region, ctx, width, kit=None):
     """Metal2 tracks where the Metal1 of the technology LEF's Via1_XX or Via1_YX lies wholly on the pin; the pin
     shrunk by 1 nm less than the Metal1 keeps a sliver where the Metal1 just fits."""
@@ -125,7 +132,16 @@ def landing_tracks(region, ctx, width, kit=None):
 @pytest.mark.parametrize("pin", ["D", "CLK", "Q"])
 def test_pins_reach_tracks(ctx, flop, pin):
     shapes, width = draw(flop, ctx)
-    assert landing_tracks(pin_region(shapes, pin), ctx, width), pin
+    assert [x for x in landing_tracks(pin_region(shapes, pin), ctx, width) if metal2_clear(shapes, x, ctx.kit)], pin
+
+
+def test_metal2_clearance_by_hand(ctx):
+    # a 200 nm wire and a 200 nm jumper 410 nm apart centre to centre leave exactly Mn.b, 210 nm
+    from oltap.devices import Shapes
+    shapes = Shapes()
+    shapes.add("Metal2", 900, 0, 1100, 3000)
+    assert metal2_clear(shapes, 1410, ctx.kit) and metal2_clear(shapes, 590, ctx.kit)
+    assert not metal2_clear(shapes, 1405, ctx.kit) and not metal2_clear(shapes, 595, ctx.kit)
 
 
 @pytest.mark.parametrize("rule, missed", [("V1.c", ["D", "CLK", "Q"]), ("V1.c1", ["D", "CLK"])])

@@ -243,8 +243,3 @@ def test_a_limits_file_without_vdd_fails(tmp_path, capsys):
     assert run_cli(tmp_path, "--limits", str(CASES / "characterise_limits_no_vdd.toml")) == 1
     error = capsys.readouterr().err.strip()
     assert len(error.splitlines()) == 1 and "characterise_limits_no_vdd.toml [[corner]] 2: field vdd" in error
-
-
-def test_a_record_without_its_fields_fails():
-    with pytest.raises(SizingError, match="the flip-flop sizing record lacks a field"):
-        flipflop.page({"corners": ["typ_1p20V_25C"], "variants": [], "chosen": "v000"})

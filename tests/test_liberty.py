@@ -224,7 +224,8 @@ def test_round_trip(kit, tmp_path):
     assert entry["area"] == cell.area and entry["cell_leakage_power"] == cell.cell_leakage_power
     assert entry["leakage"] == {leakage.when: rounded(leakage.value) for leakage in cell.leakage}
     assert entry["inputs"]["B"] == {"capacitance": rounded(0.0025361234), "rise_capacitance": 0.0025895,
-                                    "fall_capacitance": 0.00248274, "max_transition": rounded(1.23456789)}
+                                    "fall_capacitance": 0.00248274, "max_transition": rounded(1.23456789),
+                                    "clock": False, "nextstate_type": None}
     assert entry["inputs"]["A"]["max_transition"] == 2.5074
     assert read["senses"] == {(cell.name, "Y", "A"): "negative_unate"}
 

@@ -44,3 +44,31 @@ def test_a_ring_study_without_its_fields_fails(tmp_path):
 def test_a_missing_ring_study_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="ring study missing"):
         report.ring_section(tmp_path)
+
+
+def timing_args(*items):
+    return type("Args", (), {"timing": list(items)})()
+
+
+GATE_RECORD = {"cell": "olt_tg3of5_1", "seconds": {"processes": 32, "cores": 8, "total": 80.6}}
+FLOP_RECORD = {"cell": "olt_dff_1", "seconds": {"processes": 52, "cores": 8, "total": 125.4}}
+
+
+def test_wall_time_estimate_from_the_two_core_runs():
+    # twelve gate-like cells at 200 s and the flip-flop at 420 s: 2820 s, 47 minutes
+    lines = report.time_section(GATE_RECORD, timing_args("olt_tg3of5_1 alone;2;200", "olt_dff_1 alone;2;420"),
+                                [FLOP_RECORD])
+    assert "| `oltap characterise`, olt_dff_1, 52 ngspice processes | 8 | 125 |" in lines
+    assert any("estimated at 47 minutes on two cores" in line for line in lines)
+
+
+def test_wall_time_gives_no_estimate_without_both_two_core_runs():
+    lines = report.time_section(GATE_RECORD, timing_args("olt_tg3of5_1 alone;2;200", "olt_dff_1 alone;8;100"),
+                                [FLOP_RECORD])
+    assert not any("estimated" in line for line in lines)
+
+
+@pytest.mark.parametrize("item", ["olt_dff_1;2", "olt_dff_1;two;400", "olt_dff_1;2;soon"])
+def test_a_garbled_timing_fails(item):
+    with pytest.raises(CharacteriseError, match="--timing"):
+        report.time_section(GATE_RECORD, timing_args(item), [FLOP_RECORD])

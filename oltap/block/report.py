@@ -65,15 +65,15 @@ def page(record, status, items, timing):
 
     out += [
         f"{BLOCK} is a bank of eight binary five-tap median filters, the first form of the order statistic filter bank "
-        "of the plan. Each channel shifts its input through five sg13g2_dfrbpq_1 flip-flops, olt_tg3of5_1 takes the "
-        "majority of the five taps, which is their median, and a sixth flip-flop registers it. The kit's flip-flop "
-        "stands in until olt_dff_1 is drawn. The sources are in block/olt_osf5: the Verilog instantiates the cells "
-        "by name, and the SDC sets the clock period and the port budgets.", "",
+        "of the plan. Each channel shifts its input through five olt_dff_1 flip-flops, olt_tg3of5_1 takes the "
+        "majority of the five taps, which is their median, and a sixth olt_dff_1 registers it. The flip-flops have "
+        "no reset, because a median of the last five samples needs none, so dout is valid from the sixth rising edge "
+        "of clk. The sources are in block/olt_osf5: the Verilog instantiates the cells by name, and the SDC sets the "
+        "clock period and the port budgets.", "",
         "| Port | Direction | Width | Function |", "|---|---|---|---|",
         "| clk | input | 1 | clock, rising edge |",
-        "| rst_n | input | 1 | asynchronous reset of every flip-flop, active low |",
         "| din | input | 8 | one sample a cycle for each channel |",
-        "| dout | output | 8 | the registered median of the last five samples of each channel |", "",
+        "| dout | output | 8 | the registered median of the last five samples of each channel, from the sixth edge |", "",
     ]
 
     out += [
@@ -84,11 +84,13 @@ def page(record, status, items, timing):
         "platform's scripts. Its track script gives Metal2 and Metal4 vertical tracks at 0.48 um and Metal1, Metal3 "
         "and Metal5 horizontal tracks at 0.42 um, the technology LEF's pitches. Its tap script inserts olt_tap in every "
         "row in a checkerboard, 20 um apart in a row and 10 um along from the next row's. FILL_CELLS is olt_fill "
-        "alone. Before the floorplan, every olt_* instance gets its supply connections and is then marked dont_touch, "
-        "and olt_* is in DONT_USE_CELLS, so the "
-        "resizer neither resizes, buffers through nor removes them. The supply connections are made first because the "
-        "power grid's global connection skips a dont_touch instance, and `oltap block` fails on a supply pin left off "
-        "its net or on a log line of a skipped connection.", "",
+        "alone. Before the floorplan, every olt_* instance gets its supply connections, every olt_* gate is then "
+        "marked dont_touch, and olt_* is in DONT_USE_CELLS, so the resizer neither resizes, buffers through nor removes "
+        "the gates and never swaps an olt_* master in. The flip-flops are not marked, because clock tree synthesis "
+        "and hold repair must connect their CLK and D pins to new buffers, and the instance count below shows that "
+        "each is kept. The supply connections are made first because the power grid's global connection skips a "
+        "dont_touch instance, and `oltap block` fails on a supply pin left off its net or on a log line of a skipped "
+        "connection. Hold repair takes the kit's delay cells while olt_dly2_1 is not drawn.", "",
         "After the flow, `oltap block` reads the final database with openroad, compares its wire length with the "
         "router's last total (within 5 %), checks that the final database holds as many instances of each olt_* logic "
         "cell as the Verilog as the flow's Yosys reads it (its canonical RTLIL, before synthesis), checks from the "

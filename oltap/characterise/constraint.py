@@ -11,8 +11,9 @@ class ConstraintError(CharacteriseError):
 
 
 @dataclass(frozen=True)
-class Setup:
-    """A setup time and what it was found from, in the units of the offsets given (ns here)."""
+class Constraint:
+    """A setup, hold or pulse width time and what it was found from, in the units of the offsets given
+    (ns here). limit is None where only the capture counts."""
     time: float
     reference: float
     delay: float
@@ -21,17 +22,18 @@ class Setup:
     trace: tuple
 
 
-def setup_time(measure, settled, late, steps, where, push_out=PUSH_OUT):
-    """The least data-to-clock offset at which the cell still captures with a clock-to-Q no more than
-    push_out over its clock-to-Q at the settled offset, found by `steps` bisections of [late, settled].
+def constraint_time(measure, safe, unsafe, steps, where, push_out=PUSH_OUT):
+    """The least offset at which the cell still captures with a clock-to-Q no more than push_out over its
+    clock-to-Q at the safe offset, found by `steps` bisections of [unsafe, safe]. With push_out None
+    the capture alone counts, as for a pulse width.
 
     measure(offset) gives (captured, clock-to-Q), clock-to-Q being None when nothing was captured. The
-    settled end must capture and the late end must not capture within the push-out. The offset given
-    is the pass end of the last bracket, so the cell captures there."""
+    safe end must capture and the unsafe end must not pass. The offset given is the pass end of the
+    last bracket, so the cell captures there."""
     if not isinstance(steps, int) or isinstance(steps, bool) or steps < 1:
         raise ConstraintError(f"{where}: the bisection needs a whole number of steps, not {steps!r}")
-    if not settled > late:
-        raise ConstraintError(f"{where}: the settled offset {settled:g} is not earlier than the late offset {late:g}")
+    if not safe > unsafe:
+        raise ConstraintError(f"{where}: the safe offset {safe:g} is not above the unsafe offset {unsafe:g}")
     trace = []
 
     def run(offset):
@@ -41,22 +43,22 @@ def setup_time(measure, settled, late, steps, where, push_out=PUSH_OUT):
         trace.append((offset, bool(captured), delay if captured else None))
         return bool(captured), delay
 
-    captured, reference = run(settled)
+    captured, reference = run(safe)
     if not captured:
-        raise ConstraintError(f"{where}, offset {settled:.4f}: the cell never captures, not even with the data "
-                              f"settled at the early end of the bracket")
-    limit = reference * (1 + push_out)
+        raise ConstraintError(f"{where}, offset {safe:.4f}: the cell never captures, not even at the safe end "
+                              f"of the bracket")
+    limit = None if push_out is None else reference * (1 + push_out)
 
     def passes(captured, delay):
-        return captured and delay <= limit
+        return captured and (limit is None or delay <= limit)
 
-    captured, delay = run(late)
+    captured, delay = run(unsafe)
     if passes(captured, delay):
-        raise ConstraintError(f"{where}, offset {late:.4f}: the cell is never disturbed, capturing with a clock-to-Q "
-                              f"of {delay:.4f} at the late end of the bracket, within {push_out * 100:g} % of "
-                              f"{reference:.4f}")
+        within = "" if limit is None else f", within {push_out * 100:g} % of {reference:.4f}"
+        raise ConstraintError(f"{where}, offset {unsafe:.4f}: the cell is never disturbed, capturing with a "
+                              f"clock-to-Q of {delay:.4f} at the unsafe end of the bracket{within}")
 
-    good, bad, at_good = settled, late, reference
+    good, bad, at_good = safe, unsafe, reference
     for _ in range(steps):
         middle = (good + bad) / 2
         captured, delay = run(middle)
@@ -64,4 +66,8 @@ def setup_time(measure, settled, late, steps, where, push_out=PUSH_OUT):
             good, at_good = middle, delay
         else:
             bad = middle
-    return Setup(good, reference, at_good, limit, steps, tuple(trace))
+    return Constraint(good, reference, at_good, limit, steps, tuple(trace))
+
+
+# the sizing study's name for the bisection, with the settled data at the safe end
+setup_time = constraint_time

@@ -20,6 +20,9 @@ TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+ARC_TYPES = ("combinational", "rising_edge")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "min_pulse_width")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 INDENT = "  "
 
 TOKEN = re.compile(r"""
@@ -314,10 +317,15 @@ def increasing(values, where):
 
 @dataclass(frozen=True)
 class Table:
+    """A table of one or two indices; one of one index has an empty index_2 and a single row of values."""
     template: str
     index_1: tuple
     index_2: tuple
     values: tuple
+
+    @property
+    def one_index(self):
+        return not self.index_2
 
     def __post_init__(self):
         try:
@@ -328,6 +336,12 @@ class Table:
             raise LibertyError(f"table of {self.template}: {error}") from None
         where = f"table of {self.template}"
         increasing(self.index_1, f"{where}: index_1")
+        if self.one_index:
+            if len(self.values) != 1 or len(self.values[0]) != len(self.index_1):
+                raise LibertyError(f"{where}: a table of one index needs one row of {len(self.index_1)} values")
+            for value in self.values[0]:
+                number(value, f"{where}: row 1")
+            return
         increasing(self.index_2, f"{where}: index_2")
         if len(self.values) != len(self.index_1):
             raise LibertyError(f"{where}: {len(self.values)} rows for {len(self.index_1)} index_1 points")
@@ -346,6 +360,27 @@ class Arc:
     cell_fall: Table
     rise_transition: Table
     fall_transition: Table
+    timing_type: str = "combinational"
+    sdf_edges: str = None
+
+
+@dataclass
+class Constraint:
+    """A setup, hold or pulse width group: rise_constraint for the constrained pin's rising edge (for a
+    pulse width, the high pulse), fall_constraint for its falling edge."""
+    related_pin: str
+    timing_type: str
+    rise_constraint: Table
+    fall_constraint: Table
+    sdf_edges: str = None
+
+
+@dataclass
+class PinPower:
+    """An input's own internal power under a condition."""
+    when: str
+    rise_power: Table
+    fall_power: Table
 
 
 @dataclass
@@ -362,6 +397,10 @@ class InputPin:
     rise_capacitance: float
     fall_capacitance: float
     max_transition: float
+    clock: bool = False
+    nextstate_type: str = None
+    constraints: list = field(default_factory=list)
+    power: list = field(default_factory=list)
 
 
 @dataclass
@@ -381,6 +420,14 @@ class Leakage:
 
 
 @dataclass
+class FlipFlop:
+    """The ff group: its two state names, the clock and the next state as Liberty expressions."""
+    names: tuple
+    clocked_on: str
+    next_state: str
+
+
+@dataclass
 class CellModel:
     name: str
     area: float
@@ -388,6 +435,7 @@ class CellModel:
     leakage: list
     inputs: list
     outputs: list
+    flipflop: FlipFlop = None
 
 
 @dataclass
@@ -462,11 +510,13 @@ def write_table(out, kind, table, templates, template_kind, where):
     template = templates.get(table.template)
     if template is None or template.kind != template_kind:
         raise LibertyError(f"{where}: the model has no {template_kind} {table.template}")
-    if len(template.variables) != 2:
-        raise LibertyError(f"{where}: template {template.name} has {len(template.variables)} variables, not 2")
+    wanted = 1 if table.one_index else 2
+    if len(template.variables) != wanted:
+        raise LibertyError(f"{where}: template {template.name} has {len(template.variables)} variables, not {wanted}")
     out.open(kind, table.template)
     out.index("index_1", table.index_1)
-    out.index("index_2", table.index_2)
+    if not table.one_index:
+        out.index("index_2", table.index_2)
     out.line("values ( \\")
     rows = [", ".join(text_of(value) for value in row) for row in table.values]
     for number, row in enumerate(rows, 1):
@@ -517,10 +567,14 @@ def write_cell(out, cell, templates):
         for arc in pin.arcs:
             if arc.timing_sense not in TIMING_SENSES:
                 raise LibertyError(f"{here}: timing_sense {arc.timing_sense!r} is not one of {', '.join(TIMING_SENSES)}")
+            if arc.timing_type not in ARC_TYPES:
+                raise LibertyError(f"{here}: timing_type {arc.timing_type!r} is not one of {', '.join(ARC_TYPES)}")
             out.open("timing")
             out.attribute("related_pin", quoted(arc.related_pin, here))
+            if arc.sdf_edges:
+                out.attribute("sdf_edges", bare(arc.sdf_edges, f"{here} sdf_edges"))
             out.attribute("timing_sense", arc.timing_sense)
-            out.attribute("timing_type", "combinational")
+            out.attribute("timing_type", arc.timing_type)
             for kind in TIMING_TABLES:
                 write_table(out, kind, getattr(arc, kind), templates, "lu_table_template", f"{here} timing {arc.related_pin}")
             out.close()
@@ -535,11 +589,48 @@ def write_cell(out, cell, templates):
     for pin in cell.inputs:
         here = f"{where} pin {pin.name}"
         out.open("pin", bare(pin.name, where))
+        if pin.clock:
+            out.attribute("clock", "true")
         out.attribute("direction", '"input"')
+        if pin.nextstate_type:
+            out.attribute("nextstate_type", quoted(pin.nextstate_type, f"{here} nextstate_type"))
         out.number("max_transition", pin.max_transition, here)
         out.number("capacitance", pin.capacitance, here)
         out.number("rise_capacitance", pin.rise_capacitance, here)
         out.number("fall_capacitance", pin.fall_capacitance, here)
+        kinds = set()
+        for group in pin.constraints:
+            if group.timing_type not in CONSTRAINT_TYPES:
+                raise LibertyError(f"{here}: timing_type {group.timing_type!r} is not one of {', '.join(CONSTRAINT_TYPES)}")
+            if group.related_pin not in inputs:
+                raise LibertyError(f"{here}: {group.timing_type} related_pin {group.related_pin!r} is not an input of the cell")
+            if (group.related_pin, group.timing_type) in kinds:
+                raise LibertyError(f"{here}: two {group.timing_type} groups for related_pin {group.related_pin}")
+            kinds.add((group.related_pin, group.timing_type))
+            out.open("timing")
+            out.attribute("related_pin", quoted(group.related_pin, here))
+            if group.sdf_edges:
+                out.attribute("sdf_edges", bare(group.sdf_edges, f"{here} sdf_edges"))
+            out.attribute("timing_type", group.timing_type)
+            for kind in CONSTRAINT_TABLES:
+                write_table(out, kind, getattr(group, kind), templates, "lu_table_template", f"{here} {group.timing_type}")
+            out.close()
+        conditions = set()
+        for power in pin.power:
+            if power.when in conditions:
+                raise LibertyError(f"{here}: internal_power when {power.when!r} is given twice")
+            conditions.add(power.when)
+            out.open("internal_power")
+            out.attribute("when", quoted(power.when, f"{here} internal_power"))
+            for kind in POWER_TABLES:
+                write_table(out, kind, getattr(power, kind), templates, "power_lut_template", f"{here} internal_power {power.when}")
+            out.close()
+        out.close()
+    if cell.flipflop:
+        names = ",".join(bare(name, f"{where} ff") for name in cell.flipflop.names)
+        out.open("ff", names)
+        out.attribute("clocked_on", quoted(cell.flipflop.clocked_on, f"{where} ff clocked_on"))
+        out.attribute("next_state", quoted(cell.flipflop.next_state, f"{where} ff next_state"))
         out.close()
     out.close()
 
@@ -591,22 +682,24 @@ def write(model):
     return "\n".join(out.lines) + "\n"
 
 
-def read_table(group, path):
+def read_table(group, path, indices=2):
     where = f"{path}:{group.line}: {group.kind}"
     if len(group.args) != 1:
         raise LibertyError(f"{where}: needs exactly one template name")
     index = []
-    for key in ("index_1", "index_2"):
+    for key in ("index_1", "index_2")[:indices]:
         value = group.get(key)
         if value is None:
             raise LibertyError(f"{where}: no {key}")
         index.append(numbers(value, f"{where}: {key}"))
+    if indices == 1 and group.get("index_2") is not None:
+        raise LibertyError(f"{where}: an index_2 in a table of one index")
     rows = group.get("values")
     if not isinstance(rows, list):
         raise LibertyError(f"{where}: no values")
     values = [numbers([row], f"{where}: values row {number}") for number, row in enumerate(rows, 1)]
     try:
-        return Table(group.args[0], index[0], index[1], values)
+        return Table(group.args[0], index[0], index[1] if indices == 2 else (), values)
     except LibertyError as error:
         raise LibertyError(f"{where}: {error}") from None
 
@@ -617,21 +710,52 @@ def add_table(tables, key, table, path, line):
     tables[key] = table
 
 
+def read_tables(group, kinds, key, tables, path, inside, indices=2):
+    for kind in kinds:
+        found = group.children(kind)
+        if len(found) != 1:
+            raise LibertyError(f"{inside}: {len(found)} {kind} tables")
+        add_table(tables, (*key, kind), read_table(found[0], path, indices), path, found[0].line)
+
+
+def read_inputs(pin, name, pin_name, here, path, entry, constraints, input_power):
+    entry["inputs"][pin_name] = {key: simple_number(pin, key, here) for key in
+                                 ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition")}
+    clock = pin.get("clock")
+    if clock not in (None, "true", "false"):
+        raise LibertyError(f"{here}: clock is {clock!r}, not true or false")
+    entry["inputs"][pin_name]["clock"] = clock == "true"
+    entry["inputs"][pin_name]["nextstate_type"] = simple(pin, "nextstate_type", here) if pin.get("nextstate_type") else None
+    for timing in pin.children("timing"):
+        inside = f"{path}:{timing.line}: cell {name} pin {pin_name} timing"
+        related = simple(timing, "related_pin", inside)
+        kind = simple(timing, "timing_type", inside)
+        if kind not in CONSTRAINT_TYPES:
+            raise LibertyError(f"{inside}: timing_type {kind!r} on an input is not one of {', '.join(CONSTRAINT_TYPES)}")
+        read_tables(timing, CONSTRAINT_TABLES, (name, pin_name, related, kind), constraints, path, f"{inside} {related}",
+                    1 if kind == "min_pulse_width" else 2)
+    for power in pin.children("internal_power"):
+        inside = f"{path}:{power.line}: cell {name} pin {pin_name} internal_power"
+        read_tables(power, POWER_TABLES, (name, pin_name, simple(power, "when", inside)), input_power, path, inside, 1)
+
+
 def read_model(text, path):
     """Cells and tables of a Liberty that write made.
 
     Gives {"name": library, "cells": {cell: {"area", "cell_leakage_power", "leakage": {when: value},
-    "inputs": {pin: {"capacitance", "rise_capacitance", "fall_capacitance", "max_transition"}},
-    "outputs": {pin: {"function", "min_capacitance", "max_capacitance"}}}},
-    "senses": {(cell, pin, related_pin): timing_sense},
-    "tables": {(cell, pin, related_pin, table_kind): Table}}.
+    "inputs": {pin: {"capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "clock",
+    "nextstate_type"}}, "outputs": {pin: {"function", "min_capacitance", "max_capacitance"}},
+    "ff": {"names", "clocked_on", "next_state"} or None}},
+    "senses": {(cell, pin, related_pin): timing_sense}, "types": {(cell, pin, related_pin): timing_type},
+    "tables": {(cell, pin, related_pin, table_kind): Table},
+    "constraints": {(cell, pin, related_pin, timing_type, table_kind): Table},
+    "input_power": {(cell, pin, when, table_kind): Table}}.
     """
     library = parse(text, path)
     if library.kind != "library" or len(library.args) != 1:
         raise LibertyError(f"{path}:{library.line}: the top-level group is {library.kind}, not library (NAME)")
     cells = {}
-    senses = {}
-    tables = {}
+    senses, types, tables, constraints, input_power = {}, {}, {}, {}, {}
     for cell in library.children("cell"):
         if len(cell.args) != 1 or cell.args[0] in cells:
             raise LibertyError(f"{path}:{cell.line}: cell ({', '.join(cell.args)}) is unnamed or given twice")
@@ -643,6 +767,7 @@ def read_model(text, path):
             "leakage": {},
             "inputs": {},
             "outputs": {},
+            "ff": None,
         }
         for group in cell.children("leakage_power"):
             here = f"{path}:{group.line}: cell {name} leakage_power"
@@ -650,6 +775,15 @@ def read_model(text, path):
             if when in entry["leakage"]:
                 raise LibertyError(f"{here}: when {when!r} is given twice")
             entry["leakage"][when] = simple_number(group, "value", here)
+        storage = cell.children("ff")
+        if len(storage) > 1:
+            raise LibertyError(f"{where}: {len(storage)} ff groups")
+        for group in storage:
+            here = f"{path}:{group.line}: cell {name} ff"
+            if len(group.args) != 2:
+                raise LibertyError(f"{here}: needs two state names")
+            entry["ff"] = {"names": tuple(group.args), "clocked_on": simple(group, "clocked_on", here),
+                           "next_state": simple(group, "next_state", here)}
 
         for pin in cell.children("pin"):
             if len(pin.args) != 1:
@@ -660,8 +794,7 @@ def read_model(text, path):
                 raise LibertyError(f"{here}: the pin is given twice")
             direction = simple(pin, "direction", here)
             if direction == "input":
-                entry["inputs"][pin_name] = {key: simple_number(pin, key, here) for key in
-                                             ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition")}
+                read_inputs(pin, name, pin_name, here, path, entry, constraints, input_power)
                 continue
             if direction != "output":
                 raise LibertyError(f"{here}: direction {direction!r} is neither input nor output")
@@ -675,26 +808,21 @@ def read_model(text, path):
                 related = simple(timing, "related_pin", inside)
                 if timing.get("when") is not None:
                     raise LibertyError(f"{inside}: a when, which write never gives")
-                if simple(timing, "timing_type", inside) != "combinational":
-                    raise LibertyError(f"{inside}: timing_type is not combinational")
+                kind = simple(timing, "timing_type", inside)
+                if kind not in ARC_TYPES:
+                    raise LibertyError(f"{inside}: timing_type {kind!r} on an output is not one of {', '.join(ARC_TYPES)}")
                 if (name, pin_name, related) in senses:
                     raise LibertyError(f"{inside}: related_pin {related} is given twice")
                 senses[(name, pin_name, related)] = simple(timing, "timing_sense", inside)
-                for kind in TIMING_TABLES:
-                    found = timing.children(kind)
-                    if len(found) != 1:
-                        raise LibertyError(f"{inside} {related}: {len(found)} {kind} tables")
-                    add_table(tables, (name, pin_name, related, kind), read_table(found[0], path), path, found[0].line)
+                types[(name, pin_name, related)] = kind
+                read_tables(timing, TIMING_TABLES, (name, pin_name, related), tables, path, f"{inside} {related}")
             for power in pin.children("internal_power"):
                 inside = f"{path}:{power.line}: cell {name} pin {pin_name} internal_power"
                 related = simple(power, "related_pin", inside)
-                for kind in POWER_TABLES:
-                    found = power.children(kind)
-                    if len(found) != 1:
-                        raise LibertyError(f"{inside} {related}: {len(found)} {kind} tables")
-                    add_table(tables, (name, pin_name, related, kind), read_table(found[0], path), path, found[0].line)
+                read_tables(power, POWER_TABLES, (name, pin_name, related), tables, path, f"{inside} {related}")
         cells[name] = entry
-    return {"name": library.args[0], "cells": cells, "senses": senses, "tables": tables}
+    return {"name": library.args[0], "cells": cells, "senses": senses, "types": types, "tables": tables,
+            "constraints": constraints, "input_power": input_power}
 
 
 def axis_position(axis, value):
@@ -724,8 +852,18 @@ def entry(table, x1, x2, where):
     return table.values[row][column]
 
 
-def interpolate(table, x1, x2):
-    """Bilinear in the table's grid, as OpenSTA looks up a table, and linear from the last two points outside it."""
+def interpolate(table, x1, x2=None):
+    """Bilinear in the table's grid, as OpenSTA looks up a table, and linear from the last two points outside it.
+
+    A table of one index takes x1 alone."""
+    if table.one_index:
+        if x2 is not None:
+            raise LibertyError(f"table of {table.template}: a table of one index looked up at two values")
+        column, share = axis_position(table.index_1, x1)
+        row = table.values[0]
+        return (1 - share) * row[column] + share * row[min(column + 1, len(row) - 1)]
+    if x2 is None:
+        raise LibertyError(f"table of {table.template}: a table of two indices looked up at one value")
     row, share_1 = axis_position(table.index_1, x1)
     column, share_2 = axis_position(table.index_2, x2)
     values = table.values

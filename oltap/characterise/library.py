@@ -17,6 +17,9 @@ COMPARISON = Point(0.05, 0.005)
 WIRE_LAYER = "Metal2"
 LIBRARY = "oltap_{corner}"
 
+# the gate whose ring gives the [models] waveform; every cell's delay index carries its ring stage's load
+RING_CELL = "olt_tg3of5_1"
+
 
 @dataclass
 class Grid:
@@ -129,12 +132,12 @@ def check_kit(kit_library):
 
 
 def check_views(cell, netlist, lef_path):
-    """The cell's width and height and its arcs, once its extracted netlist and LEF are found."""
+    """The cell's width and height and its combinational arcs, once its extracted netlist and LEF are found."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharacteriseError(f"{cell.name}: extracted netlist missing: {netlist} (run signoff extract first)")
     width, height = cell_size(lef_path)
-    return width, height, runs.arcs(cell)
+    return width, height, runs.arcs(cell) if cell.family == "threshold" else ()
 
 
 def static_runs(cell, netlist, corners, folder):
@@ -185,19 +188,13 @@ def characterise_cell(cell, netlist, lef_path, corners, waveform, folder, kit=No
 
     # the ring's load: the next stage's input and its wire, from the typical corner
     typical = setup.typical(corners)
-    ring_results = [r for r in found[(typical.name, "probe", ring_pin)] if r.point == COMPARISON]
     ring_arc = next(arc for arc in arcs if arc.pin == ring_pin)
-    input_rise = max(input_capacitance(r, ring_arc, True) for r in ring_results)
-    input_fall = max(input_capacitance(r, ring_arc, False) for r in ring_results)
-    wire_um = width + height
-    wire = wire_capacitance(kit, wire_um)
-    ring_load = round((input_rise + input_fall) / 2 + wire, 6)
+    ring = ring_figures(ring_arc, found[(typical.name, "probe", ring_pin)], width, height, kit)
+    ring_load = ring["load"]
 
     outcome = {"cell": cell.name, "area": round(width * height, 6), "width": width, "height": height,
                "netlist": str(netlist), "waveform": [list(p) for p in zip(waveform.times, waveform.shares)],
-               "ring": {"pin": ring_pin, "input_rise": input_rise, "input_fall": input_fall, "wire_um": wire_um,
-                        "wire_layer": WIRE_LAYER, "wire": wire, "load": ring_load},
-               "comparison": asdict(COMPARISON), "corners": {}}
+               "ring": ring, "comparison": asdict(COMPARISON), "corners": {}}
     grid_jobs = []
     for corner in corners:
         delay = grids[corner.name]
@@ -245,6 +242,32 @@ def characterise_cell(cell, netlist, lef_path, corners, waveform, folder, kit=No
                           "total": round(time.monotonic() - began + static_seconds, 1), "cores": spice.cores(),
                           "processes": len(corners) + len(jobs) + len(grid_jobs)}
     return outcome
+
+
+def ring_figures(arc, results, width, height, kit):
+    """The load of one ring stage in pF: the next stage's input on the ring pin, the mean of its rise and
+    fall capacitance in the slowest of the states at the comparison point, and a wire of the cell's width
+    and height."""
+    here = [result for result in results if result.point == COMPARISON]
+    input_rise = max(input_capacitance(result, arc, True) for result in here)
+    input_fall = max(input_capacitance(result, arc, False) for result in here)
+    wire_um = width + height
+    wire = wire_capacitance(kit, wire_um)
+    return {"pin": arc.pin, "input_rise": input_rise, "input_fall": input_fall, "wire_um": wire_um,
+            "wire_layer": WIRE_LAYER, "wire": wire, "load": round((input_rise + input_fall) / 2 + wire, 6)}
+
+
+def ring_load(cell, netlist, lef_path, corners, waveform, folder, kit=None):
+    """The ring stage's load of a threshold gate, from its ring pin at the comparison point alone, for a
+    run in which the gate itself is not characterised."""
+    kit = kit or Kit()
+    width, height, arcs = check_views(cell, netlist, lef_path)
+    typical = setup.typical(corners)
+    thresholds = Thresholds.from_kit(liberty.read_kit(kit_liberty(typical.name, kit)))
+    arc = arcs[0]
+    job = Job("ring", typical, arc, tuple((state, COMPARISON) for state in arc.states), Path(folder) / typical.name / "ring", "P")
+    results = run_job(cell, netlist, job, waveform, {typical.name: thresholds})
+    return ring_figures(arc, results, width, height, kit)
 
 
 def input_capacitance(result, arc, rising):

@@ -2,6 +2,7 @@ import re
 
 from . import CharacteriseError, liberty
 from .library import DELAY_TEMPLATE, LIBRARY, POWER_TEMPLATE
+from .sequential import CONSTRAINT_TEMPLATE, PASSIVE_TEMPLATE, PULSE_TEMPLATE
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 ENERGY_CONVENTION = [
@@ -88,6 +89,9 @@ def cell_model(cell, outcome, corner, kit):
     its templates, and the outputs whose transition stays below the kit's max_transition over the table."""
     from .runs import input_states
 
+    if cell.family == "flipflop":
+        return flipflop_model(cell, outcome, corner, kit)
+
     factor = units(kit)
     limit = kit.max_transition()
     entry = outcome["corners"][corner]
@@ -125,6 +129,77 @@ def cell_model(cell, outcome, corner, kit):
     return cell_group, templates, [] if reached else [f"{cell.name} pin {cell.output}"]
 
 
+def scaled(values, scale):
+    return [value * scale for value in values]
+
+
+def flipflop_model(cell, outcome, corner, kit):
+    """The flip-flop's Liberty group in the order of the kit's sg13g2_dfrbpq_1: leakage, Q with its
+    clock-to-Q arc and energy, the clock with its pulse widths and energy, the data pin with its hold and
+    setup, and the ff group."""
+    factor = units(kit)
+    limit = kit.max_transition()
+    entry = outcome["corners"][corner]
+    data, clock, output = (outcome["pins"][key] for key in ("data", "clock", "output"))
+    time_scale = 1e-9 / factor["time"]
+    energy_scale = 1e-12 / factor["energy"]
+    load_scale = 1e-12 / factor["capacitance"]
+    grid = {"slews": scaled(entry["grid"]["slews"], time_scale), "loads": scaled(entry["grid"]["loads"], load_scale)}
+    size = f"{len(grid['slews'])}x{len(grid['loads'])}"
+    data_slews, clock_slews = (scaled(entry["constraint_index"][key], time_scale) for key in ("data", "clock"))
+    pulse_slews = scaled(entry["pulse_index"], time_scale)
+    passive_slews = scaled(entry["passive_index"], time_scale)
+    names = {"delay": f"oltap_delay_{size}", "power": f"oltap_power_{size}",
+             "constraint": f"oltap_constraint_{len(data_slews)}x{len(clock_slews)}",
+             "pulse": f"oltap_pulse_width_{len(pulse_slews)}", "passive": f"oltap_passive_power_{len(passive_slews)}"}
+
+    tables = entry["clock_to_q"]
+    arc = liberty.Arc(clock, "non_unate", *(table(names["delay"], grid, tables[kind], time_scale)
+                                            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),
+                      timing_type="rising_edge", sdf_edges="start_edge")
+    power = liberty.Power(clock, table(names["power"], grid, tables["rise_power"], energy_scale),
+                          table(names["power"], grid, tables["fall_power"], energy_scale))
+    load, reached = max_capacitance([arc], limit, f"{cell.name} pin {output} at {corner}")
+    pin_q = liberty.OutputPin(output, "IQ", load, min(grid["loads"]), [arc], [power])
+
+    def constraint(kind, edge):
+        return liberty.Table(names["constraint"], data_slews, clock_slews,
+                             [scaled(row, time_scale) for row in entry[kind][edge]])
+
+    def pulse(level):
+        return liberty.Table(names["pulse"], pulse_slews, (), [scaled(entry["pulse"][level], time_scale)])
+
+    def passive(when, edge):
+        return liberty.Table(names["passive"], passive_slews, (), [scaled(entry["clock_power"][when][edge], energy_scale)])
+
+    capacitance = {pin: {edge: value * load_scale for edge, value in edges.items()} for pin, edges in entry["capacitance"].items()}
+    pin_clock = liberty.InputPin(
+        clock, max(capacitance[clock].values()), capacitance[clock]["rise"], capacitance[clock]["fall"], limit, clock=True,
+        constraints=[liberty.Constraint(clock, "min_pulse_width", pulse("high"), pulse("low"))],
+        power=[liberty.PinPower(when, passive(when, "rise"), passive(when, "fall")) for when in entry["clock_power"]])
+    pin_data = liberty.InputPin(
+        data, max(capacitance[data].values()), capacitance[data]["rise"], capacitance[data]["fall"], limit,
+        nextstate_type="data",
+        constraints=[liberty.Constraint(clock, kind, constraint(key, "rise"), constraint(key, "fall"), sdf_edges="both_edges")
+                     for key, kind in (("hold", "hold_rising"), ("setup", "setup_rising"))])
+
+    values = [item["power"] / factor["leakage"] for item in entry["leakage"]]
+    leakage = [liberty.Leakage(item["when"], value) for item, value in zip(entry["leakage"], values)]
+    storage = liberty.FlipFlop(("IQ", "IQN"), liberty_function(cell.clocked_on), liberty_function(cell.next_state))
+    group = liberty.CellModel(cell.name, outcome["area"], sum(values) / len(values), leakage, [pin_clock, pin_data],
+                              [pin_q], storage)
+    index = (tuple(grid["slews"]), tuple(grid["loads"]))
+    templates = [liberty.Template(names["delay"], "lu_table_template", kit.template(DELAY_TEMPLATE).variables, index),
+                 liberty.Template(names["power"], "power_lut_template", kit.template(POWER_TEMPLATE).variables, index),
+                 liberty.Template(names["constraint"], "lu_table_template", kit.template(CONSTRAINT_TEMPLATE).variables,
+                                  (tuple(data_slews), tuple(clock_slews))),
+                 liberty.Template(names["pulse"], "lu_table_template", kit.template(PULSE_TEMPLATE).variables,
+                                  (tuple(pulse_slews),)),
+                 liberty.Template(names["passive"], "power_lut_template", kit.template(PASSIVE_TEMPLATE).variables,
+                                  (tuple(passive_slews),))]
+    return group, templates, [] if reached else [f"{cell.name} pin {output}"]
+
+
 def index_text(cells, outcomes, corner, kit):
     """The sentence that gives the tables' index as written, from each cell's grid."""
     kit_index = kit.template(DELAY_TEMPLATE).index
@@ -134,12 +209,34 @@ def index_text(cells, outcomes, corner, kit):
         sizes.setdefault(f"{len(grid['slews'])} by {len(grid['loads'])}", []).append(cell.name)
     groups = [(size, " and ".join(names)) for size, names in sizes.items()]
     if len(groups) == 1:
-        shown = f"The tables are {groups[0][0]}, the"
+        shown = f"The delay and power tables are {groups[0][0]}, the"
     else:
-        shown = (f"The tables of {groups[0][1]} are {groups[0][0]}, "
+        shown = (f"The delay and power tables of {groups[0][1]} are {groups[0][0]}, "
                  + ", ".join(f"those of {names} {size}" for size, names in groups[1:]) + ", each the")
     return [f"{shown} {len(kit_index[0])} by {len(kit_index[1])} index of {DELAY_TEMPLATE} in {kit.path.name}",
             "with the kit comparison point (0.05 ns, 0.005 pF) and the load of one ring stage added."]
+
+
+def flipflop_text(cell, outcome, kit):
+    """The sentences that say how a flip-flop's tables were taken."""
+    data, clock, output = (outcome["pins"][key] for key in ("data", "clock", "output"))
+    return [
+        f"In the clock-to-{output} tables of {cell.name}, {data} has been settled since the start of each run and the",
+        f"slave is preset to the old level. index_1 is the slew of {clock}. The setup and hold tables take the",
+        f"{CONSTRAINT_TEMPLATE} index of {kit.path.name} (the slew of {data}, then that of {clock}), and the",
+        f"pulse widths take the {PULSE_TEMPLATE} index (the slew of {clock}). A setup or hold time is the offset",
+        f"between the 50 % crossings of {data} and {clock} at which clock-to-{output} has grown by "
+        f"{outcome['push_out'] * 100:g} % over its value",
+        f"with {data} settled {outcome['margin_ns']:g} ns beyond both edges. It is found by {outcome['steps']} bisection "
+        f"steps with {outcome['comparison']['load']:g} pF on {output},",
+        "and the cell captures the right value at the offset given. A minimum pulse width is the shortest pulse",
+        f"between the 50 % crossings of its two {clock} edges at which {output} still takes {data}, the larger over",
+        f"the two levels of {data}. Edges that overlap add up and are held between the rails. The internal_power",
+        f"of {clock} is given with {data} equal to {output}, where a clock edge leaves {output} as it is. The energy of a",
+        f"{clock} edge that changes {output} is all in the internal_power of {output} related to {clock}. leakage_power is",
+        f"given for each state of {clock}, {data} and {output}, with {output} held by the flip-flop itself, and the static",
+        "current taken out of every energy is that of these settled states.",
+    ]
 
 
 def library_model(cells, outcomes, corner, kit, waveform_source):
@@ -168,5 +265,6 @@ def library_model(cells, outcomes, corner, kit, waveform_source):
                 f"Inputs are driven by the normalised edge given as [models] waveform in {waveform_source}.",
                 "Combinational arcs have no when: each entry is the slowest sensitising side state at that point.",
                 *limits,
-                *ENERGY_CONVENTION]
+                *ENERGY_CONVENTION,
+                *(line for cell in cells if cell.family == "flipflop" for line in flipflop_text(cell, outcomes[cell.name], kit))]
     return liberty.LibraryModel(LIBRARY.format(corner=corner), comments, kit, list(templates.values()), groups)

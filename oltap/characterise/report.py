@@ -142,7 +142,9 @@ def doc(args):
 
     out += energy_section(args, build, cell, corners, libraries, outcome)
     out += ring_section(build)
-    out += time_section(outcome, args)
+    others = [read_json(build / "characterise" / f"{name}.json", "characterisation record")
+              for name, other in cells.items() if other.family == "flipflop"]
+    out += time_section(outcome, args, others)
     Path(args.out).write_text("\n".join(out).rstrip() + "\n")
     print(args.out)
 
@@ -227,14 +229,40 @@ def ring_section(build):
     return text + [""]
 
 
-def time_section(outcome, args):
-    seconds = outcome["seconds"]
+# olt_tg3of5_1 itself, the other five gates, olt_inv_1, olt_dly2_1, and olt_pdly4_1 as four
+ESTIMATE_GATES = 1 + 5 + 1 + 1 + 4
+
+
+def time_section(outcome, args, others=()):
+    """The run times of the records, the measured runs given with --timing, and the estimate for the twelve
+    cells of the plan on two cores, when the two-core runs of a threshold gate and a flip-flop are among them."""
     out = ["## Wall time", "",
-           "The first row is the run whose record this report reads. The other rows are runs measured on the same "
-           "machine and given to `oltap chardoc` with --timing.", "",
-           "| Run | Cores | Wall time (s) |", "|---|---|---|",
-           f"| `oltap characterise`, {seconds['processes']} ngspice processes | {seconds['cores']} | {seconds['total']:.0f} |"]
+           "The first rows are the runs whose records this report reads, each cell's share of one `oltap characterise`. "
+           "The other rows are runs measured on the same machine and given to `oltap chardoc` with --timing.", "",
+           "| Run | Cores | Wall time (s) |", "|---|---|---|"]
+    for record in (outcome, *others):
+        seconds = record["seconds"]
+        out += [f"| `oltap characterise`, {record['cell']}, {seconds['processes']} ngspice processes | "
+                f"{seconds['cores']} | {seconds['total']:.0f} |"]
+    two = {}
     for item in args.timing or []:
-        label, cores, wall = item.split(";")
+        parts = item.split(";")
+        if len(parts) != 3 or not parts[1].strip().isdigit():
+            raise CharacteriseError(f"--timing {item!r} is not 'label;cores;seconds'")
+        label, cores, wall = parts
+        try:
+            seconds = float(wall)
+        except ValueError:
+            raise CharacteriseError(f"--timing {item!r}: {wall!r} is not a number of seconds") from None
         out += [f"| {label} | {cores} | {wall} |"]
+        for cell in (outcome["cell"], *(record["cell"] for record in others)):
+            if int(cores) == 2 and label.split()[0] == cell:
+                two[cell] = seconds
+    gate, flop = outcome["cell"], next((record["cell"] for record in others), None)
+    if gate in two and flop in two:
+        estimate = ESTIMATE_GATES * two[gate] + two[flop]
+        out += ["", f"The twelve cells of the plan are estimated at {estimate / 60:.0f} minutes on two cores: "
+                f"{ESTIMATE_GATES} cells at the two-core time of {gate} (the other five threshold gates, olt_inv_1, "
+                f"the two delay cells with olt_pdly4_1 counted as four, and {gate} itself) and one at that of {flop}. "
+                f"CI may take 60 minutes on two cores for the whole of `make check`."]
     return out + [""]

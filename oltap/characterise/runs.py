@@ -259,6 +259,10 @@ def timing_results(text, cell, arc, runs, corner, waveform, thresholds, where, t
 
 
 def describe(item):
+    if isinstance(item, Point):
+        return f"slew {item.slew:g} ns, load {item.load:g} pF"
+    if isinstance(item, float):
+        return f"slew {item:g} ns"
     if isinstance(item, tuple):
         state, point = item
         return f"state {state_name(state)}, slew {point.slew:g} ns, load {point.load:g} pF"

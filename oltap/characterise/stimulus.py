@@ -51,3 +51,60 @@ def duration(waveform, slew, thresholds):
 def pwl(points, vdd, start, low=0.0):
     """PWL source pairs for points placed at `start`, levels between low and vdd."""
     return " ".join(f"{start + t:.6e} {low + share * (vdd - low):.6g}" for t, share in points)
+
+
+def crossing(points, share):
+    """The time at which an edge's (time, share) points first pass share."""
+    for (t0, s0), (t1, s1) in zip(points, points[1:]):
+        if s0 != s1 and min(s0, s1) <= share <= max(s0, s1):
+            return t0 + (t1 - t0) * (share - s0) / (s1 - s0)
+    raise CharacteriseError(f"the input edge never passes {share:g} of the swing")
+
+
+def middle(thresholds, rising):
+    return thresholds.input_rise if rising else thresholds.input_fall
+
+
+def head(waveform, slew, thresholds, rising):
+    """ns from the start of an edge to its input threshold crossing."""
+    return crossing(edge(waveform, slew, thresholds, rising), middle(thresholds, rising))
+
+
+def tail(waveform, slew, thresholds, rising):
+    """ns from an edge's input threshold crossing to its end."""
+    points = edge(waveform, slew, thresholds, rising)
+    return points[-1][0] - crossing(points, middle(thresholds, rising))
+
+
+def placed(waveform, slew, thresholds, rising, at):
+    """An edge whose input threshold crossing lies at `at` ns."""
+    points = edge(waveform, slew, thresholds, rising)
+    shift = at - crossing(points, middle(thresholds, rising))
+    return [(shift + t, share) for t, share in points]
+
+
+def share_at(points, t):
+    if t <= points[0][0]:
+        return points[0][1]
+    for (t0, s0), (t1, s1) in zip(points, points[1:]):
+        if t <= t1:
+            return s0 + (s1 - s0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def levels(start, edges):
+    """(time, share) of a source that starts at share `start` and makes `edges` in turn, each given as
+    (crossing ns, slew ns, rising) with its waveform already placed.
+
+    Each edge adds its own change to the level, and the sum is held between the rails, so two edges
+    that overlap make a pulse that never reaches the full swing instead of a source that turns back."""
+    times = sorted({0.0, *(round(t, 12) for points in edges for t, _ in points)})
+    found = []
+    for t in times:
+        level = start + sum(share_at(points, t) - points[0][1] for points in edges)
+        found.append((t, min(1.0, max(0.0, level))))
+    return found
+
+
+def source_pwl(pairs, vdd):
+    return " ".join(f"{t * 1e-9:.9e} {share * vdd:.6g}" for t, share in pairs)

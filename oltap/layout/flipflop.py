@@ -15,7 +15,7 @@ class Gate:
 
 
 # every poly contact pad: its column, its level and where it sits in the room its neighbours leave
-PADS = ((1, "b", "right"), (2, "pins", "left"), (3, "b", "left"), (3, "c", "left"), (4, "b", "right"),
+PADS = ((0, "b", "strap"), (0, "d", "strap"), (1, "pins", "right"), (2, "pins", "left"), (3, "b", "left"), (3, "c", "left"), (4, "b", "right"),
         (4, "c", "right"), (5, "a", "left"), (6, "d", "left"), (7, "b", "left"), (7, "c", "left"), (8, "b", "right"),
         (9, "d", "left"), (10, "b", "centre"), (11, "c", "left"))
 GAP_STEPS = 24
@@ -24,13 +24,16 @@ GAP_STEPS = 24
 def groups(cell):
     """Three diffusion strips: the clock inverters, the data path from D to SB, and the output inverter.
 
+    The phase inverter comes first, so that CKP leaves on a strap at the cell's edge and CKN, between
+    the clock inverters and the data path, needs no Metal2 to join its NMOS and PMOS drains.
+
     Each is (gates, NMOS diffusion nets, PMOS diffusion nets). The clock gates of each clocked inverter
     sit next to its output and its data gate at the rail."""
     data, clock = cell.inputs
     out = cell.output
     return [
-        ([Gate("clock", clock, clock), Gate("phase", "CKN", "CKN")],
-         ["CKN", "VSS", "CKP"], ["CKN", "VDD", "CKP"]),
+        ([Gate("phase", "CKN", "CKN"), Gate("clock", clock, clock)],
+         ["CKP", "VSS", "CKN"], ["CKP", "VDD", "CKN"]),
         ([Gate("input", data, data), Gate("master_pass", "CKN", "CKP"), Gate("master_feedback", "CKP", "CKN"),
           Gate("master_feedback", "MB", "MB"), Gate("master", "M", "M"), Gate("slave_pass", "CKP", "CKN"),
           Gate("slave_feedback", "CKN", "CKP"), Gate("slave_feedback", "SB", "SB"), Gate("slave", "S", "S")],
@@ -141,17 +144,6 @@ class Layout:
         half = self.r.gate_length // 2
         self.shapes.add("GatPoly", x - half, min(y0, y1), x + half, max(y0, y1))
 
-    def via(self, x, y, wide_x=True):
-        """A Via1 on a horizontal (wide_x) or vertical Metal1 piece, with its Metal1 enclosure."""
-        r = self.r
-        half = r.via1 // 2
-        self.shapes.add("Via1", x - half, y - half, x + half, y + half)
-        along, across = half + r.m1_endcap_via1, half + r.m1_over_via1
-        if wide_x:
-            self.metal(x - along, y - across, x + along, y + across)
-        else:
-            self.metal(x - across, y - along, x + across, y + along)
-
 
 def draw_flipflop(ctx, cell):
     r = ctx.rules
@@ -234,17 +226,18 @@ def locate(cell, column):
 
 
 def pad_centres(ctx, plan, rows):
-    """{(column, level): (x, y)} of every poly contact pad, the CLK pad's included."""
-    c, _ = columns(rows)
+    """{(column, level): (x, y)} of every poly contact pad."""
+    c, d = columns(rows)
     positions = pad_positions(ctx, c)
-    centres = {(0, "pins"): (pin_spans(ctx, plan, rows)["CLK"][0][0] + ctx.rules.contact // 2, plan.pins)}
+    centres = {}
     for column, level, prefer in PADS:
-        centres[(column, level)] = (pad_x(positions, c, column, prefer), getattr(plan, level))
+        centres[(column, level)] = (pad_x(positions, c, column, prefer, ctx, d[0][0]), getattr(plan, level))
     return centres
 
 
 def clearance(ctx, plan, cell, rows):
-    """None when every pad keeps Gat.d from every Activ, else (column, nm) of the gap to widen and by how much.
+    """None when every pad keeps Gat.b from every other gate and Gat.d from every Activ, else (column, nm) of
+    the gap to widen and by how much.
 
     A pad over its own column's device is a width that the wiring leaves no room for, so it raises naming the field."""
     r = ctx.rules
@@ -256,8 +249,16 @@ def clearance(ctx, plan, cell, rows):
             for i, rect in enumerate(row.active_rects()):
                 actives.append((column + i, f"{gates[i].stage}_{kind}", name, rect))
         column += len(gates)
+    gates, _ = columns(rows)
     for (pad_column, level), (x, y) in pad_centres(ctx, plan, rows).items():
         pad = (x - half, y - half, x + half, y + half)
+        if pad[0] >= gates[pad_column] or pad[2] <= gates[pad_column]:
+            raise LayoutError(f"{cell.where}: the pad on level {level.upper()} of column {pad_column} no longer "
+                              f"reaches its gate")
+        for other, gate in enumerate(gates):
+            apart = max(gate - r.gate_length // 2 - pad[2], pad[0] - gate - r.gate_length // 2)
+            if other != pad_column and apart < r.gate_space:
+                return min(pad_column, other), r.gate_space - apart
         for device_column, field, kind, (x0, y0, x1, y1) in actives:
             apart_x = max(x0 - pad[2], pad[0] - x1)
             apart_y = max(y0 - pad[3], pad[1] - y1)
@@ -296,42 +297,61 @@ def pad_positions(ctx, gates):
     return found
 
 
-def pad_x(positions, gates, i, prefer):
+def pad_x(positions, gates, i, prefer, ctx=None, strap=None):
+    """The pad's centre: at either end of its range, or central; "strap" moves it right of the strap
+    at strap by Metal1 space and the contact's end cap, overlapping its gate only in part if it must."""
     low, high = positions[i]
+    if prefer == "strap":
+        r = ctx.rules
+        clear = strap + r.m1_width // 2 + r.m1_space + r.contact // 2 + r.m1_endcap_contact
+        return max(high, clear)
     return {"left": low, "right": high, "centre": min(max(gates[i], low), high)}[prefer]
 
 
 def pin_spans(ctx, plan, rows):
     """Each signal pin's own Metal1 around its contact, and how far it may reach along its level:
-    CLK and D between B and C, Q's flag on B. CLK ends before the CKP jumper and D before the first swap."""
+    CLK and D between B and C, Q's flag on B. CLK ends at the CKN drains and D before the first swap."""
     r = ctx.rules
     c, d = columns(rows)
     positions = pad_positions(ctx, c)
     half_cover = r.contact // 2 + r.m1_endcap_contact
     line = r.m1_width // 2
-    # CLK's contact takes its end caps above and below, so that its pin can start at the contact's
-    # edge beside the CKN strap
-    clock_pad = min(max(positions[0][0], d[0][0] + line + r.m1_space + r.contact // 2), positions[0][1])
+    clock_pad = pad_x(positions, c, 1, "right")
+    phase_pad = pad_x(positions, c, 0, "strap", ctx, d[0][0])
     data_pad = positions[2][0]
     first_jog = positions[3][0] + half_cover + r.m1_space + line
     q_strap = d[2][-1]
-    split = d[0][2]
+    # D's left end is set by where CLK lands, so this bound only keeps D off the clock strip's pads
     return {
-        "CLK": ((clock_pad - r.contact // 2, clock_pad + half_cover), (clock_pad - r.contact // 2, split)),
-        "D": ((data_pad - half_cover, data_pad + half_cover), (split + r.m1_space, first_jog - line - r.m1_space)),
+        "CLK": ((clock_pad - half_cover, clock_pad + half_cover),
+                (phase_pad + r.contact // 2 + r.m1_space, data_pad - half_cover - r.m1_space)),
+        "D": ((data_pad - half_cover, data_pad + half_cover), (phase_pad + r.contact // 2 + r.m1_space,
+                                                               first_jog - line - r.m1_space)),
         "Q": ((q_strap - line, q_strap + line),
               (pad_x(positions, c, 10, "centre") + half_cover + r.m1_space, q_strap + line)),
     }
 
 
-def reach_track(ctx, plan, own, limits):
+def jumper_columns(rows):
+    """x of the diffusions whose NMOS and PMOS the Metal2 jumpers join: DN, M, MB, S and SB."""
+    _, d = columns(rows)
+    return [d[1][1], d[1][2], d[1][5], d[1][6], d[1][9]]
+
+
+def reach_track(ctx, plan, own, limits, jumpers=()):
     """The least extent along a pin's level that holds own and a Via1_XX on the Metal2 track nearest
-    to it, inside limits, and that meets the least Metal1 area at the landing height; None if none fits."""
+    to it, inside limits, and that meets the least Metal1 area at the landing height; None if none fits.
+
+    A track whose Metal2 wire would come within Mn.b of a jumper is no track for the pin."""
     r = ctx.rules
     half = r.via1 // 2 + r.m1_endcap_via1
+    wire = max(r.m2_width // 2, r.via1 // 2 + r.m2_over_via1)
+    clear = wire + ctx.rules.kit.nm("Mn.b") + wire
     least = round_up(-(-r.m1_area // plan.landing), r.grid)
     found = []
     for track in tracks(ctx, limits[0] + half, limits[1] - half):
+        if any(abs(track - x) < clear for x in jumpers):
+            continue
         x0, x1 = min(own[0], track - half), max(own[1], track + half)
         if x1 - x0 < least:
             grow = least - (x1 - x0)
@@ -345,9 +365,12 @@ def reach_track(ctx, plan, own, limits):
 
 
 def reach_pins(ctx, plan, rows):
+    """Each pin's extent and track; CLK first, so that D starts Metal1 space beyond it."""
     pins = {}
     for name, (own, limits) in pin_spans(ctx, plan, rows).items():
-        found = reach_track(ctx, plan, own, limits)
+        if name == "D":
+            limits = (max(limits[0], pins["CLK"][1] + ctx.rules.m1_space), limits[1])
+        found = reach_track(ctx, plan, own, limits, jumper_columns(rows))
         if found is None:
             return None
         pins[name] = found
@@ -399,7 +422,7 @@ def wire(layout, plan, rows, cell, pins):
                 layout.metal(x0, y0, x1, height + plan.rail_half)
 
     # N-to-P jumpers on Metal2, each end a Via1 on a diffusion contact
-    def jumper(row_index, i, extra=()):
+    def jumper(row_index, i):
         n_row, p_row = rows[row_index]
         x = n_row.x_diffusion[i]
         n_row.contacts(s, i, toward_edge=True, limit=1, endcap="y")
@@ -407,45 +430,45 @@ def wire(layout, plan, rows, cell, pins):
         half = plan.pad_width // 2
         layout.metal(x - half, plan.n_pad[0], x + half, plan.n_pad[1])
         layout.metal(x - half, plan.p_pad[0], x + half, plan.p_pad[1])
-        vias = [plan.n_via, plan.p_via, *extra]
         half_via = r.via1 // 2
         for y in (plan.n_via, plan.p_via):
             s.add("Via1", x - half_via, y - half_via, x + half_via, y + half_via)
-        for y in extra:
-            layout.via(x, y)
-        m2 = r.via1 // 2 + r.m2_over_via1
-        m2 = max(m2, r.m2_width // 2)
-        s.add("Metal2", x - m2, min(vias) - r.via1 // 2 - r.m2_endcap_via1, x + m2, max(vias) + r.via1 // 2 + r.m2_endcap_via1)
+        m2 = max(r.via1 // 2 + r.m2_over_via1, r.m2_width // 2)
+        s.add("Metal2", x - m2, plan.n_via - half_via - r.m2_endcap_via1, x + m2, plan.p_via + half_via + r.m2_endcap_via1)
         return x
 
     e0, e2 = d[0][0], d[0][2]
     f = d[1]
     g1 = d[2][1]
 
-    # the clock inverters: CKN on a strap at the left edge, CKP on a jumper
+    # the clock inverters: CKP on a strap at the left edge; CKN's NMOS drain reaches B and its PMOS drain D,
+    # and the phase inverter's gate, with a pad on each, joins the two
     n_row, p_row = rows[0]
     n_row.contacts(s, 0, toward_edge=True, limit=1, endcap="y")
     p_row.contacts(s, 0, toward_edge=True, limit=1, endcap="y")
     layout.vline(e0, plan.n_contact[0] - r.m1_endcap_contact, plan.p_contact[1] + r.m1_endcap_contact)
-    jumper(0, 2, extra=(plan.c,))
+    n_row.contacts(s, 2, toward_edge=True, limit=1, endcap="y")
+    p_row.contacts(s, 2, toward_edge=True, limit=1, endcap="y")
+    layout.vline(e2, plan.n_contact[0] - r.m1_endcap_contact, plan.b + line)
+    layout.vline(e2, plan.d - line, plan.p_contact[1] + r.m1_endcap_contact)
+
+    layout.hline(pad(0, "d") - half_cover, e2 + line, plan.d)
 
     # CLK and D pins
-    clock_pad = pad(0, "pins")
-    layout.metal(clock_pad - r.contact // 2, plan.pins - half_cover, clock_pad + r.contact // 2, plan.pins + half_cover,
-                 pin=True)
     for name, pin in ((cell.inputs[1], "CLK"), (cell.inputs[0], "D")):
         x0, x1, track = pins[pin]
         layout.metal(x0, plan.pins - plan.landing // 2, x1, plan.pins + plan.landing // 2, pin=True)
         s.label("Metal1.text", name, track, plan.pins)
 
-    # B-left carries CKN from the strap past the phase inverter's gate to the master pass gate
+    # B-left carries CKN from the phase inverter's gate past the CKN drains to the master pass gate, and
+    # C-left CKP from the strap
     p4 = pad(3, "b")
-    layout.hline(e0, p4 + half_cover, plan.b)
+    layout.hline(pad(0, "b") - half_cover, p4 + half_cover, plan.b)
 
     # first swap: CKP comes down from C to B between the columns, CKN goes up through the poly jog
     p5 = pad(4, "b")
     x_jog = p4 + half_cover + r.m1_space + line
-    layout.hline(e2, x_jog + line, plan.c)
+    layout.hline(e0, x_jog + line, plan.c)
     layout.vline(x_jog, plan.b - line, plan.c + line)
     p8 = pad(7, "b")
     layout.hline(x_jog - line, p8 + half_cover, plan.b)

@@ -17,9 +17,9 @@ The project needs these tools of the machine image on PATH: ngspice, Icarus Veri
 
 `oltap characterise` (run by `make` after the extraction) simulates every logic cell's extracted netlist in ngspice at both corners of the specification and writes build/lib/oltap_typ_1p20V_25C.lib, build/lib/oltap_slow_1p08V_125C.lib and the Verilog models with their specify delays in build/verilog. It reads the input edge from [models] waveform in signoff/oltap.toml, which `oltap waveform` prints from the cell's own output edge. The method and the figures are in doc/characterisation.md, written by `oltap chardoc` after `oltap ringstudy` and a sign-off run.
 
-`oltap block` (run by `make` after the characterisation) places and routes the block olt_osf5 (block/olt_osf5: eight five-tap median channels of olt_tg3of5_1 and the kit's flip-flops) with OpenROAD-flow-scripts on its ihp-sg13g2 platform, writing under build/block. It then counts the block's cells, runs OpenSTA at both corners and the tap check (`oltap taps`, the largest distance from a transistor's active area to a well or substrate tie), and writes build/block/olt_osf5.json. A missing view, an unset FLOW_HOME or a failed flow stage stops it with the file or the stage named. doc/block.md is written from its record by `oltap blockdoc` after a sign-off run.
+`oltap block` (run by `make` after the characterisation) places and routes the block olt_osf5 (block/olt_osf5: eight five-tap median channels of olt_dff_1 and olt_tg3of5_1) with OpenROAD-flow-scripts on its ihp-sg13g2 platform, writing under build/block. It then counts the block's cells, runs OpenSTA at both corners and the tap check (`oltap taps`, the largest distance from a transistor's active area to a well or substrate tie), and writes build/block/olt_osf5.json. A missing view, an unset FLOW_HOME or a failed flow stage stops it with the file or the stage named. doc/block.md is written from its record by `oltap blockdoc` after a sign-off run.
 
-`oltap size` (outside `make`) fits the kit's devices, computes the bounds of the width ratio from section II.B of the paper, searches the ratio and the sense inverter of every threshold gate of the cell table at both corners and writes doc/sizing.md. The cell table takes its sizes, and a gate that is sized but not drawn yet has `drawn = false`. `oltap ffsize` (outside `make`) chooses the flip-flop's widths from transient runs of its schematic at both corners, for the least sum of clock-to-Q and setup time against the kit's sg13g2_dfrbpq_1, and writes doc/flipflop.md. `oltap gapbench` writes the gap bench of each drawn threshold gate, benches/gap_NAME.sp, which signoff runs on the extracted netlist.
+`oltap size` (outside `make`) fits the kit's devices, computes the bounds of the width ratio from section II.B of the paper, searches the ratio and the sense inverter of every threshold gate of the cell table at both corners and writes doc/sizing.md. The cell table takes its sizes, and a gate that is sized but not drawn yet has `drawn = false`. `oltap ffsize` (outside `make`) chooses the flip-flop's widths from transient runs of its schematic at both corners, for the least sum of clock-to-Q and setup time against the kit's sg13g2_dfrbpq_1, and writes doc/flipflop.md. `oltap ffdoc` (outside `make`) writes the same page from the sizing record and adds the comparison of olt_dff_1's Liberty with the kit's sg13g2_dfrbpq_1 by OpenSTA, with an ngspice run of the kit's netlist as a check of the kit's figures. It needs olt_dff_1 in the Liberty under build/lib, and `oltap ffsize` leaves the comparison out until it is there. `oltap gapbench` writes the gap bench of each drawn threshold gate, benches/gap_NAME.sp, which signoff runs on the extracted netlist.
 
 ## Sign-off
 
@@ -30,11 +30,11 @@ The project needs these tools of the machine image on PATH: ngspice, Icarus Veri
 | Cell | Function | Size (um) |
 |---|---|---|
 | olt_tg3of5_1 | Y = 1 when at least 3 of A to E are 1 | 3.84 by 3.78 |
-| olt_dff_1 | Q takes D at the rising edge of CLK | 7.68 by 3.78 |
+| olt_dff_1 | Q takes D at the rising edge of CLK | 8.16 by 3.78 |
 | olt_tap | N+ tie under VDD in the NWell, P+ tie under VSS | 0.96 by 3.78 |
 | olt_fill | rails, NWell and implant continuity | 0.48 by 3.78 |
 
-The threshold gate and the flip-flop are tapless, so a row needs an olt_tap (or a kit tap) at most 20 um from every cell. The flip-flop joins the NMOS and PMOS drains of its inner nets with Metal2 inside the cell, which its LEF gives as obstruction. Its slice, the flip-flop beside an olt_tap, is 18 sites wide, and that is the bit pitch of the row template (oltap/template.toml, checked by `oltap draw` against the drawn widths). The flip-flop's Liberty and Verilog model come with its characterisation and are not written yet.
+The threshold gate and the flip-flop are tapless, so a row needs an olt_tap (or a kit tap) at most 20 um from every cell. The flip-flop joins the NMOS and PMOS drains of its inner nets with Metal2 inside the cell, which its LEF gives as obstruction. Its slice, the flip-flop beside an olt_tap, is 19 sites wide, and that is the bit pitch of the row template (oltap/template.toml, checked by `oltap draw` against the drawn widths). `oltap characterise` gives the flip-flop its clock-to-Q, setup, hold and pulse width tables, its clock and output energy and its leakage in each state of CLK, D and Q, and a Verilog model that takes D at the rising edge of CLK. The Liberty's header says how each was measured.
 
 ## Layout of the repository
 

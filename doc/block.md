@@ -2,36 +2,34 @@
 
 # The routed block olt_osf5
 
-olt_osf5 is a bank of eight binary five-tap median filters, the first form of the order statistic filter bank of the plan. Each channel shifts its input through five sg13g2_dfrbpq_1 flip-flops, olt_tg3of5_1 takes the majority of the five taps, which is their median, and a sixth flip-flop registers it. The kit's flip-flop stands in until olt_dff_1 is drawn. The sources are in block/olt_osf5: the Verilog instantiates the cells by name, and the SDC sets the clock period and the port budgets.
+olt_osf5 is a bank of eight binary five-tap median filters, the first form of the order statistic filter bank of the plan. Each channel shifts its input through five olt_dff_1 flip-flops, olt_tg3of5_1 takes the majority of the five taps, which is their median, and a sixth olt_dff_1 registers it. The flip-flops have no reset, because a median of the last five samples needs none, so dout is valid from the sixth rising edge of clk. The sources are in block/olt_osf5: the Verilog instantiates the cells by name, and the SDC sets the clock period and the port budgets.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | input | 1 | clock, rising edge |
-| rst_n | input | 1 | asynchronous reset of every flip-flop, active low |
 | din | input | 8 | one sample a cycle for each channel |
-| dout | output | 8 | the registered median of the last five samples of each channel |
+| dout | output | 8 | the registered median of the last five samples of each channel, from the sixth edge |
 
 ## Flow
 
-`oltap block` runs OpenROAD-flow-scripts on its ihp-sg13g2 platform with WORK_HOME under build/block. oltap's LEF and GDS enter through ADDITIONAL_LEFS and ADDITIONAL_GDS, and both Liberty files through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS with CORNERS set to typ and slow. The block replaces three of the platform's scripts. Its track script gives Metal2 and Metal4 vertical tracks at 0.48 um and Metal1, Metal3 and Metal5 horizontal tracks at 0.42 um, the technology LEF's pitches. Its tap script inserts olt_tap in every row in a checkerboard, 20 um apart in a row and 10 um along from the next row's. FILL_CELLS is olt_fill alone. Before the floorplan, every olt_* instance gets its supply connections and is then marked dont_touch, and olt_* is in DONT_USE_CELLS, so the resizer neither resizes, buffers through nor removes them. The supply connections are made first because the power grid's global connection skips a dont_touch instance, and `oltap block` fails on a supply pin left off its net or on a log line of a skipped connection.
+`oltap block` runs OpenROAD-flow-scripts on its ihp-sg13g2 platform with WORK_HOME under build/block. oltap's LEF and GDS enter through ADDITIONAL_LEFS and ADDITIONAL_GDS, and both Liberty files through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS with CORNERS set to typ and slow. The block replaces three of the platform's scripts. Its track script gives Metal2 and Metal4 vertical tracks at 0.48 um and Metal1, Metal3 and Metal5 horizontal tracks at 0.42 um, the technology LEF's pitches. Its tap script inserts olt_tap in every row in a checkerboard, 20 um apart in a row and 10 um along from the next row's. FILL_CELLS is olt_fill alone. Before the floorplan, every olt_* instance gets its supply connections, every olt_* gate is then marked dont_touch, and olt_* is in DONT_USE_CELLS, so the resizer neither resizes, buffers through nor removes the gates and never swaps an olt_* master in. The flip-flops are not marked, because clock tree synthesis and hold repair must connect their CLK and D pins to new buffers, and the instance count below shows that each is kept. The supply connections are made first because the power grid's global connection skips a dont_touch instance, and `oltap block` fails on a supply pin left off its net or on a log line of a skipped connection. Hold repair takes the kit's delay cells while olt_dly2_1 is not drawn.
 
 After the flow, `oltap block` reads the final database with openroad, compares its wire length with the router's last total (within 5 %), checks that the final database holds as many instances of each olt_* logic cell as the Verilog as the flow's Yosys reads it (its canonical RTLIL, before synthesis), checks from the floorplan's log that each of oltap's Liberty files was read at its own corner, runs OpenSTA at both corners and runs the tap check. Any failure stops it with the stage or file named, and the record build/block/olt_osf5.json is written only when every step has passed. `oltap blockdoc` writes this page from that record and from signoff's last report.
 
 ## Size and cells
 
-The die is 136.32 by 139.86 um and the core 96.00 by 94.50 um, from (20.16, 22.68) um, which lies on the 0.48 um site grid and on the 3.78 um row grid from the die's origin. The core is wide enough for two TopMetal1 straps of the platform's power grid. Cells other than fillers take 36.6% of the core. The signal wiring is 2934 um in the final database (2893 um in the detailed router's last total, which counts vias differently).
+The die is 136.32 by 139.86 um and the core 96.00 by 94.50 um, from (20.16, 22.68) um, which lies on the 0.48 um site grid and on the 3.78 um row grid from the die's origin. The core is wide enough for two TopMetal1 straps of the platform's power grid. Cells other than fillers take 26.4% of the core. The signal wiring is 2109 um in the final database (2085 um in the detailed router's last total, which counts vias differently).
 
 | Cell | Kind | Instances | Area each (um2) |
 |---|---|---|---|
-| olt_fill | CORE_SPACER | 3168 | 1.814 |
+| olt_dff_1 | CORE | 48 | 30.845 |
+| olt_fill | CORE_SPACER | 3679 | 1.814 |
 | olt_tap | CORE_WELLTAP | 121 | 3.629 |
 | olt_tg3of5_1 | CORE | 8 | 14.515 |
-| sg13g2_buf_1 | CORE | 22 | 7.258 |
-| sg13g2_buf_2 | CORE | 1 | 9.072 |
+| sg13g2_buf_1 | CORE | 16 | 7.258 |
 | sg13g2_buf_4 | CORE | 9 | 14.515 |
-| sg13g2_buf_8 | CORE | 5 | 23.587 |
-| sg13g2_dfrbpq_1 | CORE | 48 | 48.989 |
-| all | | 3382 | |
+| sg13g2_dlygate4sd3_1 | CORE | 7 | 16.330 |
+| all | | 3888 | |
 
 ## Timing
 
@@ -39,8 +37,8 @@ OpenSTA reads the final netlist, SDC and parasitics with the kit's Liberty and o
 
 | Corner | Worst setup slack (ns) | Endpoint | Worst hold slack (ns) | Endpoint | Implied period (ns) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 0.663 | dout[0] | 0.124 | ch[0].win0/D | 0.837 |
-| slow_1p08V_125C | 0.373 | dout[0] | 0.043 | ch[0].win0/D | 1.127 |
+| typ_1p20V_25C | 0.627 | dout[7] | 0.097 | ch[0].win0/D | 0.873 |
+| slow_1p08V_125C | 0.302 | dout[7] | 0.003 | ch[0].win0/D | 1.198 |
 
 ## Latch-up
 
@@ -48,8 +46,8 @@ signoff's DRC of the block runs the kit's main deck, which holds LU.b (N+ active
 
 | Rule | Limit (um) | Largest distance (um) | Instance | Cell | Active areas judged |
 |---|---|---|---|---|---|
-| LU.a | 20 | 3.769 | ch\[0\].vote | olt_tg3of5_1 | 285 |
-| LU.b | 20 | 1.630 | ch\[3\].win1 | sg13g2_dfrbpq_1 | 381 |
+| LU.a | 20 | 8.084 | ch\[4\].win4 | olt_dff_1 | 191 |
+| LU.b | 20 | 7.133 | ch\[7\].win4 | olt_dff_1 | 191 |
 
 ## Sign-off
 
@@ -57,10 +55,11 @@ signoff's routed check in the last sign-off run: pass.
 
 | Item | Result | Text |
 |---|---|---|
+| uses/olt_dff_1 | pass | as now drawn |
 | uses/olt_fill | pass | as now drawn |
 | uses/olt_tap | pass | as now drawn |
 | uses/olt_tg3of5_1 | pass | as now drawn |
-| lvs | pass | 1780 devices match |
+| lvs | pass | 1404 devices match |
 | drc/KLayout | pass | no violation |
 
 ## Wall time
@@ -69,8 +68,4 @@ The first row is the run whose record this page reads. The other rows are runs m
 
 | Run | Cores | Wall time (s) |
 |---|---|---|
-| the flow in `oltap block` | 8 | 51 |
-| the flow in `oltap block --cores 2` under taskset -c 0,1, outside .ci/run, with these settings | 2 | 47 |
-| the flow in `.ci/run` of commit 4561a4c under taskset -c 0,1, with the die's margin at 17.8 um (25 router iterations) | 2 | 216 |
-| `.ci/run` on a clean clone of commit 4561a4c under taskset -c 0,1 | 2 | 526 |
-| `.ci/run` on a clean clone of commit bb11649 | 8 | 232 |
+| the flow in `oltap block` | 8 | 61 |

@@ -131,11 +131,9 @@ The normalised waveform stays the characteriser's input edge: its error is the s
 
 ## Wall time
 
-The first row is the run whose record this report reads. The other rows are runs measured on the same machine and given to `oltap chardoc` with --timing.
+The first rows are the runs whose records this report reads, each cell's share of one `oltap characterise`. The other rows are runs measured on the same machine and given to `oltap chardoc` with --timing.
 
 | Run | Cores | Wall time (s) |
 |---|---|---|
-| `oltap characterise`, 32 ngspice processes | 8 | 68 |
-| `oltap characterise` within `.ci/run` of commit 4561a4c under `taskset -c 0,1` | 2 | 207 |
-| `.ci/run` on a clean clone of commit 4561a4c under `taskset -c 0,1` | 2 | 526 |
-| `.ci/run` on a clean clone of commit bb11649 | 8 | 232 |
+| `oltap characterise`, olt_tg3of5_1, 32 ngspice processes | 8 | 81 |
+| `oltap characterise`, olt_dff_1, 52 ngspice processes | 8 | 125 |
