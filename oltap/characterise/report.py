@@ -261,8 +261,8 @@ def time_section(outcome, args, others=()):
     gate, flop = outcome["cell"], next((record["cell"] for record in others), None)
     if gate in two and flop in two:
         estimate = ESTIMATE_GATES * two[gate] + two[flop]
-        out += ["", f"The twelve cells of the plan are estimated at {estimate / 60:.0f} minutes on two cores: "
-                f"{ESTIMATE_GATES} cells at the two-core time of {gate} (the other five threshold gates, olt_inv_1, "
-                f"the two delay cells with olt_pdly4_1 counted as four, and {gate} itself) and one at that of {flop}. "
-                f"CI may take 60 minutes on two cores for the whole of `make check`."]
+        out += ["", f"The characterisation of the plan's ten logic cells is estimated at {estimate / 60:.0f} minutes "
+                f"on two cores, counting {ESTIMATE_GATES} runs at the two-core time of {gate} ({gate} itself, the "
+                f"other five threshold gates, olt_inv_1, olt_dly2_1, and olt_pdly4_1 as four for its four select "
+                f"codes) and one at that of {flop}. CI may take 60 minutes on two cores for the whole of `make check`."]
     return out + [""]

@@ -137,3 +137,9 @@ The first rows are the runs whose records this report reads, each cell's share o
 |---|---|---|
 | `oltap characterise`, olt_tg3of5_1, 32 ngspice processes | 8 | 81 |
 | `oltap characterise`, olt_dff_1, 52 ngspice processes | 8 | 125 |
+| olt_tg3of5_1 in .ci/run of 0beb49b, taskset -c 0,1 | 2 | 194 |
+| olt_dff_1 in .ci/run of 0beb49b, taskset -c 0,1 | 2 | 377 |
+| olt_tg3of5_1 in .ci/run of 0beb49b | 8 | 83 |
+| olt_dff_1 in .ci/run of 0beb49b | 8 | 108 |
+
+The characterisation of the plan's ten logic cells is estimated at 45 minutes on two cores, counting 12 runs at the two-core time of olt_tg3of5_1 (olt_tg3of5_1 itself, the other five threshold gates, olt_inv_1, olt_dly2_1, and olt_pdly4_1 as four for its four select codes) and one at that of olt_dff_1. CI may take 60 minutes on two cores for the whole of `make check`.
