@@ -205,22 +205,7 @@ def check_corners(results, names):
 # decks
 
 def devices(netlist, name):
-    lines = [line.strip() for line in netlist.splitlines()]
-    starts = [i for i, line in enumerate(lines)
-              if line.upper().startswith(".SUBCKT") and line.split()[1:2] == [name]]
-    if len(starts) != 1:
-        raise DcLevelsError(f"the netlist holds {len(starts)} .SUBCKT {name}, not one")
-    ends = [i for i in range(starts[0], len(lines)) if lines[i].upper().startswith(".ENDS")]
-    if not ends:
-        raise DcLevelsError(f".SUBCKT {name} has no .ENDS")
-    body = []
-    for line in lines[starts[0] + 1:ends[0]]:
-        if not line or line.startswith("*"):
-            continue
-        # ngspice reaches the kit's MOS models only as subcircuits, so an M line becomes an X line
-        if line[0] not in "Mm" or len(line.split()) < 6:
-            raise DcLevelsError(f"unexpected netlist line in {name}: {line}")
-        body.append("X" + line)
+    body = schematic.simulation_body(netlist, name, DcLevelsError)
     if not any(NODE in line.split()[1:5] for line in body):
         raise DcLevelsError(f"no device of {name} connects to node {NODE}")
     return body

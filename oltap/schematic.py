@@ -89,3 +89,26 @@ def write(cell, folder):
     path = folder / f"{cell.name}.cdl"
     path.write_text(netlist(cell))
     return path
+
+
+def simulation_body(netlist, name, error=ValueError):
+    """The device lines of one subcircuit of a schematic netlist, as ngspice reads them with the kit's models.
+
+    ngspice reaches the kit's MOS models only as subcircuits, so every M line becomes an X line; any other
+    line inside the subcircuit raises `error`."""
+    lines = [line.strip() for line in netlist.splitlines()]
+    starts = [i for i, line in enumerate(lines) if line.upper().startswith(".SUBCKT") and line.split()[1:2] == [name]]
+    if len(starts) != 1:
+        raise error(f"the netlist holds {len(starts)} .SUBCKT {name}, not one")
+    ends = [i for i in range(starts[0], len(lines)) if lines[i].upper().startswith(".ENDS")]
+    if not ends:
+        raise error(f".SUBCKT {name} has no .ENDS")
+    body = []
+    for line in lines[starts[0] + 1:ends[0]]:
+        if not line or line.startswith("*"):
+            continue
+        if line[0] not in "Mm" or len(line.split()) < 6:
+            raise error(f"unexpected netlist line in {name}: {line}")
+        body.append("X" + line)
+    return body
+

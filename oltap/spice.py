@@ -52,8 +52,8 @@ def spiceinit():
     return path
 
 
-def run(deck, folder, timeout=TIMEOUT, ngspice="ngspice"):
-    """Run one deck in batch mode in its own folder and return what ngspice printed."""
+def prepare(deck, folder):
+    """The run folder with the deck and a copy of the kit's set-up file; nothing is made when the kit has none."""
     folder = Path(folder)
     setup = spiceinit().read_text()
     folder.mkdir(parents=True, exist_ok=True)
@@ -62,6 +62,12 @@ def run(deck, folder, timeout=TIMEOUT, ngspice="ngspice"):
     # such runs spins several times slower, so the copy of the kit's set-up file sets num_threads to 1
     (folder / ".spiceinit").write_text(setup + "\nset num_threads=1\n")
     (folder / DECK).write_text(deck)
+    return folder
+
+
+def run(deck, folder, timeout=TIMEOUT, ngspice="ngspice"):
+    """Run one deck in batch mode in its own folder and return what ngspice printed."""
+    folder = prepare(deck, folder)
     (folder / OUTPUT).unlink(missing_ok=True)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
@@ -191,14 +197,10 @@ class Session:
     printed for them; the whole exchange is kept in the folder's output file."""
 
     def __init__(self, deck, folder, timeout=TIMEOUT, ngspice="ngspice"):
-        self.folder = Path(folder)
+        self.folder = prepare(deck, folder)
         self.timeout = timeout
         self.count = 0
         self.pending = b""
-        setup = spiceinit().read_text()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(setup + "\nset num_threads=1\n")
-        (self.folder / DECK).write_text(deck)
         self.log = open(self.folder / OUTPUT, "w")
         env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
         try:

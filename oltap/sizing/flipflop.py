@@ -11,7 +11,7 @@ from ..characterise import liberty, runs
 from ..characterise.constraint import PUSH_OUT, setup_time
 from ..characterise.library import COMPARISON, kit_liberty
 from ..characterise.setup import read_corners, read_waveform
-from ..characterise.stimulus import Thresholds, edge
+from ..characterise.stimulus import Thresholds, crossing, edge, source_pwl
 from ..kit import Kit, KitError
 from . import SizingError
 
@@ -44,28 +44,8 @@ def variant(cell, widths):
 
 def subcircuit(cell):
     """The schematic as a subcircuit that ngspice reads with the kit's models."""
-    lines = [line.strip() for line in schematic.netlist(cell).splitlines()]
-    starts = [i for i, line in enumerate(lines) if line.upper().startswith(".SUBCKT")]
-    ends = [i for i, line in enumerate(lines) if line.upper().startswith(".ENDS")]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise SizingError(f"{cell.name}: the schematic holds {len(starts)} .SUBCKT and {len(ends)} .ENDS lines, not one each")
-    body = []
-    for line in lines[starts[0] + 1:ends[0]]:
-        if not line or line.startswith("*"):
-            continue
-        # ngspice reaches the kit's MOS models only as subcircuits, so an M line becomes an X line
-        if line[0] not in "Mm" or len(line.split()) < 6:
-            raise SizingError(f"{cell.name}: unexpected schematic line {line!r}")
-        body.append("X" + line)
-    return "\n".join([lines[starts[0]], *body, ".ends", ""])
-
-
-def crossing(points, share):
-    """The time at which an edge's (time, share) points pass share."""
-    for (t0, s0), (t1, s1) in zip(points, points[1:]):
-        if s0 != s1 and min(s0, s1) <= share <= max(s0, s1):
-            return t0 + (t1 - t0) * (share - s0) / (s1 - s0)
-    raise SizingError(f"the input edge never passes {share:g} of the swing")
+    body = schematic.simulation_body(schematic.netlist(cell), cell.name, SizingError)
+    return "\n".join([f".SUBCKT {cell.name} {' '.join(cell.ports)}", *body, ".ends", ""])
 
 
 @dataclass(frozen=True)
@@ -94,10 +74,6 @@ class Stimulus:
         return [(start + t, s) for t, s in points]
 
 
-def pwl(pairs, vdd):
-    return " ".join(f"{t * 1e-9:.9e} {share * vdd:.6g}" for t, share in pairs)
-
-
 def deck(cell, netlist, corner, stimulus, rising, title):
     data, clock = cell.inputs
     vdd = corner.vdd
@@ -108,7 +84,7 @@ def deck(cell, netlist, corner, stimulus, rising, title):
     return "\n".join([
         f"* {title}", f".lib cornerMOSlv.lib {corner.models}", f".include {Path(netlist).resolve()}",
         f".param vdd={vdd:g}", f".temp {corner.temp:g}", f".ic v(xdut.{SLAVE_NODE})={old * vdd:g}", "",
-        "vvdd VDD 0 {vdd}", "vvss VSS 0 0", f"vclk {clock} 0 pwl({pwl(clock_edge, vdd)})",
+        "vvdd VDD 0 {vdd}", "vvss VSS 0 0", f"vclk {clock} 0 pwl({source_pwl(clock_edge, vdd)})",
         f"vdata {data} 0 pwl(0 {old * vdd:g} 1n {old * vdd:g})", f"xdut {' '.join(cell.ports)} {cell.name}",
         f"cload {cell.output} 0 {COMPARISON.load:g}p", ".end", ""])
 
@@ -146,7 +122,7 @@ def measure_edge(cell, netlist, job, stimulus, steps=STEPS):
             def measure(offset):
                 pairs = [(0.0, old)] + stimulus.data_edge(job.rising, offset)
                 printed = session.command(
-                    "destroy all", f"alter @vdata[pwl] = [ {pwl(pairs, vdd)} ]",
+                    "destroy all", f"alter @vdata[pwl] = [ {source_pwl(pairs, vdd)} ]",
                     f"tran {MAX_STEP_NS:g}n {stimulus.end:.6g}n 0 {MAX_STEP_NS:g}n",
                     f"meas tran tclock when v({clock})={t.input_rise * vdd:.6g} rise=1",
                     f"meas tran tdata when v({data})={data_mid:.6g} {sense}=1",
