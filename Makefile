@@ -7,9 +7,9 @@ OLTAP := $(PYTHON) -m oltap
 CONFIG := signoff/oltap.toml
 VIEWS := cdl lef verilog lib
 
-.PHONY: all setup tools draw extract characterise block views test signoff check clean
+.PHONY: all setup tools draw extract characterise monotonic block views test signoff check clean
 
-all: setup draw extract characterise block
+all: setup draw extract characterise monotonic block
 
 # the project's own Python environment, so neither HOME nor the system's packages matter
 setup: tools $(VENV)/.installed
@@ -39,6 +39,10 @@ extract: draw
 
 characterise: extract
 	$(OLTAP) characterise
+
+# the delay of each delay cell with select pins rises with its code in the Liberty just written
+monotonic: characterise
+	$(OLTAP) monotonic
 
 # olt_osf5 placed and routed by OpenROAD-flow-scripts (in FLOW_HOME) under build/block
 block: characterise

@@ -19,7 +19,7 @@ First review of the plan
      - A delay stage made of one inverter inverts, so olt_dly2_1 (two stages and an output inverter) would give X = !A, and olt_pdly4_1 would invert at two of its four select codes.
      - serious
      - A delay unit is two inverters, the first with stacked devices, so a unit does not invert. Taps sit on unit boundaries and every path has an even number of inversions.
-     - signoff's logic check on olt_dly2_1 and olt_pdly4_1 at both corners, and a cell-table test of each path's inversion count (step 6, pending)
+     - signoff's logic check on olt_dly2_1 and olt_pdly4_1 at both corners, and tests/test_inversions.py, which counts the inverting stages on every path from A to X at every select code in the schematic writer's netlists and fails on a netlist with one inverter more on one path
    * - R2
      - A toggle flip-flop clocked by OR and AND of Q and its delayed copy sees a constant clock once the copy settles, and the rest state is also ngspice's operating point, so the ring never starts.
      - serious
@@ -646,3 +646,104 @@ A fresh reviewer read the sizing study's requirements, the first plan and the ch
      - minor
      - The trip band now names the sizing report. The 0.794 V and 0.419 V cases come from the second reviewer's runs, which are not kept; they are left as written.
      - not covered
+
+Review of the flip-flop and delay-cell plan
+-------------------------------------------
+
+The sections of the plan on the flip-flop, the delay cells, the sequential characterisation and the block's change were given, with the requirements and the whole plan, to a reviewer who had no part in them. The reviewer ran schematic transients on the kit's models with sizes of its own, because the plan gave none, so its figures show mechanisms, not the drawn cells' numbers. Its two findings are FD1 and FD2 here (F1 and F2 in that review's own numbering).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FD1
+     - The flip-flop ring's detector delay was bounded from below only, by the clock's minimum pulse width. With Qd taken through olt_dly2_1 at a stack of four, the loop delay at typ was 464 ps and the delay cell 353/558 ps, so Q toggled once, the clock's low phase shrank to 75 ps, and the ring stopped. At a stack of two it ran with a half-period of 467 ps.
+     - serious
+     - Qd and the start pulse are taken through chains of olt_inv_1, so the hold-fix cell's sizing never changes the ring. Each chain's delay is bounded at both corners from below (above the minimum pulse width high) and from above (with the minimum pulse width low, under the loop delay).
+     - the ring's transient at both corners with the chain lengths from Liberty (step 9, pending as ``plan:review:FD1``)
+   * - FD2
+     - Equal NMOS and PMOS stacks of one to four minimum devices gave a fall delay 1.33 to 1.65 times the rise at typ and 1.44 to 1.76 times at slow, and the unit's second inverter cannot close that gap.
+     - minor
+     - The stacks have their own heights and widths in the cell table (stack_n, stack_wn, stack_p, stack_wp). The unit is chosen from candidates whose rise and fall lie within 20 % of each other at both corners.
+     - the delay unit's sizing runs (``oltap dlysize``, doc/delay.md) and the Liberty of olt_dly2_1
+
+Review of the delay cells' plan
+-------------------------------
+
+The changed plan (sections Delay cells, Delay cell layout and the block's use of the delay cells in Routed block) was given, with the requirements it serves, to a fresh reviewer who read no other file of the repository. The reviewer ran OpenSTA on the kit's Liberty, ngspice on the kit's netlists of sg13g2_dlygate4sd3_1 and sd1_1, schematic chains of units and of olt_pdly4_1 built with sizes of its own, and a mock Liberty of olt_pdly4_1 through OpenSTA, in a folder of its own that is not kept. Its figures therefore show mechanisms, not the drawn cells' numbers. The reviewer reproduced the kit's delay-gate figures by OpenSTA exactly, found equal stacks at equal widths outside the 20 % rule (1.37 to 1.47) and a wider PMOS at equal height inside it, found OpenSTA timing setup on code 3 and hold on code 0 with no case analysis, and found no fault in the select-swap fault's reach (S0 drives two strips and S1 one).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DC1
+     - The density target compares only the larger edge of olt_dly2_1 with the kit's larger edge, which hides a short edge, and for a hold-fix cell the shorter edge is the one that counts. In the reviewer's sweep a unit that met on its fall reached 19.7 ps/um2 on its rise against the kit's 23.0.
+     - serious
+     - The target is read as the specification gives it (390 ps of sg13g2_dlygate4sd3_1, its larger edge, on 16.33 um2). doc/delay.md prints both edges of every candidate. Edge by edge the chosen unit misses on its rise, which stands in signoff/pending as ``plan:figure:dly2_rise_density`` with its figure. olt_dly2_1's own rise and fall also lie within 20 % of each other at both corners in the study's run (doc/delay.md).
+     - the study's table in doc/delay.md; the pending row
+   * - DC2
+     - No unit drawn in this style lets olt_pdly4_1 meet 0.4 of the area of four kit delay gates and sg13g2_mux4_1. The reviewer's lower bound from the rule values was 76.2 um2 at a stack of five and 58.1 um2 at a stack of one, against 38.5 um2, and the plan did not say which kit delay gate makes up the four.
+     - serious
+     - The kit's equivalent is four of the kit's delay gate nearest one step of olt_pdly4_1 and sg13g2_mux4_1, as `oltap dlydoc` states. The drawn cell's area against it stands in signoff/pending as ``plan:figure:pdly4_area``.
+     - doc/delay.md, section Kit comparison; the pending row
+   * - DC3
+     - A two-cycle setup exception on dout_dly written alone moves its hold check one period late (-0.62 ns hold slack on the reviewer's mock at slow), and the resizer would then pad the path with kit cells.
+     - serious
+     - The SDC gives the hold multiplier of 1 beside the setup multiplier of 2, with the reason.
+     - block/olt_osf5/constraint.sdc; the block's hold slack in doc/block.md
+   * - DC4
+     - The implied period (the clock period less the worst setup slack) is wrong for an endpoint with a two-cycle path.
+     - minor
+     - Not changed. doc/block.md names the endpoint of the worst setup slack, so a worst path to dout_dly shows there.
+     - not covered by a test
+   * - DC5
+     - The rule for the unit left the area before drawing, the tie-break, the ratio's definition, the search range and the fallback undefined.
+     - serious
+     - `oltap dlysize` takes the area from the layout generator's estimate of the cell's width, which equals the drawn width of olt_dly2_1 (tests/test_delay.py), reads the ratio as the larger edge over the smaller at most 1.20, searches NMOS stacks of 1 to 10 and PMOS stacks up to the NMOS height at three PMOS widths, breaks ties by area and then by the shorter stacks, and falls back to the greatest delay per area with the miss printed.
+     - tests/test_delay_sizing.py
+   * - DC6
+     - The last step of olt_pdly4_1 is the short one, because T4 drives no following unit (-19.1 % from the mean on the reviewer's schematic), and nothing checks the steps.
+     - minor
+     - `oltap dlydoc` prints every step and its distance from the mean from the drawn cell's Liberty. No load is added on T4.
+     - doc/delay.md, section Steps of olt_pdly4_1
+   * - DC7
+     - The check of one kit figure against the kit's netlist on sg13g2_dlygate4sd3_1 at 50 ps and 5 fF cannot catch swapped edges, which lie 3.9 % apart there.
+     - minor
+     - The check runs at 5 fF and at 300 fF, where the edges lie further apart, and its test swaps the edges and fails.
+     - tests/test_delay_sizing.py
+   * - DC8
+     - The plan described one strip of two pass gates for each multiplexer level, and the three phase lines leave a limit on the multiplexer's widths that nothing stated.
+     - minor
+     - The plan describes three strips. The generator refuses widths that leave no room for the phase lines, naming both fields.
+     - tests/test_delay.py (test_width_past_the_band_refused)
+   * - DC9
+     - The second gate's contact keeps Gat.b from the last stack column only if its Metal1 end caps lie on its vertical sides.
+     - minor
+     - The contact sits toward the rail column with its end caps vertical. Both cells pass signoff's drc, and stacks of 1/1, 3/5, 4/4 and 6/2 passed it in a trial configuration that is not kept.
+     - signoff's drc on both cells
+   * - DC10
+     - A select pin's landing boxed in by the cell's Metal2 lines may leave no room for Metal2 of the least area (0.144 um2) above it.
+     - minor
+     - The lines over a select strip keep clear of the pin's level by Mn.b and the landing's half height, which leaves room for a horizontal patch at the pin's level. The proof is the routed block, where dsel reaches S0 and S1.
+     - signoff's routed check on olt_osf5
+   * - DC11
+     - A monotonic check that took the codes by the arcs' order would pass a mislabelled when.
+     - minor
+     - `oltap monotonic` evaluates each when over the select pins and refuses a when that holds at no code or at several, and a code given twice. Agreement of when with sdf_cond is not checked.
+     - tests/test_monotonic.py
+   * - DC12
+     - olt_pdly4_1's characterisation is not in the budget (about 16 CPU minutes by the reviewer's reckoning).
+     - minor
+     - The wall time of ``.ci/run`` is recorded on all cores and on two.
+     - the closing note of the delay cells
+

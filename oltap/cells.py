@@ -32,11 +32,83 @@ FAMILIES["flipflop"] = {
     **{f"{stage}_{kind}": float for stage in FLIPFLOP_STAGES for kind in ("wn", "wp")},
 }
 
+# a delay cell: units of two inverters in series, the first with an NMOS stack of stack_n devices and a PMOS
+# stack of stack_p devices; the unit's columns are one set for every delay row. A row with select pins adds
+# a transmission-gate multiplexer on the unit boundaries, its select inverters and a buffer.
+DELAY_UNIT_FIELDS = ("stack_n", "stack_wn", "stack_p", "stack_wp", "unit_wn", "unit_wp")
+DELAY_SELECT_FIELDS = ("mux_wn", "mux_wp", "select_wn", "select_wp", "buffer_wn", "buffer_wp")
+FAMILIES["delay"] = {
+    "function": str, "inputs": list, "output": str, "units": int,
+    "stack_n": int, "stack_wn": float, "stack_p": int, "stack_wp": float,
+    "unit_wn": float, "unit_wp": float, "output_wn": float, "output_wp": float,
+}
+OPTIONAL = {"delay": {key: float for key in DELAY_SELECT_FIELDS}}
+
 # nets that the schematic writer and the layout generators use inside a cell of each family
 INTERNAL_NETS = {
     "threshold": (WIRED_NODE,), "tap": (), "fill": (),
     "flipflop": ("CKN", "CKP", "DN", "M", "MB", "S", "SB", "MFN", "MFP", "SFN", "SFP"),
 }
+
+
+@dataclass(frozen=True)
+class DelayNets:
+    """Net names inside a delay cell. Unit k (from 1) takes its input on unit_input(k), its stack drives
+    stack_out(k) through the inner nodes of each side, and its second inverter drives tap(k); in a cell
+    without select pins the last unit drives the output pin. Level l (from 1) of the multiplexer is switched
+    by select bit l - 1 through its phases, and its node j takes the taps or nodes 2j and 2j + 1 of the
+    level below (bit 0 picks the even one)."""
+    data: str
+    output: str
+    units: int
+    bits: int
+    stack_n: int
+    stack_p: int
+
+    def unit_input(self, k):
+        return self.data if k == 1 else self.tap(k - 1)
+
+    def stack_out(self, k):
+        return f"U{k}"
+
+    def inner(self, k, side, j):
+        return f"U{k}{side}{j}"
+
+    def tap(self, k):
+        return self.output if k == self.units and self.bits == 0 else f"T{k}"
+
+    def node(self, level, j):
+        return self.tap(j + 1) if level == 0 else f"M{level}_{j}"
+
+    def phase(self, bit, true):
+        return f"S{bit}{'P' if true else 'N'}"
+
+    @property
+    def mux_out(self):
+        return self.node(self.bits, 0)
+
+    @property
+    def buffer_out(self):
+        return "XB"
+
+    def all(self):
+        nets = []
+        for k in range(1, self.units + 1):
+            nets.append(self.stack_out(k))
+            nets += [self.inner(k, "N", j) for j in range(1, self.stack_n)]
+            nets += [self.inner(k, "P", j) for j in range(1, self.stack_p)]
+            if not (k == self.units and self.bits == 0):
+                nets.append(self.tap(k))
+        if self.bits:
+            nets += [self.node(level, j) for level in range(1, self.bits + 1) for j in range(2 ** (self.bits - level))]
+            nets += [self.phase(bit, true) for bit in range(self.bits) for true in (False, True)]
+            nets.append(self.buffer_out)
+        return tuple(nets)
+
+
+def delay_nets(row):
+    inputs = row["inputs"]
+    return DelayNets(inputs[0], row["output"], row["units"], len(inputs) - 1, row["stack_n"], row["stack_p"])
 
 
 # a name that GDS, CDL, LEF, Liberty and Verilog all carry as it is
@@ -153,7 +225,9 @@ def value_of(tree, values):
     return value_of(tree[1], values) | value_of(tree[2], values)
 
 
-def reserved_nets(family):
+def reserved_nets(family, row=None):
+    if family == "delay":
+        return (*SUPPLIES, *GROUND_ALIASES, *delay_nets(row).all())
     return (*SUPPLIES, *GROUND_ALIASES, *INTERNAL_NETS[family])
 
 
@@ -176,7 +250,7 @@ class Cell:
 
     @property
     def ports(self):
-        if self.family in ("threshold", "flipflop"):
+        if self.family in ("threshold", "flipflop", "delay"):
             return [*self.inputs, self.output, *SUPPLIES]
         return list(SUPPLIES)
 
@@ -209,13 +283,13 @@ def check_function(row, where):
 
 def check_pins(row, family, where):
     inputs = row["inputs"]
-    reserved = {net.upper(): net for net in reserved_nets(family)}
+    reserved = {net.upper(): net for net in reserved_nets(family, row)}
     for key, pins in (("inputs", inputs), ("output", [row["output"]])):
         for pin in pins:
             # CDL and SPICE merge names that differ only in case
             if isinstance(pin, str) and pin.upper() in reserved:
                 raise CellTableError(f"{where}: field {key} names the pin {pin}, which clashes with the {family} "
-                                     f"family's own net {reserved[pin.upper()]} (reserved: {', '.join(reserved_nets(family))})")
+                                     f"family's own net {reserved[pin.upper()]} (reserved: {', '.join(reserved_nets(family, row))})")
     pins = [*inputs, row["output"]]
     if any(not isinstance(p, str) or not re.fullmatch(r"[A-Z][A-Z0-9_]*", p) for p in pins) or len(set(pins)) != len(pins):
         raise CellTableError(f"{where}: field inputs or output has a repeated or malformed pin name")
@@ -240,6 +314,42 @@ def check_flipflop(row, where):
                              f"of field clocked_on")
 
 
+def check_delay(row, where):
+    """The data pin first, then the select pins from the least significant bit; X follows the data pin."""
+    inputs = row["inputs"]
+    if not inputs:
+        raise CellTableError(f"{where}: field inputs is empty, where a delay cell has its data pin first")
+    bits = len(inputs) - 1
+    if bits:
+        if row["units"] != 2 ** bits:
+            raise CellTableError(f"{where}: field units = {row['units']}, where {bits} select pins pick one of "
+                                 f"{2 ** bits} units")
+        for key in DELAY_SELECT_FIELDS:
+            if key not in row:
+                raise CellTableError(f"{where}: field {key} is missing, which a delay cell with select pins needs")
+    else:
+        extra = [key for key in DELAY_SELECT_FIELDS if key in row]
+        if extra:
+            raise CellTableError(f"{where}: field {extra[0]} belongs to a delay cell with select pins, and field "
+                                 f"inputs names none")
+    check_pins(row, "delay", where)
+    tree = check_function(row, where)
+    if tree != ("pin", inputs[0]):
+        raise CellTableError(f"{where}: field function {row['function']!r} must be the data pin {inputs[0]} alone, "
+                             f"because every unit and every select code passes the data pin through")
+
+
+def check_delay_units(cells):
+    """Every delay row carries the same unit, so that one unit means one delay in every cell."""
+    rows = [cell for cell in cells if cell.family == "delay"]
+    for cell in rows[1:]:
+        for key in DELAY_UNIT_FIELDS:
+            if cell.row[key] != rows[0].row[key]:
+                raise CellTableError(f"{cell.where}: field {key} = {cell.row[key]!r} differs from "
+                                     f"{rows[0].row[key]!r} in row [{rows[0].name}], and the delay unit is one "
+                                     f"for every delay cell")
+
+
 def check_row(name, row, table=None):
     where = row_where(name, table)
     check_name(name, table)
@@ -262,8 +372,16 @@ def check_row(name, row, table=None):
             raise CellTableError(f"{where}: field {key} must be {kind.__name__}, not {value!r}")
         if kind in (int, float) and value <= 0:
             raise CellTableError(f"{where}: field {key} must be positive, not {value!r}")
+    optional = OPTIONAL.get(family, {})
+    for key, kind in optional.items():
+        if key in row:
+            value = row[key]
+            if kind is float and isinstance(value, int) and not isinstance(value, bool):
+                value = row[key] = float(value)
+            if not isinstance(value, kind) or isinstance(value, bool) or value <= 0:
+                raise CellTableError(f"{where}: field {key} must be a positive {kind.__name__}, not {value!r}")
     for key in row:
-        if key != "family" and key not in FAMILIES[family]:
+        if key != "family" and key not in FAMILIES[family] and key not in optional:
             raise CellTableError(f"{where}: field {key} is not a field of family {family}")
     if family == "threshold":
         inputs = row["inputs"]
@@ -283,6 +401,8 @@ def check_row(name, row, table=None):
                                  f"its data pin and then its clock pin")
         check_pins(row, family, where)
         check_flipflop(row, where)
+    if family == "delay":
+        check_delay(row, where)
     return Cell(name, family, row, table)
 
 
@@ -293,13 +413,16 @@ def read_cells(path=CELL_TABLE, drawn_only=True):
         raise CellTableError(f"cell table missing: {path}")
     data = read_toml_text(path, "cell table", CellTableError)
     cells = {}
+    every = []
     for name, row in data.items():
         if not isinstance(row, dict):
             raise CellTableError(f"cell table {path}: {name} is not a row")
         cell = check_row(name, dict(row), path)
+        every.append(cell)
         if drawn_only and row.get("drawn", True) is False:
             continue
         cells[name] = cell
+    check_delay_units(every)
     return cells
 
 

@@ -267,6 +267,36 @@ def main(argv=None):
     p.add_argument("--out", default=str(ROOT / "doc" / "flipflop.md"))
     add_paths(p)
     p.set_defaults(run=ffdoc)
+    p = commands.add_parser("monotonic", parents=[common],
+                            help="delay of every delay cell with select pins rising with its select code in the Liberty")
+    p.add_argument("libraries", nargs="*",
+                   help="Liberty files (default: build/lib/oltap_CORNER.lib of every corner in the limits file)")
+    add_paths(p, config=False)
+    from .monotonic import main as monotonic
+    p.set_defaults(run=monotonic)
+
+    def dlysize(args):
+        from .sizing.dlydoc import sizing_main
+        sizing_main(args)
+
+    def dlydoc(args):
+        from .sizing.dlydoc import main as run
+        run(args)
+
+    p = commands.add_parser("dlysize", parents=[common],
+                            help="stack heights and widths of the delay unit and olt_dly2_1's output inverter from "
+                                 "transient runs of the schematic; doc/delay.md")
+    p.add_argument("--out", default=str(ROOT / "doc" / "delay.md"))
+    p.add_argument("--lef", default=str(ROOT / "lef"), help="folder of the delay cells' LEF views")
+    add_paths(p)
+    p.set_defaults(run=dlysize)
+    p = commands.add_parser("dlydoc", parents=[common],
+                            help="doc/delay.md from the delay sizing record, with the delay cells' Liberty figures by "
+                                 "OpenSTA against the kit's delay gates and an ngspice check of a kit figure")
+    p.add_argument("--out", default=str(ROOT / "doc" / "delay.md"))
+    p.add_argument("--lef", default=str(ROOT / "lef"), help="folder of the delay cells' LEF views")
+    add_paths(p)
+    p.set_defaults(run=dlydoc)
     p = commands.add_parser("gapbench", parents=[common], help="the gap bench deck benches/gap_NAME.sp of threshold gates")
     from .sizing.gapbench import add_arguments as gap_arguments, main as gapbench
     gap_arguments(p)

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from .cells import WIRED_NODE
+from .cells import WIRED_NODE, delay_nets
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -71,7 +71,51 @@ def flipflop_devices(cell):
     ]
 
 
-WRITERS = {"threshold": threshold_devices, "flipflop": flipflop_devices}
+def stack(tag, out, gate, rail, bulk, model, height, w, inner):
+    """A series stack from the rail to out, every device on one gate; inner(j) names the node above device j."""
+    lines = []
+    source = rail
+    for j in range(1, height + 1):
+        drain = out if j == height else inner(j)
+        lines.append(device(f"{tag}{j}", drain, gate, source, bulk, model, w))
+        source = drain
+    return lines
+
+
+def delay_devices(cell):
+    """Delay units in series, each a stacked inverter and a plain one, so no unit inverts.
+
+    With select pins, a tree of pass gates picks a unit boundary, bit 0 at the first level, and two
+    inverters buffer it onto the output; each select pin reaches one inverter, whose output and a second
+    inverter's give the phases."""
+    nets = delay_nets(cell.row)
+    row = cell.row
+    lines = []
+    for k in range(1, nets.units + 1):
+        gate, out = nets.unit_input(k), nets.stack_out(k)
+        lines += stack(f"MNU{k}_", out, gate, "VSS", "VSS", NMOS, row["stack_n"], row["stack_wn"],
+                       lambda j, k=k: nets.inner(k, "N", j))
+        lines += stack(f"MPU{k}_", out, gate, "VDD", "VDD", PMOS, row["stack_p"], row["stack_wp"],
+                       lambda j, k=k: nets.inner(k, "P", j))
+        stage = "output" if nets.bits == 0 and k == nets.units else "unit"
+        lines += inverter(f"V{k}", nets.tap(k), out, cell, stage)
+    if nets.bits == 0:
+        return lines
+    for bit, pin in enumerate(cell.inputs[1:]):
+        lines += inverter(f"S{bit}N", nets.phase(bit, False), pin, cell, "select")
+        lines += inverter(f"S{bit}P", nets.phase(bit, True), nets.phase(bit, False), cell, "select")
+    for level in range(1, nets.bits + 1):
+        low, high = nets.phase(level - 1, False), nets.phase(level - 1, True)
+        for j in range(2 ** (nets.bits - level)):
+            out = nets.node(level, j)
+            lines += pass_gate(f"X{level}_{2 * j}", nets.node(level - 1, 2 * j), out, low, high, cell, "mux")
+            lines += pass_gate(f"X{level}_{2 * j + 1}", nets.node(level - 1, 2 * j + 1), out, high, low, cell, "mux")
+    lines += inverter("B", nets.buffer_out, nets.mux_out, cell, "buffer")
+    lines += inverter("O", cell.output, nets.buffer_out, cell, "output")
+    return lines
+
+
+WRITERS = {"threshold": threshold_devices, "flipflop": flipflop_devices, "delay": delay_devices}
 
 
 def netlist(cell):

@@ -151,6 +151,22 @@ def test_kept_none():
         flow.kept_cells(stats, CASES / "rtlil_none.rtlil", ["olt_tg3of5_1"])
 
 
+def held(count):
+    return {"masters": {"olt_dly2_1": {"type": "CORE", "count": count, "area_um2": 19.9584},
+                        "olt_dff_1": {"type": "CORE", "count": 2, "area_um2": 30.8448}}}
+
+
+def test_kept_hold_cells():
+    assert flow.kept_cells(held(2), CASES / "rtlil_held.rtlil", ["olt_dff_1", "olt_dly2_1"]) == {
+        "olt_dff_1": 2, "olt_dly2_1": 2}
+
+
+def test_removed_hold_cell_fails():
+    # timing-driven placement removes a buffer, and olt_dly2_1 is one by its function
+    with pytest.raises(BlockError, match="1 instances of olt_dly2_1 in the final database against 2 in the Verilog as read"):
+        flow.kept_cells(held(1), CASES / "rtlil_held.rtlil", ["olt_dff_1", "olt_dly2_1"])
+
+
 def test_kept_no_netlist(tmp_path):
     with pytest.raises(BlockError, match="missing the elaborated design"):
         flow.kept_cells(masters(3), tmp_path / "1_1_yosys_canonicalize.rtlil", ["olt_tg3of5_1"])

@@ -111,3 +111,15 @@ def test_layout_imports_no_schematic():
     for path in folder.glob("*.py"):
         imports = [line for line in path.read_text().splitlines() if line.lstrip().startswith(("import ", "from "))]
         assert not any("schematic" in line for line in imports), path
+
+
+@pytest.mark.parametrize("name", [name for name, cell in read_cells().items() if cell.family not in ("tap", "fill")])
+def test_activ_keeps_the_implant_enclosure_from_the_sides(name):
+    # a cell at a row's end has no neighbour whose pSD band continues its own, which ends its side overhang
+    # past the side, so a P+ Activ in the NWell must lie pSD.c less that overhang inside
+    ctx = Context()
+    shapes, width = draw(read_cells()[name], ctx)
+    least = ctx.kit.nm("pSD.c") - ctx.t("psd", "side_overhang")
+    left = min(x0 for x0, y0, x1, y1 in shapes.rects["Activ"])
+    right = width - max(x1 for x0, y0, x1, y1 in shapes.rects["Activ"])
+    assert left >= least and right >= least, (left, right)

@@ -54,6 +54,18 @@ def doc(args):
     print(f"{args.out}: written")
 
 
+def hold_sentence(masters):
+    """What hold repair left in the final database: the kit's delay and buffer cells it inserted."""
+    inserted = {name: m["count"] for name, m in masters.items() if name.startswith(("sg13g2_dlygate", "sg13g2_buf"))}
+    delays = {name: count for name, count in inserted.items() if name.startswith("sg13g2_dlygate")}
+    listed = ", ".join(f"{count} {name}" for name, count in sorted(inserted.items())) or "none"
+    if delays:
+        return (f"The final database holds kit delay gates, so hold repair still padded some path. The kit's delay "
+                f"gates and buffers in it: {listed}.")
+    return (f"The final database holds no kit delay gate, so hold repair inserted none. The kit's buffers in it "
+            f"({listed}) come from the flow's port buffering, clock tree synthesis and repair steps.")
+
+
 def page(record, status, items, timing):
     masters = record["masters"]
     x0, y0, x1, y1 = record["core_um"]
@@ -65,15 +77,21 @@ def page(record, status, items, timing):
 
     out += [
         f"{BLOCK} is a bank of eight binary five-tap median filters, the first form of the order statistic filter bank "
-        "of the plan. Each channel shifts its input through five olt_dff_1 flip-flops, olt_tg3of5_1 takes the "
-        "majority of the five taps, which is their median, and a sixth olt_dff_1 registers it. The flip-flops have "
-        "no reset, because a median of the last five samples needs none, so dout is valid from the sixth rising edge "
-        "of clk. The sources are in block/olt_osf5: the Verilog instantiates the cells by name, and the SDC sets the "
-        "clock period and the port budgets.", "",
+        "of the plan. Each channel takes its input through olt_dly2_1, which holds it past the clock tree's insertion "
+        "delay, and shifts it through five olt_dff_1 flip-flops. olt_tg3of5_1 takes the majority of the five taps, "
+        "which is their median, and a sixth olt_dff_1 registers it. olt_pdly4_1 gives channel 0's output again on "
+        "dout_dly, dsel + 1 delay units later. The flip-flops have no reset, because a median of the last five samples "
+        "needs none, so dout is valid from the sixth rising edge of clk. The sources are in block/olt_osf5: the "
+        "Verilog instantiates the cells by name, and the SDC sets the clock period and the port budgets. dsel is a "
+        "setting held steady while the block runs, so the SDC gives it a false path with its reason, and dout_dly, "
+        "which carries up to four delay units after the clock-to-output path, has a three-cycle setup path with its "
+        "hold check kept on the launch edge.", "",
         "| Port | Direction | Width | Function |", "|---|---|---|---|",
         "| clk | input | 1 | clock, rising edge |",
         "| din | input | 8 | one sample a cycle for each channel |",
-        "| dout | output | 8 | the registered median of the last five samples of each channel, from the sixth edge |", "",
+        "| dsel | input | 2 | select code of olt_pdly4_1, held steady |",
+        "| dout | output | 8 | the registered median of the last five samples of each channel, from the sixth edge |",
+        "| dout_dly | output | 1 | dout[0] after dsel + 1 delay units |", "",
     ]
 
     out += [
@@ -83,14 +101,15 @@ def page(record, status, items, timing):
         "ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS with CORNERS set to typ and slow. The block replaces three of the "
         "platform's scripts. Its track script gives Metal2 and Metal4 vertical tracks at 0.48 um and Metal1, Metal3 "
         "and Metal5 horizontal tracks at 0.42 um, the technology LEF's pitches. Its tap script inserts olt_tap in every "
-        "row in a checkerboard, 20 um apart in a row and 10 um along from the next row's. FILL_CELLS is olt_fill "
+        "row in a checkerboard, 25 um apart in a row and 12.5 um along from the next row's, which leaves room for "
+        "olt_pdly4_1 (22.56 um) between two taps. FILL_CELLS is olt_fill "
         "alone. Before the floorplan, every olt_* instance gets its supply connections, every olt_* gate is then "
         "marked dont_touch, and olt_* is in DONT_USE_CELLS, so the resizer neither resizes, buffers through nor removes "
         "the gates and never swaps an olt_* master in. The flip-flops are not marked, because clock tree synthesis "
         "and hold repair must connect their CLK and D pins to new buffers, and the instance count below shows that "
         "each is kept. The supply connections are made first because the power grid's global connection skips a "
         "dont_touch instance, and `oltap block` fails on a supply pin left off its net or on a log line of a skipped "
-        "connection. Hold repair takes the kit's delay cells while olt_dly2_1 is not drawn.", "",
+        f"connection. {hold_sentence(masters)}", "",
         "After the flow, `oltap block` reads the final database with openroad, compares its wire length with the "
         "router's last total (within 5 %), checks that the final database holds as many instances of each olt_* logic "
         "cell as the Verilog as the flow's Yosys reads it (its canonical RTLIL, before synthesis), checks from the "

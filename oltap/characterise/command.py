@@ -7,7 +7,7 @@ from pathlib import Path
 from .. import ROOT, verilog
 from ..cells import read_cells
 from ..kit import Kit
-from . import CharacteriseError, liberty, sequential
+from . import CharacteriseError, liberty, runs, sequential
 from .library import (COMPARISON, LIBRARY, RING_CELL, characterise_cell, check_kit, check_views, kit_liberty, ring_load,
                       static_runs)
 from .model import library_model, units
@@ -18,7 +18,7 @@ SPECIFY_NOTE = "each delay is the typical Liberty's cell_rise and cell_fall entr
 FLIPFLOP_NOTE = ("the typical Liberty's clock-to-Q entry at 0.05 ns clock slew and 0.005 pF load; setup, hold and "
                  "pulse widths interpolated at 0.05 ns on both pins")
 VIEWS = (("lib", "*.lib"), ("verilog", "*.v"), ("characterise", "*.json"))
-FAMILIES = ("threshold", "flipflop")
+FAMILIES = ("threshold", "flipflop", "delay")
 
 
 def shown(path):
@@ -32,6 +32,8 @@ def shown(path):
 
 def logic_cells(cells, names, table):
     chosen = names or [name for name, cell in cells.items() if cell.family in FAMILIES]
+    if not chosen:
+        raise CharacteriseError(f"cell table {table} has no drawn row of the families {', '.join(FAMILIES)} to characterise")
     for name in chosen:
         if name not in cells:
             raise CharacteriseError(f"cell table {table} has no row for {name}")
@@ -55,9 +57,9 @@ def looked_up(tables, key, where):
 
 
 def specify_timing(cell, parsed, where):
-    """The specify figures of a cell from the typical Liberty: a gate's path delays, or a flip-flop's
-    clock-to-Q at the comparison point with its constraints at the comparison slew on both pins."""
-    if cell.family == "threshold":
+    """The specify figures of a cell from the typical Liberty: a gate's or a delay cell's path delays, or a
+    flip-flop's clock-to-Q at the comparison point with its constraints at the comparison slew on both pins."""
+    if cell.family in ("threshold", "delay"):
         return specify_delays(cell, parsed, where)
     pins = sequential.pins_of(cell)
     output = pins.output
@@ -74,11 +76,22 @@ def specify_timing(cell, parsed, where):
 
 
 def specify_delays(cell, parsed, where):
+    """One path for each arc; a select code's path holds under the sdf_cond of the code's timing group."""
     delays = []
-    for pin in cell.inputs:
-        rise = comparison_entry(parsed["tables"][(cell.name, cell.output, pin, "cell_rise")], f"{where} {pin} cell_rise")
-        fall = comparison_entry(parsed["tables"][(cell.name, cell.output, pin, "cell_fall")], f"{where} {pin} cell_fall")
-        delays.append((pin, rise, fall))
+    for arc in runs.arcs(cell):
+        if arc.code is None:
+            tables, key, condition = parsed["tables"], (cell.name, cell.output, arc.pin), None
+            here = f"{where} {arc.pin}"
+        else:
+            key = (cell.name, cell.output, arc.pin, arc.when)
+            if key not in parsed["conditions"]:
+                raise CharacteriseError(f"{where}: no {arc.pin} to {cell.output} arc for select code {arc.code} "
+                                        f"(when {arc.when})")
+            tables, condition = parsed["when_tables"], parsed["conditions"][key]["sdf_cond"]
+            here = f"{where} {arc.pin} when {arc.when}"
+        rise, fall = (comparison_entry(looked_up(tables, (*key, kind), here), f"{here} {kind}")
+                      for kind in ("cell_rise", "cell_fall"))
+        delays.append(verilog.PathDelay(arc.pin, rise, fall, condition))
     return SPECIFY_NOTE, delays
 
 
@@ -124,8 +137,9 @@ def main(args):
     build = Path(args.build)
 
     # every input is checked before the first run, and the views are written into a stage that replaces
-    # the earlier ones only when every cell and corner is done, so a failure leaves those as they were
-    cells = read_cells(args.table)
+    # the earlier ones only when every cell and corner is done, so a failure leaves those as they were;
+    # a cell named on the command line may be one whose layout is not drawn yet, given its netlist and LEF
+    cells = read_cells(args.table, drawn_only=not args.cells)
     chosen = logic_cells(cells, list(dict.fromkeys(args.cells)), args.table)
     corners = read_corners(args.limits)
     corners = pick_corners(corners, args.corners or list(corners), args.limits)
@@ -145,7 +159,7 @@ def main(args):
         if cell.family == "flipflop":
             sequential.pins_of(cell)
             sequential.check_nets(cell, views[cell.name][0])
-    if any(cell.family == "flipflop" for cell in chosen) and RING_CELL not in views and RING_CELL in cells:
+    if any(cell.family in ("flipflop", "delay") for cell in chosen) and RING_CELL not in views and RING_CELL in cells:
         check_views(cells[RING_CELL], build / "extracted" / f"{RING_CELL}.spice", build / "lef" / f"{RING_CELL}.lef")
 
     # each netlist is copied once before the first run, because an extraction that rewrites it meanwhile
@@ -161,17 +175,23 @@ def main(args):
     # the output of every cell follows its function, or holds its state, at every corner before any edge is timed
     static = {}
     for cell in chosen:
-        runs = sequential.static_runs if cell.family == "flipflop" else static_runs
-        static[cell.name] = runs(cell, views[cell.name][0], corners, build / "characterise" / cell.name)
+        operating = sequential.static_runs if cell.family == "flipflop" else static_runs
+        static[cell.name] = operating(cell, views[cell.name][0], corners, build / "characterise" / cell.name)
 
     outcomes = {}
     for cell in chosen:
         if cell.family == "threshold":
             outcomes[cell.name] = characterise_cell(cell, *views[cell.name], corners, waveform,
                                                     build / "characterise" / cell.name, kit, static=static[cell.name])
-    for cell in chosen:
-        if cell.family == "flipflop":
-            ring = ring_of(cells, outcomes, corners, waveform, build, kit, args.table)
+    # the delay cells and the flip-flops take the ring gate's stage load into their delay index
+    later = [cell for cell in chosen if cell.family in ("delay", "flipflop")]
+    ring = ring_of(cells, outcomes, corners, waveform, build, kit, args.table) if later else None
+    for cell in later:
+        if cell.family == "delay":
+            outcomes[cell.name] = characterise_cell(cell, *views[cell.name], corners, waveform,
+                                                    build / "characterise" / cell.name, kit, static=static[cell.name],
+                                                    index_load=ring)
+        else:
             outcomes[cell.name] = sequential.characterise_flipflop(cell, *views[cell.name], corners, waveform,
                                                                    build / "characterise" / cell.name, ring, kit,
                                                                    static=static[cell.name])

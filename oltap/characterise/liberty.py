@@ -354,6 +354,7 @@ class Table:
 
 @dataclass
 class Arc:
+    """A timing group; one that holds under a condition gives it as when and, spelt for SDF, as sdf_cond."""
     related_pin: str
     timing_sense: str
     cell_rise: Table
@@ -362,6 +363,8 @@ class Arc:
     fall_transition: Table
     timing_type: str = "combinational"
     sdf_edges: str = None
+    when: str = None
+    sdf_cond: str = None
 
 
 @dataclass
@@ -388,6 +391,7 @@ class Power:
     related_pin: str
     rise_power: Table
     fall_power: Table
+    when: str = None
 
 
 @dataclass
@@ -530,9 +534,32 @@ def check_related(groups, inputs, here, kind):
     for group in groups:
         if group.related_pin not in inputs:
             raise LibertyError(f"{here}: {kind} related_pin {group.related_pin!r} is not an input of the cell")
-        if group.related_pin in related:
-            raise LibertyError(f"{here}: two {kind} groups for related_pin {group.related_pin}")
-        related.add(group.related_pin)
+        if group.when is not None:
+            literals(group.when, inputs, f"{here} {kind} related_pin {group.related_pin}")
+        if (group.related_pin, group.when) in related:
+            shown = "" if group.when is None else f" when {group.when}"
+            raise LibertyError(f"{here}: two {kind} groups for related_pin {group.related_pin}{shown}")
+        related.add((group.related_pin, group.when))
+    for pin in {pin for pin, when in related if when is not None}:
+        if (pin, None) in related:
+            raise LibertyError(f"{here}: {kind} related_pin {pin} has groups both with and without when")
+
+
+def literals(when, inputs, where):
+    """{pin: level} of a when that is a conjunction of input pins and their negations, each pin once."""
+    state = {}
+    for term in str(when).split("&"):
+        match = re.fullmatch(r"(!?)([A-Za-z_][A-Za-z0-9_]*)", term)
+        if not match or match.group(2) not in inputs or match.group(2) in state:
+            raise LibertyError(f"{where}: when {when!r} is not a conjunction of input pins, each once, and their "
+                               f"negations")
+        state[match.group(2)] = 0 if match.group(1) else 1
+    return state
+
+
+def sdf_condition(state):
+    """The SDF condition of a state, spelt as in the kit's Liberty."""
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in state.items())
 
 
 def write_cell(out, cell, templates):
@@ -569,12 +596,21 @@ def write_cell(out, cell, templates):
                 raise LibertyError(f"{here}: timing_sense {arc.timing_sense!r} is not one of {', '.join(TIMING_SENSES)}")
             if arc.timing_type not in ARC_TYPES:
                 raise LibertyError(f"{here}: timing_type {arc.timing_type!r} is not one of {', '.join(ARC_TYPES)}")
+            if (arc.when is None) != (arc.sdf_cond is None):
+                raise LibertyError(f"{here}: timing related_pin {arc.related_pin} gives one of when and sdf_cond "
+                                   f"without the other")
+            if arc.when is not None and arc.sdf_cond != sdf_condition(literals(arc.when, inputs, here)):
+                raise LibertyError(f"{here}: sdf_cond {arc.sdf_cond!r} does not state when {arc.when!r}")
             out.open("timing")
             out.attribute("related_pin", quoted(arc.related_pin, here))
+            if arc.sdf_cond:
+                out.attribute("sdf_cond", quoted(arc.sdf_cond, f"{here} sdf_cond"))
             if arc.sdf_edges:
                 out.attribute("sdf_edges", bare(arc.sdf_edges, f"{here} sdf_edges"))
             out.attribute("timing_sense", arc.timing_sense)
             out.attribute("timing_type", arc.timing_type)
+            if arc.when:
+                out.attribute("when", quoted(arc.when, f"{here} when"))
             for kind in TIMING_TABLES:
                 write_table(out, kind, getattr(arc, kind), templates, "lu_table_template", f"{here} timing {arc.related_pin}")
             out.close()
@@ -582,6 +618,8 @@ def write_cell(out, cell, templates):
         for power in pin.power:
             out.open("internal_power")
             out.attribute("related_pin", quoted(power.related_pin, here))
+            if power.when:
+                out.attribute("when", quoted(power.when, f"{here} internal_power"))
             for kind in POWER_TABLES:
                 write_table(out, kind, getattr(power, kind), templates, "power_lut_template", f"{here} internal_power {power.related_pin}")
             out.close()
@@ -749,13 +787,20 @@ def read_model(text, path):
     "senses": {(cell, pin, related_pin): timing_sense}, "types": {(cell, pin, related_pin): timing_type},
     "tables": {(cell, pin, related_pin, table_kind): Table},
     "constraints": {(cell, pin, related_pin, timing_type, table_kind): Table},
-    "input_power": {(cell, pin, when, table_kind): Table}}.
+    "input_power": {(cell, pin, when, table_kind): Table},
+    "conditions": {(cell, pin, related_pin, when): {"sdf_cond", "state", "code", "timing_sense", "timing_type"}},
+    "when_tables": {(cell, pin, related_pin, when, table_kind): Table}}.
+
+    An output's timing and internal_power groups with a when go to conditions and when_tables, the delay and
+    power tables alike. The whens of one related pin must state every code of the input pins that they name,
+    bit i being the i-th of those pins in the cell's order of input pins; a code missing raises.
     """
     library = parse(text, path)
     if library.kind != "library" or len(library.args) != 1:
         raise LibertyError(f"{path}:{library.line}: the top-level group is {library.kind}, not library (NAME)")
     cells = {}
     senses, types, tables, constraints, input_power = {}, {}, {}, {}, {}
+    conditions, when_tables = {}, {}
     for cell in library.children("cell"):
         if len(cell.args) != 1 or cell.args[0] in cells:
             raise LibertyError(f"{path}:{cell.line}: cell ({', '.join(cell.args)}) is unnamed or given twice")
@@ -785,6 +830,8 @@ def read_model(text, path):
             entry["ff"] = {"names": tuple(group.args), "clocked_on": simple(group, "clocked_on", here),
                            "next_state": simple(group, "next_state", here)}
 
+        inputs = [pin.args[0] for pin in cell.children("pin") if len(pin.args) == 1 and pin.get("direction") == "input"]
+        given = {}
         for pin in cell.children("pin"):
             if len(pin.args) != 1:
                 raise LibertyError(f"{path}:{pin.line}: cell {name} has a pin without one name")
@@ -806,23 +853,75 @@ def read_model(text, path):
             for timing in pin.children("timing"):
                 inside = f"{path}:{timing.line}: cell {name} pin {pin_name} timing"
                 related = simple(timing, "related_pin", inside)
-                if timing.get("when") is not None:
-                    raise LibertyError(f"{inside}: a when, which write never gives")
                 kind = simple(timing, "timing_type", inside)
                 if kind not in ARC_TYPES:
                     raise LibertyError(f"{inside}: timing_type {kind!r} on an output is not one of {', '.join(ARC_TYPES)}")
-                if (name, pin_name, related) in senses:
-                    raise LibertyError(f"{inside}: related_pin {related} is given twice")
-                senses[(name, pin_name, related)] = simple(timing, "timing_sense", inside)
-                types[(name, pin_name, related)] = kind
-                read_tables(timing, TIMING_TABLES, (name, pin_name, related), tables, path, f"{inside} {related}")
+                sense = simple(timing, "timing_sense", inside)
+                if timing.get("when") is None and timing.get("sdf_cond") is None:
+                    if (name, pin_name, related) in senses:
+                        raise LibertyError(f"{inside}: related_pin {related} is given twice")
+                    senses[(name, pin_name, related)] = sense
+                    types[(name, pin_name, related)] = kind
+                    read_tables(timing, TIMING_TABLES, (name, pin_name, related), tables, path, f"{inside} {related}")
+                    given.setdefault(("timing", pin_name, related), []).append(None)
+                    continue
+                when = simple(timing, "when", inside)
+                state = literals(when, inputs, inside)
+                sdf_cond = simple(timing, "sdf_cond", inside)
+                if sdf_cond != sdf_condition(state):
+                    raise LibertyError(f"{inside}: sdf_cond {sdf_cond!r} does not state when {when!r}")
+                if (name, pin_name, related, when) in conditions:
+                    raise LibertyError(f"{inside}: related_pin {related} when {when!r} is given twice")
+                conditions[(name, pin_name, related, when)] = {"sdf_cond": sdf_cond, "state": state, "timing_sense": sense,
+                                                               "timing_type": kind}
+                read_tables(timing, TIMING_TABLES, (name, pin_name, related, when), when_tables, path,
+                            f"{inside} {related} when {when}")
+                given.setdefault(("timing", pin_name, related), []).append(when)
             for power in pin.children("internal_power"):
                 inside = f"{path}:{power.line}: cell {name} pin {pin_name} internal_power"
                 related = simple(power, "related_pin", inside)
-                read_tables(power, POWER_TABLES, (name, pin_name, related), tables, path, f"{inside} {related}")
+                if power.get("when") is None:
+                    read_tables(power, POWER_TABLES, (name, pin_name, related), tables, path, f"{inside} {related}")
+                    given.setdefault(("internal_power", pin_name, related), []).append(None)
+                    continue
+                when = simple(power, "when", inside)
+                literals(when, inputs, inside)
+                read_tables(power, POWER_TABLES, (name, pin_name, related, when), when_tables, path,
+                            f"{inside} {related} when {when}")
+                given.setdefault(("internal_power", pin_name, related), []).append(when)
+        for key, whens in given.items():
+            codes = covered_codes(whens, inputs, f"{where} pin {key[1]} {key[0]} related_pin {key[2]}")
+            for when, code in codes.items():
+                if key[0] == "timing":
+                    conditions[(name, key[1], key[2], when)]["code"] = code
         cells[name] = entry
     return {"name": library.args[0], "cells": cells, "senses": senses, "types": types, "tables": tables,
-            "constraints": constraints, "input_power": input_power}
+            "constraints": constraints, "input_power": input_power, "conditions": conditions, "when_tables": when_tables}
+
+
+def covered_codes(whens, inputs, where):
+    """{when: code} of the groups of one related pin, in their order, once they are one group without when, or
+    else state every code of the pins that they name, each exactly once."""
+    if None in whens:
+        if len(whens) > 1:
+            raise LibertyError(f"{where}: groups both with and without when, or two without")
+        return {}
+    states = {when: literals(when, inputs, where) for when in whens}
+    named = [pin for pin in inputs if any(pin in state for state in states.values())]
+    codes = {}
+    for when, state in states.items():
+        if sorted(state) != sorted(named):
+            raise LibertyError(f"{where}: when {when!r} does not name every one of {', '.join(named)}")
+        code = sum(state[pin] << bit for bit, pin in enumerate(named))
+        if code in codes.values():
+            raise LibertyError(f"{where}: when {when!r} states select code {code} again")
+        codes[when] = code
+    for code in range(2 ** len(named)):
+        if code not in codes.values():
+            state = {pin: (code >> bit) & 1 for bit, pin in enumerate(named)}
+            missing = "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+            raise LibertyError(f"{where}: no group when {missing!r}, so select code {code} of {', '.join(named)} is missing")
+    return codes
 
 
 def axis_position(axis, value):

@@ -2,6 +2,7 @@ import re
 
 from . import CharacteriseError, liberty
 from .library import DELAY_TEMPLATE, LIBRARY, POWER_TEMPLATE
+from .runs import input_states, select_pins, when
 from .sequential import CONSTRAINT_TEMPLATE, PASSIVE_TEMPLATE, PULSE_TEMPLATE
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -44,10 +45,6 @@ def liberty_function(function):
     return re.sub(r"\s+", "", function).replace("&", "*").replace("|", "+")
 
 
-def when(state):
-    return "&".join(pin if value else f"!{pin}" for pin, value in state.items())
-
-
 def table(template, grid, rows, scale):
     return liberty.Table(template, grid["slews"], grid["loads"], [[value * scale for value in row] for row in rows])
 
@@ -86,9 +83,10 @@ def max_capacitance(arcs, limit, where):
 
 def cell_model(cell, outcome, corner, kit):
     """One cell's Liberty group at one corner from the characteriser's outcome (ns, pF, pJ and W inside),
-    its templates, and the outputs whose transition stays below the kit's max_transition over the table."""
-    from .runs import input_states
+    its templates, and the outputs whose transition stays below the kit's max_transition over the table.
 
+    A select code's arc and its internal power carry the code's when; each input's capacitance is the larger
+    over its arcs, and that of an input without an arc is taken from the cell's pin runs."""
     if cell.family == "flipflop":
         return flipflop_model(cell, outcome, corner, kit)
 
@@ -103,17 +101,29 @@ def cell_model(cell, outcome, corner, kit):
     load_scale = 1e-12 / factor["capacitance"]
     grid = {"slews": [s * time_scale for s in grid["slews"]], "loads": [c * load_scale for c in grid["loads"]]}
 
-    inputs, arcs, power = [], [], []
-    for pin in cell.inputs:
-        figures = entry["arcs"][pin]
+    arcs, power, capacitance = [], [], {}
+    for name, figures in entry["arcs"].items():
+        pin = figures.get("pin", name)
         rise, fall = figures["rise_capacitance"] * load_scale, figures["fall_capacitance"] * load_scale
-        inputs.append(liberty.InputPin(pin, max(rise, fall), rise, fall, limit))
+        before = capacitance.get(pin, (rise, fall))
+        capacitance[pin] = (max(before[0], rise), max(before[1], fall))
         tables = figures["tables"]
+        condition = {"when": figures["when"], "sdf_cond": figures["sdf_cond"]} if "when" in figures else {}
         arcs.append(liberty.Arc(pin, "positive_unate" if figures["positive"] else "negative_unate",
                                 *(table(delay_name, grid, tables[kind], time_scale)
-                                  for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))))
+                                  for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),
+                                **condition))
         power.append(liberty.Power(pin, table(power_name, grid, tables["rise_power"], energy_scale),
-                                   table(power_name, grid, tables["fall_power"], energy_scale)))
+                                   table(power_name, grid, tables["fall_power"], energy_scale), when=condition.get("when")))
+    for pin, figures in entry.get("pins", {}).items():
+        capacitance[pin] = (figures["rise_capacitance"] * load_scale, figures["fall_capacitance"] * load_scale)
+    check_codes(cell, entry, corner)
+    inputs = []
+    for pin in cell.inputs:
+        if pin not in capacitance:
+            raise CharacteriseError(f"{cell.name} at {corner}: no capacitance of input {pin} in the characterisation record")
+        rise, fall = capacitance[pin]
+        inputs.append(liberty.InputPin(pin, max(rise, fall), rise, fall, limit))
     states = input_states(cell)
     values = [item["power"] / factor["leakage"] for item in entry["leakage"]]
     if len(values) != len(states):
@@ -127,6 +137,19 @@ def cell_model(cell, outcome, corner, kit):
                  liberty.Template(power_name, "power_lut_template", kit.template(POWER_TEMPLATE).variables,
                                   (tuple(grid["slews"]), tuple(grid["loads"])))]
     return cell_group, templates, [] if reached else [f"{cell.name} pin {cell.output}"]
+
+
+def check_codes(cell, entry, corner):
+    """Every select code of a delay row has its arc in the record, in the order of the codes."""
+    pins = select_pins(cell)
+    if not pins:
+        return
+    codes = [figures.get("code") for figures in entry["arcs"].values()]
+    wanted = list(range(2 ** len(pins)))
+    if codes != wanted:
+        missing = [code for code in wanted if code not in codes]
+        shown = f"no arc for select code {missing[0]}" if missing else f"the select codes' arcs are in the order {codes}"
+        raise CharacteriseError(f"{cell.name} at {corner}: {shown} in the characterisation record")
 
 
 def scaled(values, scale):
@@ -239,6 +262,20 @@ def flipflop_text(cell, outcome, kit):
     ]
 
 
+def delay_text(cell):
+    """The sentences that say how the arcs of a delay cell with select pins were taken."""
+    pins = select_pins(cell)
+    data, output = cell.inputs[0], cell.output
+    code = " + ".join(pin if bit == 0 else f"{2 ** bit} {pin}" for bit, pin in enumerate(pins))
+    held = " and ".join(pins)
+    return [
+        f"The {data} to {output} arcs of {cell.name} have one timing group for each select code ({code}), with",
+        f"when and sdf_cond, and each table is run with {held} held at that code. Its internal_power is given",
+        f"for each code with the same when. {held} have no arc, and their capacitance is taken with {data} steady,",
+        f"the larger over the levels of the other inputs. A change of select while {data} moves is not characterised.",
+    ]
+
+
 def library_model(cells, outcomes, corner, kit, waveform_source):
     groups, templates, unreached = [], {}, []
     for cell in cells:
@@ -259,12 +296,17 @@ def library_model(cells, outcomes, corner, kit, waveform_source):
     elif unreached:
         limits += [f"The transitions of {', '.join(unreached)} stay below it over the whole table, so their",
                    "max_capacitance is the largest load of the index."]
+    conditions = ["Combinational arcs have no when: each entry is the slowest sensitising side state at that point."]
+    if any(select_pins(cell) for cell in cells):
+        conditions = ["Combinational arcs other than the select codes' have no when: each entry is the slowest",
+                      "sensitising side state at that point."]
     comments = [f"oltap library at {corner}, characterised with ngspice on the netlists that signoff extract writes.",
                 f"Units and thresholds are read from {kit.path.name}.",
                 *index_text(cells, outcomes, corner, kit),
                 f"Inputs are driven by the normalised edge given as [models] waveform in {waveform_source}.",
-                "Combinational arcs have no when: each entry is the slowest sensitising side state at that point.",
+                *conditions,
                 *limits,
                 *ENERGY_CONVENTION,
+                *(line for cell in cells if select_pins(cell) for line in delay_text(cell)),
                 *(line for cell in cells if cell.family == "flipflop" for line in flipflop_text(cell, outcomes[cell.name], kit))]
     return liberty.LibraryModel(LIBRARY.format(corner=corner), comments, kit, list(templates.values()), groups)

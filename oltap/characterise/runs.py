@@ -4,13 +4,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spice
-from ..cells import evaluate, row_where
+from ..cells import delay_nets, evaluate, row_where
 from . import CharacteriseError
 from .stimulus import duration, edge
 
 LEAD_NS = 0.05
 SETTLE_NS = 1.0
 SETTLE_NS_PER_PF = 80.0
+# the settling time covers at least this many times the cell's longest delay at the comparison point,
+# because a delay cell's later units and their stacks' inner nodes still draw current after the output moved
+SETTLE_DELAYS = 3.0
 STEPS_PER_EDGE = 20
 CHECKED_STEPS_PER_EDGE = 10
 OUTPUT_TRANSITION_NS = 0.03
@@ -18,8 +21,13 @@ OUTPUT_TRANSITION_NS_PER_PF = 6.0
 SETTLED_SHARE = 0.01
 STATIC_SHARE = 0.005
 STATIC_FLOOR_A = 1e-9
+TAIL_SHARE = 0.01
 FUNCTION_SHARE = 0.10
 RUN_TIMEOUT = 1800
+
+# each timing run also prints, on a line of its own tag with this suffix, the supply's charge over the last
+# quarter of the settling time after either edge
+TAIL_TAG = "T"
 
 # what each timing run prints, in order, after its run number
 FIELDS = ("d_in_rise", "slew_in_rise", "t_in_rise", "q_rise", "q_in_rise", "i_before", "i_high", "i_high_early", "y_high",
@@ -34,11 +42,28 @@ class Point:
 
 @dataclass(frozen=True)
 class Arc:
-    """One input's arcs to the output, with its sensitising side states (dicts of the other inputs)."""
+    """One input's arcs to the output, with its sensitising side states (dicts of the other inputs). The arc
+    of one select code has that code's state alone, and its when and sdf_cond."""
     pin: str
     output: str
     positive: bool
     states: tuple
+    code: int = None
+    when: str = None
+    sdf_cond: str = None
+
+    @property
+    def name(self):
+        return self.pin if self.code is None else f"{self.pin}_code{self.code}"
+
+
+@dataclass(frozen=True)
+class Pace:
+    """What a timing deck takes from a cell's probe runs: its longest delay at the comparison point in ns,
+    which the settling time covers, and (load pF, transition ns) of its fastest output edge at the least and
+    the largest load, between which the time step stays a twentieth of the transition."""
+    delay: float = 0.0
+    fastest: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -60,12 +85,59 @@ class Result:
     static_high: float
 
 
+def whole_state(cell, state, pin, level):
+    """A side state with pin at level, in the order of the cell's inputs."""
+    given = {**state, pin: level}
+    return {name: given[name] for name in cell.inputs}
+
+
 def state_name(state):
     return " ".join(f"{pin}={value}" for pin, value in state.items()) or "none"
 
 
+def when(state):
+    """A state as a Liberty condition, in the order of its pins."""
+    return "&".join(pin if value else f"!{pin}" for pin, value in state.items())
+
+
+def sdf_cond(state):
+    """A state as an SDF condition, spelt as in the kit's Liberty."""
+    return " && ".join(f"{pin} == 1'b{value}" for pin, value in state.items())
+
+
+def select_pins(cell):
+    """The select pins of a delay row, bit 0 first; a row of another family has none."""
+    if cell.family != "delay":
+        return []
+    return list(cell.inputs[1:1 + delay_nets(cell.row).bits])
+
+
+def code_state(pins, code):
+    return {pin: (code >> bit) & 1 for bit, pin in enumerate(pins)}
+
+
+def select_arcs(cell):
+    """The data pin's arc to the output at every select code, from code 0; a row without select pins has one
+    arc without a condition."""
+    data, pins = cell.inputs[0], select_pins(cell)
+    found = []
+    for code in range(2 ** len(pins)):
+        state = code_state(pins, code)
+        low = evaluate(cell.function, {**state, data: 0})
+        high = evaluate(cell.function, {**state, data: 1})
+        if low == high:
+            raise CharacteriseError(f"{cell.name}: the output does not depend on input {data} at select code {code}")
+        if not pins:
+            return [Arc(data, cell.output, high > low, (state,))]
+        found.append(Arc(data, cell.output, high > low, (state,), code, when(state), sdf_cond(state)))
+    return found
+
+
 def arcs(cell):
-    """Each input's arc, with every assignment of the other inputs under which the output follows it."""
+    """Each input's arc, with every assignment of the other inputs under which the output follows it; a delay
+    row's data pin has one arc for each select code instead."""
+    if cell.family == "delay":
+        return select_arcs(cell)
     found = []
     for pin in cell.inputs:
         others = [p for p in cell.inputs if p != pin]
@@ -85,16 +157,22 @@ def arcs(cell):
     return found
 
 
-def settle_time(point, waveform, thresholds):
-    return SETTLE_NS + SETTLE_NS_PER_PF * point.load
+def settle_time(point, waveform, thresholds, pace=Pace()):
+    """ns from the end of an input edge to the end of its window, which grows for a cell slower than SETTLE_NS."""
+    return max(SETTLE_NS, SETTLE_DELAYS * pace.delay) + SETTLE_NS_PER_PF * point.load
 
 
-def max_step(point):
-    """The largest time step, from a lower bound of the output transition.
+def max_step(point, pace=Pace()):
+    """The largest time step, from a lower bound of the output transition, or from the fastest output edge
+    that the probe runs found where that is below it, taken linear in the load.
 
     The input edge needs no bound of its own: its corners are breakpoints of the PWL source, and
     the step control follows the internal node. Each run's output transition is checked against it."""
-    return (OUTPUT_TRANSITION_NS + OUTPUT_TRANSITION_NS_PER_PF * point.load) / STEPS_PER_EDGE
+    bound = OUTPUT_TRANSITION_NS + OUTPUT_TRANSITION_NS_PER_PF * point.load
+    if pace.fastest:
+        (least, first), (largest, last) = pace.fastest
+        bound = min(bound, first + (last - first) * (point.load - least) / (largest - least))
+    return bound / STEPS_PER_EDGE
 
 
 def preamble(title, cell, netlist, corner):
@@ -110,11 +188,12 @@ def input_pwl(waveform, thresholds, point, vdd, t0, tf):
     return " ".join(f"{t * 1e-9:.9e} {share * vdd:.6g}" for t, share in pairs)
 
 
-def timing_deck(cell, netlist, corner, arc, runs, waveform, thresholds, tag="R"):
+def timing_deck(cell, netlist, corner, arc, runs, waveform, thresholds, tag="R", pace=Pace()):
     """One deck that runs every (state, point) of `runs` in turn: the input rises, settles, falls and settles.
 
     The kit's models are read once, and each run alters the sources and the load in place, because a
-    reset after alterparam reads them again and takes about a second."""
+    reset after alterparam reads them again and takes about a second. Each run's vectors are destroyed
+    once its figures are printed, because the runs of a slow cell would otherwise hold a gigabyte."""
     vdd = corner.vdd
     pin, out = arc.pin, arc.output
     others = [p for p in cell.inputs if p != pin]
@@ -130,12 +209,12 @@ def timing_deck(cell, netlist, corner, arc, runs, waveform, thresholds, tag="R")
     slew_points = {"rise": (thresholds.lower_rise * vdd, thresholds.upper_rise * vdd),
                    "fall": (thresholds.upper_fall * vdd, thresholds.lower_fall * vdd)}
     for number, (state, point) in enumerate(runs, 1):
-        settle = settle_time(point, waveform, thresholds)
+        settle = settle_time(point, waveform, thresholds, pace)
         length = duration(waveform, point.slew, thresholds)
         t0 = LEAD_NS
         tf = t0 + length + settle
         end = tf + length + settle
-        step = max_step(point)
+        step = max_step(point, pace)
         # the settled values are read two steps before the next edge starts, because a reading at its
         # very start interpolates into the step that already holds the edge
         guard = 2 * step
@@ -155,6 +234,7 @@ def timing_deck(cell, netlist, corner, arc, runs, waveform, thresholds, tag="R")
                 f"meas tran qin{label} integ i(vin) from={begin:.6g}n to={stop:.6g}n",
                 f"meas tran k{label} find i(vvdd) at={stop - guard:.6g}n",
                 f"meas tran j{label} find i(vvdd) at={stop - settle / 4:.6g}n",
+                f"meas tran l{label} integ i(vvdd) from={stop - settle / 4:.6g}n to={stop:.6g}n",
                 f"meas tran y{label} find v({out}) at={stop - guard:.6g}n",
                 f"let d{label} = tout{label} - tin{label}",
                 f"let s{label} = tb{label} - ta{label}",
@@ -162,7 +242,8 @@ def timing_deck(cell, netlist, corner, arc, runs, waveform, thresholds, tag="R")
             ]
         lines += [f"meas tran i0 find i(vvdd) at={t0:.6g}n",
                   f"echo \"{tag} {number} $&dr $&sr $&cr $&qr $&qinr $&i0 $&kr $&jr $&yr "
-                  f"$&df $&sf $&cf $&qf $&qinf $&kf $&jf $&yf\""]
+                  f"$&df $&sf $&cf $&qf $&qinf $&kf $&jf $&yf\"",
+                  f"echo \"{tag}{TAIL_TAG} {number} $&lr $&lf\"", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -187,6 +268,13 @@ def read_rows(text, tag, count, width, where):
     if len(rows) != count:
         raise CharacteriseError(f"{where}: {len(rows)} of {count} results printed")
     return rows
+
+
+def tail_rows(text, tag, count, where):
+    """The rows of the tail lines of a timing deck, or None where the output holds none at all."""
+    if not any(line.split()[:1] == [tag + TAIL_TAG] for line in text.splitlines()):
+        return None
+    return read_rows(text, tag + TAIL_TAG, count, 2, where)
 
 
 def failed_run(text, tag):
@@ -216,21 +304,41 @@ def edge_figures(values, prefix, vdd, load, charges_load, begin, stop, static_be
     return delay, transition, energy, capacitance, input_charge
 
 
-def timing_results(text, cell, arc, runs, corner, waveform, thresholds, where, tag="R"):
-    """Results of a timing deck's runs; a run that is unsettled, negative or of the wrong sign raises."""
+def own_charge(values, prefix, window, static_before, static_after):
+    """C that the supply gives over one edge's window beyond the static currents of the states before and after."""
+    crossing = values[f"t_in_{prefix}"]
+    return -values[f"q_{prefix}"] - (static_before * crossing + static_after * (window - crossing))
+
+
+def timing_results(text, cell, arc, runs, corner, waveform, thresholds, where, tag="R", pace=Pace(), settled=None):
+    """Results of a timing deck's runs; a run that is unsettled, negative or of the wrong sign raises.
+
+    settled gives the static current in A of each input state (by state_name) from the operating points;
+    without it the static currents are those that the run reads at the end of each window."""
     rows = read_rows(text, tag, len(runs), len(FIELDS), where)
+    tails = tail_rows(text, tag, len(runs), where)
     vdd = corner.vdd
     results = []
-    for (state, point), row in zip(runs, rows):
+    for number, ((state, point), row) in enumerate(zip(runs, rows)):
         here = f"{where}, state {state_name(state)}, slew {point.slew:g} ns, load {point.load:g} pF"
         values = dict(zip(FIELDS, row))
-        settle = settle_time(point, waveform, thresholds)
+        settle = settle_time(point, waveform, thresholds, pace)
         length = duration(waveform, point.slew, thresholds)
         window = (length + settle) * 1e-9
         before, high, after = (-values[k] for k in ("i_before", "i_high", "i_after"))
-        for label, late, early in (("rising input", values["i_high"], values["i_high_early"]),
-                                   ("falling input", values["i_after"], values["i_after_early"])):
-            if abs(late - early) > STATIC_SHARE * abs(late) + STATIC_FLOOR_A:
+        if settled is not None:
+            before = after = settled[state_name(whole_state(cell, state, arc.pin, 0))]
+            high = settled[state_name(whole_state(cell, state, arc.pin, 1))]
+        # a cell whose static current is near the integrator's noise, and whose stacks' inner nodes leak back
+        # over tens of nanoseconds after they were pushed past a rail, settles where the supply's charge over
+        # the last quarter of the settling time is a small share of the edge's own
+        edges = (("rising input", "i_high", "rise", before, high), ("falling input", "i_after", "fall", high, after))
+        for column, (label, reading, prefix, start, finish) in enumerate(edges):
+            late, early = values[reading], values[f"{reading}_early"]
+            if abs(late - early) <= STATIC_SHARE * abs(late) + STATIC_FLOOR_A:
+                continue
+            own = own_charge(values, prefix, window, start, finish)
+            if tails is None or abs(tails[number][column]) > TAIL_SHARE * max(own, 0.0):
                 raise CharacteriseError(f"{here}: the supply current has not settled after the {label}")
         high_level = vdd if arc.positive else 0.0
         low_level = vdd - high_level
@@ -243,9 +351,9 @@ def timing_results(text, cell, arc, runs, corner, waveform, thresholds, where, t
             delay, transition = figures[0], figures[1]
             if transition <= 0:
                 raise CharacteriseError(f"{here}: the output transition after the {label} is not positive")
-            if max_step(point) * 1e-9 > transition / CHECKED_STEPS_PER_EDGE:
+            if max_step(point, pace) * 1e-9 > transition / CHECKED_STEPS_PER_EDGE:
                 raise CharacteriseError(f"{here}: the output transition after the {label} is {transition * 1e12:.3g} ps, "
-                                        f"shorter than {CHECKED_STEPS_PER_EDGE} time steps of {max_step(point) * 1e3:.3g} ps")
+                                        f"shorter than {CHECKED_STEPS_PER_EDGE} time steps of {max_step(point, pace) * 1e3:.3g} ps")
         if rise_in[4] >= 0 or fall_in[4] <= 0:
             raise CharacteriseError(f"{here}: the input source's charge has the wrong sign or is zero")
         by_output = {}
@@ -258,11 +366,71 @@ def timing_results(text, cell, arc, runs, corner, waveform, thresholds, where, t
     return results
 
 
+PIN_FIELDS = ("q_in_rise", "y_rise", "q_in_fall", "y_fall")
+
+
+def other_states(cell, pin):
+    """Every state of the inputs other than pin."""
+    others = [p for p in cell.inputs if p != pin]
+    return [dict(zip(others, values)) for values in itertools.product((0, 1), repeat=len(others))]
+
+
+def pin_deck(cell, netlist, corner, runs, waveform, thresholds, tag="C"):
+    """One deck that runs every (pin, state, point) of `runs` in turn: the pin rises, settles, falls and
+    settles while the other inputs are held at the state, for an input that moves no output."""
+    vdd = corner.vdd
+    lines = preamble(f"oltap characterise {cell.name} pins at {corner.name}", cell, netlist, corner)
+    lines += [f"v{p.lower()} {p} 0 pwl(0 0 1n 0)" for p in cell.inputs]
+    lines += [f"xdut {' '.join(cell.ports)} {cell.name}", f"cload {cell.output} 0 1f", "", ".control"]
+    for number, (pin, state, point) in enumerate(runs, 1):
+        settle = settle_time(point, waveform, thresholds)
+        length = duration(waveform, point.slew, thresholds)
+        t0 = LEAD_NS
+        tf = t0 + length + settle
+        end = tf + length + settle
+        step = max_step(point)
+        guard = 2 * step
+        lines += [f"echo \"{tag}RUN {number}\"",
+                  f"alter @v{pin.lower()}[pwl] = [ {input_pwl(waveform, thresholds, point, vdd, t0, tf)} ]",
+                  f"alter @cload[capacitance] = {point.load:.6g}p"]
+        lines += [f"alter @v{p.lower()}[pwl] = [ 0 {vdd * level:g} 1e-09 {vdd * level:g} ]" for p, level in state.items()]
+        lines += [f"tran {step:.4g}n {end + LEAD_NS:.6g}n 0 {step:.4g}n"]
+        for label, begin, stop in (("r", t0, tf), ("f", tf, end)):
+            lines += [f"meas tran qin{label} integ i(v{pin.lower()}) from={begin:.6g}n to={stop:.6g}n",
+                      f"meas tran y{label} find v({cell.output}) at={stop - guard:.6g}n"]
+        lines += [f"echo \"{tag} {number} $&qinr $&yr $&qinf $&yf\"", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pin_results(text, cell, runs, corner, where, tag="C"):
+    """[(rise pF, fall pF)] of each run's moving pin, charge over swing, once the output stays where the
+    function puts it."""
+    rows = read_rows(text, tag, len(runs), len(PIN_FIELDS), where)
+    vdd = corner.vdd
+    found = []
+    for (pin, state, point), row in zip(runs, rows):
+        here = f"{where}, {describe((pin, state, point))}"
+        values = dict(zip(PIN_FIELDS, row))
+        for label, level, key in (("rising", 1, "y_rise"), ("falling", 0, "y_fall")):
+            wanted = vdd * evaluate(cell.function, {**state, pin: level})
+            if abs(values[key] - wanted) > SETTLED_SHARE * vdd:
+                raise CharacteriseError(f"{here}: {cell.output} is at {values[key]:.4g} V, not at {wanted:g} V, after "
+                                        f"the {label} edge")
+        if values["q_in_rise"] >= 0 or values["q_in_fall"] <= 0:
+            raise CharacteriseError(f"{here}: the input source's charge has the wrong sign or is zero")
+        found.append((abs(values["q_in_rise"]) / vdd * 1e12, abs(values["q_in_fall"]) / vdd * 1e12))
+    return found
+
+
 def describe(item):
     if isinstance(item, Point):
         return f"slew {item.slew:g} ns, load {item.load:g} pF"
     if isinstance(item, float):
         return f"slew {item:g} ns"
+    if isinstance(item, tuple) and len(item) == 3:
+        pin, state, point = item
+        return f"{pin} moving, state {state_name(state)}, slew {point.slew:g} ns"
     if isinstance(item, tuple):
         state, point = item
         return f"state {state_name(state)}, slew {point.slew:g} ns, load {point.load:g} pF"

@@ -5,11 +5,12 @@ import gdstk
 
 from ..devices import DeviceError
 from .common import Context, LayoutError
+from .delay import draw_delay
 from .flipflop import draw_flipflop
 from .threshold import draw_threshold
 from .ties import draw_fill, draw_tap
 
-GENERATORS = {"threshold": draw_threshold, "flipflop": draw_flipflop, "tap": draw_tap, "fill": draw_fill}
+GENERATORS = {"threshold": draw_threshold, "flipflop": draw_flipflop, "delay": draw_delay, "tap": draw_tap, "fill": draw_fill}
 
 
 def draw(cell, ctx=None):

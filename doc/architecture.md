@@ -1,6 +1,6 @@
 # oltap architecture
 
-This is the project's working copy of the plan. It differs from the first plan in the row template's NMOS band and VSS implant strip, the pin names a cell table may use, the views a failed draw leaves and where the build writes them, the antenna areas of the LEF and the antenna deck on slice rows, the definition of margin_mv, the patterns and the trip point of the gap bench, the sizing range over both corners, the drawable limits, the sense inverter grid, the width rule and the sized rows of the cell table, the block's corners, fill cell, kept instances, supply connections, timing and latch-up check, the flip-flop ring's clock and start, the Verilog models' ports and the benches that stand in for the logic check of olt_tap and olt_fill. The design review of these changes is recorded in doc/design_review.rst.
+This is the project's working copy of the plan. It differs from the first plan in the row template's NMOS band and VSS implant strip, the pin names a cell table may use, the views a failed draw leaves and where the build writes them, the antenna areas of the LEF and the antenna deck on slice rows, the definition of margin_mv, the patterns and the trip point of the gap bench, the sizing range over both corners, the drawable limits, the sense inverter grid, the width rule and the sized rows of the cell table, the block's corners, fill cell, kept instances, supply connections, timing and latch-up check, the flip-flop ring's clock and start, the delay cells' unit, layout and use in the block, the Verilog models' ports and the benches that stand in for the logic check of olt_tap and olt_fill. The design review of these changes is recorded in doc/design_review.rst.
 
 oltap is a cell generator and cell library for IHP SG13G2. It draws ganged-inverter threshold gates and the flip-flop and delay cells around them, characterises them with its own ngspice runs, tiles them into pitch-matched slice rows that its own channel router wires, and assembles a padded test die. The circuit is the one described in "CMOS Threshold Gate and Networks for Order Statistic Filtering" (Lee and Jen), section II. The library is signed off by the machine's `signoff` command, and only its verdict SIGNOFF PASS counts as signed off.
 
@@ -35,7 +35,13 @@ olt_tap and olt_fill have no logic, so the bench rails, which measures the curre
 
 Every cell also has VDD and VSS. The four central cells are olt_tg3of5_1, olt_dff_1, olt_dly2_1 and olt_pdly4_1. They are fully proved, including the routed block, before any other cell is drawn.
 
-A delay unit is two inverters in series. In the first, the pull-up and the pull-down are each a stack of minimum-width devices at L = 0.13 um. A unit does not invert, and every path from A to X has an even number of inversions, so both cells are non-inverting at every select code. The stack height is fixed once, in the cell table, and is the same in olt_dly2_1 and olt_pdly4_1, so one delay unit means the same thing in both.
+## Delay cells
+
+A delay unit is two inverters in series. In the first, the pull-up is a stack of PMOS and the pull-down a stack of NMOS devices at L = 0.13 um, each with its own height and width (stack_p, stack_wp, stack_n, stack_wn). The second is a plain inverter (unit_wn, unit_wp). A unit does not invert, and every path from A to X has an even number of inversions, so both cells are non-inverting at every select code. The unit's columns are the same in every delay row of the cell table, which the table's reader checks, so one delay unit means the same thing in olt_dly2_1 and olt_pdly4_1. They are chosen by `oltap dlysize` from transient runs of a chain of three units on the schematic at both corners. A unit is admitted when its rise and fall delays lie within 20 % of each other at both corners, and the chosen unit is the admitted one of least olt_dly2_1 area whose olt_dly2_1 delay per unit area at typ (the larger of rise and fall at 50 ps and 5 fF) reaches the best of the kit's delay gates (sg13g2_dlygate4sd1_1 to sd3_1, by OpenSTA on the kit's Liberty). Equal stacks cannot meet the 20 % rule, because the PMOS is the weaker device, so the PMOS stack is the shorter or the wider one.
+
+olt_dly2_1 is two units, and the second unit's second inverter is the output inverter (output_wn, output_wp), which drives the pin. It is the hold-fix cell of the library.
+
+olt_pdly4_1 is four units in series with taps after each unit (T1 to T4) and a two-level multiplexer of transmission gates. The first level, switched by S0, picks T1 or T2 and T3 or T4. The second level, switched by S1, picks between the two. Two inverters (buffer_wn, buffer_wp, then output_wn, output_wp) buffer the result onto X. S0 and S1 each enter through an inverter, and a second inverter makes the true phase (select_wn, select_wp), so each select pin reaches one gate. X = A after S + 1 units, S = 2 S1 + S0. The select inputs set a configuration: they are held steady while A moves, and a change of select while A moves can glitch X, which the datasheet states. Liberty therefore has one A-to-X arc for each code, with `when` and `sdf_cond`, and S0 and S1 have capacitance and no arc, because X = A does not depend on them. The delay rises with the select code at every grid point, corner and edge, which `oltap monotonic` checks on the Liberty that the characteriser has just written.
 
 ## Process and corners
 
@@ -138,6 +144,12 @@ The NWell and pSD edges above are starting values. They are confirmed by signoff
 
 A threshold gate is one row of NMOS and one row of PMOS with shared diffusion. The sense inverter comes first, with its output Y on the left edge, and the input inverters follow in pairs that share a drain on W, so that a five-input gate has six gates at the contacted pitch (Gat.a + 2 Cnt.f + Cnt.a). Sources run straight to the rails. The drains on W are joined by one Metal1 strap above the NMOS and one below the PMOS, and the two straps are joined through the column over the sense gate's poly contact, so no Metal1 crosses between the NMOS and PMOS drains. The input poly contacts lie between the two straps in two staggered rows, which leaves each input pad room to reach a Metal2 track with a Via1. The cell width is whole sites, so a pin on a track stays on a track when the cell is mirrored. Y is a Metal1 bar left of the sense gate, widened over the PMOS to reach its track. The first diffusion's position is searched in grid steps, a bounded number of them, until every pin reaches a track.
 
+## Delay cell layout
+
+A delay cell is one row of NMOS and one row of PMOS, and every unit is one strip of diffusion: the stack output's contact, the stack at the uncontacted pitch (Gat.a + Gat.b), the rail's contact, the second inverter's gate and its output's contact, then a break to the next strip. A side whose stack is shorter leaves its last columns off its row, and those columns reach the stack's poly bar from the other side. The unit has two wiring levels between the rows. On the lower one a poly bar joins the stack's gates and carries the input, taken on a contact beside the previous strip's output strap and carried on poly under the unit's own stack-output strap. On the upper one a Metal1 line joins the stack output's strap to the second gate's contact, which sits toward the rail column so that it keeps M1.b from the output strap. olt_dly2_1's data pin is a contact on the first unit's bar, and its output pin is the last strap with a flag on the lower level, each covering a Metal2 track. The first unit is moved in grid steps, a bounded number, until both pins reach a track.
+
+olt_pdly4_1 takes its four units in the same form, then the multiplexer, the select inverters and the buffer. The multiplexer is three strips, two for the first level and one for the second, and each strip holds two pass gates that share their output diffusion, with Metal1 straps on the three diffusions and split gates. The false phase of the level's bit reaches column a's NMOS and column b's PMOS and the true phase the other two halves, on three poly lines between the rows: the true phase's line runs through the strip at the middle level, and the false phase leaves on the lowest level to the left and on the highest to the right. Each line ends on a Metal1 piece in a widened break, which carries it to a Metal2 line. The select inverters and the buffer are drawn as units of one-device stacks. The taps, the first level's outputs, the multiplexer's output and the four phases run on Metal2 lines at seven levels over the cell, each between Via1 landings on its straps and pieces. The levels are found by a bounded search that keeps every landing M1.b from the strips' own pads and pins and every line passing over a select pin Mn.b from that pin's own landing. The LEF gives the Metal2 and Via1 as obstruction. The select pins' and the output's Metal1 each cover a Metal2 track, and their landings on it keep Mn.b from the cell's Metal2.
+
 ## Characterisation
 
 oltap characterise reads the netlists that `signoff extract` writes and never the schematic. Liberty uses the kit's units and thresholds (delay at 50 %, slew 20 to 80 %) and the kit's 7 by 7 index of input slew and output load, so that any table can be compared with a kit cell point by point. The slew index adds 50 ps and the load index adds 5 fF, so that the kit comparison point is a table entry, and the Verilog models' specify delays are the typical Liberty's entries at that point.
@@ -156,7 +168,9 @@ One ngspice process runs a whole table in a control loop, so the process count s
 
 The block olt_osf5 is an order statistic filter bank, and it grows with the library. In its full form a chain of olt_dff_1 holds a five-sample window, olt_tg1of5_1 to olt_tg5of5_1 give all five order statistics of it, olt_wtg2111_1 gives a centre-weighted median, olt_dly2_1 fixes hold on the data input, olt_pdly4_1 delays the median output under the control of two ports, and olt_inv_1 gives an inverted output. The Verilog instantiates the cells directly. At every step the block uses every row cell drawn so far, and kit cells stand in for cells not drawn yet (sg13g2_dfrbpq_1 for the window until olt_dff_1 exists), so signoff's routed check runs from the step after olt_tg3of5_1 gets its Liberty.
 
-OpenROAD-flow-scripts runs it on the ihp-sg13g2 platform, with oltap's LEF and GDS added (ADDITIONAL_LEFS, ADDITIONAL_GDS) and its typical and slow Liberty (ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS; on this platform ADDITIONAL_LIBS alone is not read), a tap script that inserts olt_tap within the latch-up distance of every cell (the platform's own inserts none), olt_fill in FILL_CELLS in place of sg13g2_fill_1, a track script with the technology LEF's pitches (the platform's own puts Metal2 at 0.42 um), a core origin on the site grid, and a core wide enough for the platform's TopMetal1 straps (about 95 um). FILL_CELLS holds olt_fill alone, which is one site wide and so fills every gap. The flow reads only the typical Liberty unless CORNERS is set, so the block sets CORNERS = typ slow, the flow's own corner keys (it reads TYP_LIB_FILES and SLOW_LIB_FILES, which hold ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS). Global placement removes buffers when it is timing-driven, and olt_dly2_1 is a buffer by its function, so every olt_* instance is marked dont_touch right after the synthesised netlist is loaded, before the floorplan step's repair_timing, and every olt_* cell is in DONT_USE_CELLS, so that the resizer neither removes nor inserts oltap cells. The same script first joins the supply pins of every instance to VDD and VSS, because the power grid's global connection skips an instance that is marked dont_touch and would leave its supply pins off their nets in the database. `oltap block` (run by `make block`) checks its inputs and stops with one line naming the file when a LEF, GDS or Liberty file is missing, FLOW_HOME is unset or the track script disagrees with the technology LEF. It runs the flow on the cores that the process may use (NUM_CORES), with XDG_RUNTIME_DIR under build/block so that the flow's picture step writes nothing outside it, and a failed stage stops it with the stage and its log named. The flow's own `make lvs` fails as installed and is not used, because signoff's routed check is the block's LVS. The tap script calls tapcell with a distance of 10 um, which puts olt_tap every 20 um along each row and 10 um along from the taps of the next row.
+Each channel takes its data input through one olt_dly2_1 before the window's first flip-flop, which holds the input past the clock tree's insertion delay, so hold repair needs no kit delay cell there. olt_pdly4_1 takes channel 0's output onto a further output, dout_dly, with its code from two input ports, dsel. dsel is a setting and has no timed path (a false path from the ports, with its reason in the SDC). dout_dly carries up to four delay units after the clock-to-output path, more than a clock period at the slow corner, so it has a three-cycle setup path with its hold check kept on the launch edge (a multicycle exception with its reason in the SDC). A two-cycle path left -0.44 ns of setup slack at slow. `oltap block` counts the instances of every olt_* logic cell, olt_dly2_1 and olt_pdly4_1 among them, in the final database against the Verilog, so a delay cell that timing-driven placement or the resizer removed fails the run.
+
+OpenROAD-flow-scripts runs it on the ihp-sg13g2 platform, with oltap's LEF and GDS added (ADDITIONAL_LEFS, ADDITIONAL_GDS) and its typical and slow Liberty (ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS; on this platform ADDITIONAL_LIBS alone is not read), a tap script that inserts olt_tap within the latch-up distance of every cell (the platform's own inserts none), olt_fill in FILL_CELLS in place of sg13g2_fill_1, a track script with the technology LEF's pitches (the platform's own puts Metal2 at 0.42 um), a core origin on the site grid, and a core wide enough for the platform's TopMetal1 straps (about 95 um). FILL_CELLS holds olt_fill alone, which is one site wide and so fills every gap. The flow reads only the typical Liberty unless CORNERS is set, so the block sets CORNERS = typ slow, the flow's own corner keys (it reads TYP_LIB_FILES and SLOW_LIB_FILES, which hold ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS). Global placement removes buffers when it is timing-driven, and olt_dly2_1 is a buffer by its function, so every olt_* instance is marked dont_touch right after the synthesised netlist is loaded, before the floorplan step's repair_timing, and every olt_* cell is in DONT_USE_CELLS, so that the resizer neither removes nor inserts oltap cells. The same script first joins the supply pins of every instance to VDD and VSS, because the power grid's global connection skips an instance that is marked dont_touch and would leave its supply pins off their nets in the database. `oltap block` (run by `make block`) checks its inputs and stops with one line naming the file when a LEF, GDS or Liberty file is missing, FLOW_HOME is unset or the track script disagrees with the technology LEF. It runs the flow on the cores that the process may use (NUM_CORES), with XDG_RUNTIME_DIR under build/block so that the flow's picture step writes nothing outside it, and a failed stage stops it with the stage and its log named. The flow's own `make lvs` fails as installed and is not used, because signoff's routed check is the block's LVS. The tap script calls tapcell with a distance of 12.5 um, which puts olt_tap every 25 um along each row and 12.5 um along from the taps of the next row. At 20 um along a row (a distance of 10 um) olt_pdly4_1, 22.56 um wide, fitted between no two taps and detailed placement failed.
 
 After the flow, `oltap block` reads the result. It counts the instances of every olt_* logic master in the final database against the Verilog as the flow's Yosys reads it (the top module of its canonical RTLIL, before synthesis), fails on any difference, and refuses a Verilog that puts an olt_* cell in a submodule, whose count would need the hierarchy multiplied out. It fails on any supply pin that is on no net in the final database and on any log line in which the global connection skipped an instance. It checks from the floorplan's log that each of oltap's Liberty files was read at its own corner, and compares the database's signal wire length with the detailed router's last total, which must agree within 5 % because the two count vias differently. signoff's routed check judges the GDS and the database.
 

@@ -2,34 +2,37 @@
 
 # The routed block olt_osf5
 
-olt_osf5 is a bank of eight binary five-tap median filters, the first form of the order statistic filter bank of the plan. Each channel shifts its input through five olt_dff_1 flip-flops, olt_tg3of5_1 takes the majority of the five taps, which is their median, and a sixth olt_dff_1 registers it. The flip-flops have no reset, because a median of the last five samples needs none, so dout is valid from the sixth rising edge of clk. The sources are in block/olt_osf5: the Verilog instantiates the cells by name, and the SDC sets the clock period and the port budgets.
+olt_osf5 is a bank of eight binary five-tap median filters, the first form of the order statistic filter bank of the plan. Each channel takes its input through olt_dly2_1, which holds it past the clock tree's insertion delay, and shifts it through five olt_dff_1 flip-flops. olt_tg3of5_1 takes the majority of the five taps, which is their median, and a sixth olt_dff_1 registers it. olt_pdly4_1 gives channel 0's output again on dout_dly, dsel + 1 delay units later. The flip-flops have no reset, because a median of the last five samples needs none, so dout is valid from the sixth rising edge of clk. The sources are in block/olt_osf5: the Verilog instantiates the cells by name, and the SDC sets the clock period and the port budgets. dsel is a setting held steady while the block runs, so the SDC gives it a false path with its reason, and dout_dly, which carries up to four delay units after the clock-to-output path, has a three-cycle setup path with its hold check kept on the launch edge.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | input | 1 | clock, rising edge |
 | din | input | 8 | one sample a cycle for each channel |
+| dsel | input | 2 | select code of olt_pdly4_1, held steady |
 | dout | output | 8 | the registered median of the last five samples of each channel, from the sixth edge |
+| dout_dly | output | 1 | dout[0] after dsel + 1 delay units |
 
 ## Flow
 
-`oltap block` runs OpenROAD-flow-scripts on its ihp-sg13g2 platform with WORK_HOME under build/block. oltap's LEF and GDS enter through ADDITIONAL_LEFS and ADDITIONAL_GDS, and both Liberty files through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS with CORNERS set to typ and slow. The block replaces three of the platform's scripts. Its track script gives Metal2 and Metal4 vertical tracks at 0.48 um and Metal1, Metal3 and Metal5 horizontal tracks at 0.42 um, the technology LEF's pitches. Its tap script inserts olt_tap in every row in a checkerboard, 20 um apart in a row and 10 um along from the next row's. FILL_CELLS is olt_fill alone. Before the floorplan, every olt_* instance gets its supply connections, every olt_* gate is then marked dont_touch, and olt_* is in DONT_USE_CELLS, so the resizer neither resizes, buffers through nor removes the gates and never swaps an olt_* master in. The flip-flops are not marked, because clock tree synthesis and hold repair must connect their CLK and D pins to new buffers, and the instance count below shows that each is kept. The supply connections are made first because the power grid's global connection skips a dont_touch instance, and `oltap block` fails on a supply pin left off its net or on a log line of a skipped connection. Hold repair takes the kit's delay cells while olt_dly2_1 is not drawn.
+`oltap block` runs OpenROAD-flow-scripts on its ihp-sg13g2 platform with WORK_HOME under build/block. oltap's LEF and GDS enter through ADDITIONAL_LEFS and ADDITIONAL_GDS, and both Liberty files through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS with CORNERS set to typ and slow. The block replaces three of the platform's scripts. Its track script gives Metal2 and Metal4 vertical tracks at 0.48 um and Metal1, Metal3 and Metal5 horizontal tracks at 0.42 um, the technology LEF's pitches. Its tap script inserts olt_tap in every row in a checkerboard, 25 um apart in a row and 12.5 um along from the next row's, which leaves room for olt_pdly4_1 (22.56 um) between two taps. FILL_CELLS is olt_fill alone. Before the floorplan, every olt_* instance gets its supply connections, every olt_* gate is then marked dont_touch, and olt_* is in DONT_USE_CELLS, so the resizer neither resizes, buffers through nor removes the gates and never swaps an olt_* master in. The flip-flops are not marked, because clock tree synthesis and hold repair must connect their CLK and D pins to new buffers, and the instance count below shows that each is kept. The supply connections are made first because the power grid's global connection skips a dont_touch instance, and `oltap block` fails on a supply pin left off its net or on a log line of a skipped connection. The final database holds no kit delay gate, so hold repair inserted none. The kit's buffers in it (8 sg13g2_buf_1, 9 sg13g2_buf_4) come from the flow's port buffering, clock tree synthesis and repair steps.
 
 After the flow, `oltap block` reads the final database with openroad, compares its wire length with the router's last total (within 5 %), checks that the final database holds as many instances of each olt_* logic cell as the Verilog as the flow's Yosys reads it (its canonical RTLIL, before synthesis), checks from the floorplan's log that each of oltap's Liberty files was read at its own corner, runs OpenSTA at both corners and runs the tap check. Any failure stops it with the stage or file named, and the record build/block/olt_osf5.json is written only when every step has passed. `oltap blockdoc` writes this page from that record and from signoff's last report.
 
 ## Size and cells
 
-The die is 136.32 by 139.86 um and the core 96.00 by 94.50 um, from (20.16, 22.68) um, which lies on the 0.48 um site grid and on the 3.78 um row grid from the die's origin. The core is wide enough for two TopMetal1 straps of the platform's power grid. Cells other than fillers take 26.4% of the core. The signal wiring is 2109 um in the final database (2085 um in the detailed router's last total, which counts vias differently).
+The die is 136.32 by 139.86 um and the core 96.00 by 94.50 um, from (20.16, 22.68) um, which lies on the 0.48 um site grid and on the 3.78 um row grid from the die's origin. The core is wide enough for two TopMetal1 straps of the platform's power grid. Cells other than fillers take 26.1% of the core. The signal wiring is 2148 um in the final database (2128 um in the detailed router's last total, which counts vias differently).
 
 | Cell | Kind | Instances | Area each (um2) |
 |---|---|---|---|
 | olt_dff_1 | CORE | 48 | 30.845 |
-| olt_fill | CORE_SPACER | 3679 | 1.814 |
-| olt_tap | CORE_WELLTAP | 121 | 3.629 |
+| olt_dly2_1 | CORE | 8 | 19.958 |
+| olt_fill | CORE_SPACER | 3693 | 1.814 |
+| olt_pdly4_1 | CORE | 1 | 85.277 |
+| olt_tap | CORE_WELLTAP | 94 | 3.629 |
 | olt_tg3of5_1 | CORE | 8 | 14.515 |
-| sg13g2_buf_1 | CORE | 16 | 7.258 |
+| sg13g2_buf_1 | CORE | 8 | 7.258 |
 | sg13g2_buf_4 | CORE | 9 | 14.515 |
-| sg13g2_dlygate4sd3_1 | CORE | 7 | 16.330 |
-| all | | 3888 | |
+| all | | 3869 | |
 
 ## Timing
 
@@ -37,8 +40,8 @@ OpenSTA reads the final netlist, SDC and parasitics with the kit's Liberty and o
 
 | Corner | Worst setup slack (ns) | Endpoint | Worst hold slack (ns) | Endpoint | Implied period (ns) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 0.627 | dout[7] | 0.097 | ch[0].win0/D | 0.873 |
-| slow_1p08V_125C | 0.302 | dout[7] | 0.003 | ch[0].win0/D | 1.198 |
+| typ_1p20V_25C | 0.587 | dout[0] | 0.169 | ch[2].win3/D | 0.913 |
+| slow_1p08V_125C | 0.243 | dout[0] | 0.307 | ch[2].win3/D | 1.257 |
 
 ## Latch-up
 
@@ -46,8 +49,8 @@ signoff's DRC of the block runs the kit's main deck, which holds LU.b (N+ active
 
 | Rule | Limit (um) | Largest distance (um) | Instance | Cell | Active areas judged |
 |---|---|---|---|---|---|
-| LU.a | 20 | 8.084 | ch\[4\].win4 | olt_dff_1 | 191 |
-| LU.b | 20 | 7.133 | ch\[7\].win4 | olt_dff_1 | 191 |
+| LU.a | 20 | 12.139 | ch\[7\].win0 | olt_dff_1 | 195 |
+| LU.b | 20 | 8.645 | ch\[4\].hold | olt_dly2_1 | 195 |
 
 ## Sign-off
 
@@ -56,10 +59,12 @@ signoff's routed check in the last sign-off run: pass.
 | Item | Result | Text |
 |---|---|---|
 | uses/olt_dff_1 | pass | as now drawn |
+| uses/olt_dly2_1 | pass | as now drawn |
 | uses/olt_fill | pass | as now drawn |
+| uses/olt_pdly4_1 | pass | as now drawn |
 | uses/olt_tap | pass | as now drawn |
 | uses/olt_tg3of5_1 | pass | as now drawn |
-| lvs | pass | 1404 devices match |
+| lvs | pass | 1540 devices match |
 | drc/KLayout | pass | no violation |
 
 ## Wall time
@@ -68,4 +73,4 @@ The first row is the run whose record this page reads. The other rows are runs m
 
 | Run | Cores | Wall time (s) |
 |---|---|---|
-| the flow in `oltap block` | 8 | 61 |
+| the flow in `oltap block` | 8 | 53 |
