@@ -16,6 +16,45 @@ class Context:
         return self.template.nm(table, key)
 
 
+class Drawing:
+    """Shapes of one cell, with the Metal1 and poly helpers that the layout generators share."""
+
+    def __init__(self, ctx):
+        self.ctx = ctx
+        self.r = ctx.rules
+        self.shapes = Shapes()
+
+    def metal(self, x0, y0, x1, y1, pin=False):
+        self.shapes.add("Metal1", x0, y0, x1, y1)
+        if pin:
+            self.shapes.add("Metal1.pin", x0, y0, x1, y1)
+
+    def vline(self, x, y0, y1, pin=False):
+        half = self.r.m1_width // 2
+        self.metal(x - half, min(y0, y1), x + half, max(y0, y1), pin)
+
+    def poly_column(self, x, y0, y1):
+        half = self.r.gate_length // 2
+        self.shapes.add("GatPoly", x - half, min(y0, y1), x + half, max(y0, y1))
+
+
+def check_widths(ctx, cell):
+    """Every width field of a row (a key ending in _wn or _wp) against Act.a, the contacted width and the grid."""
+    r = ctx.rules
+    for key, value in cell.row.items():
+        if not key.endswith(("_wn", "_wp")):
+            continue
+        width = value * 1000
+        given = f"field {key} = {value:g} um"
+        if width < r.active_width:
+            raise LayoutError(f"{cell.where}: {given} is under Act.a {r.active_width / 1000:g} um")
+        if width < r.contacted_width:
+            raise LayoutError(f"{cell.where}: {given} is under the contacted width Cnt.a + 2 Cnt.c "
+                              f"{r.contacted_width / 1000:g} um")
+        if abs(width - round(width / r.grid) * r.grid) > 1e-6:
+            raise LayoutError(f"{cell.where}: {given} is off the {r.grid} nm grid")
+
+
 def frame(ctx, shapes, width, wells=True):
     """Rails, pin shapes and labels of the supplies, the wells, the implant band and the boundary."""
     height = ctx.template.height

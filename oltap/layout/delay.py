@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from ..cells import delay_nets
 from ..devices import Finger, MosRow, Shapes, via1
-from .common import LayoutError, frame, round_up, tracks, via_window
+from .common import Drawing, LayoutError, check_widths, frame, round_up, tracks, via_window
 
 TRY_STEPS = 96
 
@@ -28,20 +28,6 @@ def edge_space(ctx):
     the pSD band, which ends its side overhang past the side where no neighbour continues it (at a row's end)."""
     r = ctx.rules
     return max(-(-r.active_space // 2), ctx.kit.nm("pSD.c") - ctx.t("psd", "side_overhang"))
-
-
-def check_widths(ctx, cell):
-    r = ctx.rules
-    for key, value in cell.row.items():
-        if not key.endswith(("_wn", "_wp")):
-            continue
-        width = value * 1000
-        given = f"field {key} = {value:g} um"
-        if width < r.contacted_width:
-            raise LayoutError(f"{cell.where}: {given} is under the contacted width Cnt.a + 2 Cnt.c "
-                              f"{r.contacted_width / 1000:g} um")
-        if abs(width - round(width / r.grid) * r.grid) > 1e-6:
-            raise LayoutError(f"{cell.where}: {given} is off the {r.grid} nm grid")
 
 
 def nm(cell, key):
@@ -125,31 +111,16 @@ class Unit:
     right: int
 
 
-class Layout:
-    def __init__(self, ctx):
-        self.ctx = ctx
-        self.r = ctx.rules
-        self.shapes = Shapes()
-
-    def metal(self, x0, y0, x1, y1, pin=False):
-        self.shapes.add("Metal1", x0, y0, x1, y1)
-        if pin:
-            self.shapes.add("Metal1.pin", x0, y0, x1, y1)
+class Layout(Drawing):
+    """Shapes of one delay cell, with the helpers its units and multiplexer use."""
 
     def hline(self, x0, x1, y):
+        """A Metal1 line between two centres, its ends half a width past them."""
         half = self.r.m1_width // 2
         self.metal(min(x0, x1) - half, y - half, max(x0, x1) + half, y + half)
 
-    def vline(self, x, y0, y1):
-        half = self.r.m1_width // 2
-        self.metal(x - half, min(y0, y1), x + half, max(y0, y1))
-
     def poly(self, x0, y0, x1, y1):
         self.shapes.add("GatPoly", x0, y0, x1, y1)
-
-    def poly_column(self, x, y0, y1):
-        half = self.r.gate_length // 2
-        self.poly(x - half, min(y0, y1), x + half, max(y0, y1))
 
     def poly_contact(self, x, y, pad_x):
         """A contact at (x, y) on a pad centred at (pad_x, y); returns the contact's Metal1 cover."""

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
-from ..devices import Finger, MosRow, Shapes
-from .common import LayoutError, frame, round_up, tracks
+from ..devices import Finger, MosRow
+from .common import Drawing, LayoutError, check_widths, frame, round_up, tracks
 
 TRY_STEPS = 96
 
@@ -41,22 +41,6 @@ def groups(cell):
          ["VDD", "DN", "M", "MFP", "VDD", "MB", "S", "SFP", "VDD", "SB"]),
         ([Gate("output", "SB", "SB")], ["VSS", out], ["VDD", out]),
     ]
-
-
-def check_widths(ctx, cell):
-    r = ctx.rules
-    for key, value in cell.row.items():
-        if not key.endswith(("_wn", "_wp")):
-            continue
-        width = value * 1000
-        given = f"field {key} = {value:g} um"
-        if width < r.active_width:
-            raise LayoutError(f"{cell.where}: {given} is under Act.a {r.active_width / 1000:g} um")
-        if width < r.contacted_width:
-            raise LayoutError(f"{cell.where}: {given} is under the contacted width Cnt.a + 2 Cnt.c "
-                              f"{r.contacted_width / 1000:g} um")
-        if abs(width - round(width / r.grid) * r.grid) > 1e-6:
-            raise LayoutError(f"{cell.where}: {given} is off the {r.grid} nm grid")
 
 
 class Plan:
@@ -112,26 +96,12 @@ class Plan:
                 self.p_edge - max(high + clear, t("bands", "pmos_bottom")))
 
 
-class Layout:
+class Layout(Drawing):
     """Shapes of one flip-flop, with the helpers its wiring uses."""
-
-    def __init__(self, ctx):
-        self.ctx = ctx
-        self.r = ctx.rules
-        self.shapes = Shapes()
-
-    def metal(self, x0, y0, x1, y1, pin=False):
-        self.shapes.add("Metal1", x0, y0, x1, y1)
-        if pin:
-            self.shapes.add("Metal1.pin", x0, y0, x1, y1)
 
     def hline(self, x0, x1, y, pin=False):
         half = self.r.m1_width // 2
         self.metal(min(x0, x1), y - half, max(x0, x1), y + half, pin)
-
-    def vline(self, x, y0, y1, pin=False):
-        half = self.r.m1_width // 2
-        self.metal(x - half, min(y0, y1), x + half, max(y0, y1), pin)
 
     def poly_pad(self, x, y):
         r = self.r
@@ -139,10 +109,6 @@ class Layout:
         self.shapes.add("Cont", x - half, y - half, x + half, y + half)
         pad = r.poly_pad // 2
         self.shapes.add("GatPoly", x - pad, y - pad, x + pad, y + pad)
-
-    def poly_column(self, x, y0, y1):
-        half = self.r.gate_length // 2
-        self.shapes.add("GatPoly", x - half, min(y0, y1), x + half, max(y0, y1))
 
 
 def draw_flipflop(ctx, cell):

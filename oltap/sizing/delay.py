@@ -1,7 +1,6 @@
 import json
 import re
 import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
@@ -348,23 +347,8 @@ def sta_script(liberty_path, circuit, cases, slew=COMPARISON.slew, load=COMPARIS
 def sta_run(liberty_path, circuit, cases, folder, sta="sta", timeout=opensta.TIMEOUT, slew=COMPARISON.slew,
             load=COMPARISON.load):
     """Delay and output transition in ns of both output edges from the data port, by OpenSTA on the Liberty."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / opensta.NETLIST).write_text(circuit.verilog())
-    (folder / opensta.SCRIPT).write_text(sta_script(liberty_path, circuit, cases, slew, load))
-    report = folder / opensta.REPORT
-    report.unlink(missing_ok=True)
-    try:
-        done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", opensta.SCRIPT], cwd=folder,
-                              capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise SizingError(f"{sta} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"OpenSTA in {folder} did not finish within {timeout} s") from None
-    report.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        tail = " ".join((done.stdout + done.stderr).strip().splitlines()[-2:])
-        raise SizingError(f"OpenSTA report {report}: exited with {done.returncode}: {tail}")
+    report = opensta.run_script(folder, circuit.verilog(), sta_script(liberty_path, circuit, cases, slew, load), sta,
+                                timeout)
     return sta_parse(report.read_text(), report, circuit)
 
 

@@ -728,19 +728,7 @@ def spice_delays(kit, cell, corner, waveform, thresholds, folder, loads=CHECK_LO
 
 def agreement(sta, ngspice, tolerance=CHECK_TOLERANCE):
     """Rows of both delays at each load and edge; a ratio farther from 1 than the tolerance raises."""
-    rows = []
-    for key in sorted(sta, key=lambda key: (key[0], key[1] != "rise")):
-        load, name = key
-        if key not in ngspice:
-            raise SizingError(f"the ngspice check has no {name} delay at {load * 1000:g} fF")
-        ratio = ngspice[key] / sta[key]
-        if abs(ratio - 1) > tolerance:
-            raise SizingError(f"the kit's netlist gives a {name} delay at {load * 1000:g} fF of "
-                              f"{ngspice[key] * 1000:.1f} ps in ngspice and its Liberty {sta[key] * 1000:.1f} ps in "
-                              f"OpenSTA, a ratio of {ratio:.3f}, outside 1 +- {tolerance:g}")
-        rows.append({"load": load, "edge": name, "sta": sta[key], "ngspice": ngspice[key], "ratio": ratio})
-    return rows
-
+    return opensta.agreement(sta, ngspice, tolerance, lambda edge: f"{edge} delay")
 
 def kit_check(kit, corner, waveform, cell, folder, loads=CHECK_LOADS, tolerance=CHECK_TOLERANCE):
     """A delay gate's delays by OpenSTA on the kit's Liberty and by ngspice on the kit's netlist."""

@@ -312,19 +312,7 @@ def spice_clock_to_q(kit, corner, waveform, thresholds, folder, loads=CHECK_LOAD
 
 def agreement(sta, ngspice, tolerance=CHECK_TOLERANCE):
     """Rows of the two clock-to-Q figures at each load and edge; a ratio farther from 1 than tolerance raises."""
-    rows = []
-    for key in sorted(sta, key=lambda key: (key[0], key[1] != "rise")):
-        load, name = key
-        if key not in ngspice:
-            raise SizingError(f"the ngspice check has no clock-to-Q, Q {name}, at {load * 1000:g} fF")
-        ratio = ngspice[key] / sta[key]
-        if abs(ratio - 1) > tolerance:
-            raise SizingError(f"the kit's netlist gives a clock-to-Q, Q {name}, at {load * 1000:g} fF of "
-                              f"{ngspice[key] * 1000:.1f} ps in ngspice and its Liberty {sta[key] * 1000:.1f} ps in "
-                              f"OpenSTA, a ratio of {ratio:.3f}, outside 1 +- {tolerance:g}")
-        rows.append({"load": load, "edge": name, "sta": sta[key], "ngspice": ngspice[key], "ratio": ratio})
-    return rows
-
+    return opensta.agreement(sta, ngspice, tolerance, lambda edge: f"clock-to-Q, Q {edge},")
 
 def kit_timing(corner_name, point, folder, kit=None):
     """The kit's flip-flop by OpenSTA on the kit's Liberty of the corner."""

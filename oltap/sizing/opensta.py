@@ -64,12 +64,12 @@ def script(liberty_path, point):
     return "\n".join(lines)
 
 
-def run(liberty_path, cell, held, point, folder, sta="sta", timeout=TIMEOUT):
-    """The six figures of the cell in ns from OpenSTA on the Liberty, run in its own folder."""
+def run_script(folder, netlist_text, script_text, sta="sta", timeout=TIMEOUT):
+    """OpenSTA on a netlist and a script written into its own folder; returns the report's path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / NETLIST).write_text(netlist(cell, held))
-    (folder / SCRIPT).write_text(script(liberty_path, point))
+    (folder / NETLIST).write_text(netlist_text)
+    (folder / SCRIPT).write_text(script_text)
     report = folder / REPORT
     report.unlink(missing_ok=True)
     try:
@@ -83,7 +83,30 @@ def run(liberty_path, cell, held, point, folder, sta="sta", timeout=TIMEOUT):
     if done.returncode != 0:
         tail = " ".join((done.stdout + done.stderr).strip().splitlines()[-2:])
         raise SizingError(f"OpenSTA report {report}: exited with {done.returncode}: {tail}")
+    return report
+
+
+def run(liberty_path, cell, held, point, folder, sta="sta", timeout=TIMEOUT):
+    """The six figures of the cell in ns from OpenSTA on the Liberty, run in its own folder."""
+    report = run_script(folder, netlist(cell, held), script(liberty_path, point), sta, timeout)
     return parse(report.read_text(), report, cell)
+
+
+def agreement(sta, ngspice, tolerance, figure):
+    """Rows of OpenSTA's and ngspice's figure at each load and edge, figure(edge) naming it in a message; a
+    ratio farther from 1 than the tolerance raises."""
+    rows = []
+    for key in sorted(sta, key=lambda key: (key[0], key[1] != "rise")):
+        load, name = key
+        if key not in ngspice:
+            raise SizingError(f"the ngspice check has no {figure(name)} at {load * 1000:g} fF")
+        ratio = ngspice[key] / sta[key]
+        if abs(ratio - 1) > tolerance:
+            raise SizingError(f"the kit's netlist gives a {figure(name)} at {load * 1000:g} fF of "
+                              f"{ngspice[key] * 1000:.1f} ps in ngspice and its Liberty {sta[key] * 1000:.1f} ps in "
+                              f"OpenSTA, a ratio of {ratio:.3f}, outside 1 +- {tolerance:g}")
+        rows.append({"load": load, "edge": name, "sta": sta[key], "ngspice": ngspice[key], "ratio": ratio})
+    return rows
 
 
 def sections(text, path):
