@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from oltap import schematic, spice, verilog
-from oltap.cells import read_cells
+from oltap.cells import Cell, read_cells
 from oltap.characterise import CharacteriseError, command, library, liberty, model, runs, setup
 from oltap.characterise.runs import Point
 from oltap.characterise.stimulus import Thresholds
@@ -480,10 +480,12 @@ def canned(changes=None, tails=None):
     return "\n".join(lines) + "\n"
 
 
-def gate_results(text, settled=None):
-    cell = read_cells()[GATE]
+def gate_results(text, settled=None, family=None):
+    """The canned run's results for the three-of-five gate, judged as a cell of another family where given."""
+    gate = read_cells()[GATE]
+    cell = Cell(gate.name, family, gate.row, gate.table) if family else gate
     thresholds = Thresholds.from_kit(liberty.read_kit(library.kit_liberty(TYPICAL)))
-    return runs.timing_results(text, cell, runs.arcs(cell)[0], [(GATE_STATE, GATE_POINT)], setup.read_corners()[TYPICAL],
+    return runs.timing_results(text, cell, runs.arcs(gate)[0], [(GATE_STATE, GATE_POINT)], setup.read_corners()[TYPICAL],
                                setup.read_waveform(), thresholds, "case deck", "P", settled=settled)
 
 
@@ -500,8 +502,15 @@ def test_a_moving_current_passes_on_a_small_tail_of_charge(share, fails):
     assert own > 0
     text = canned({"i_high_early": "-0.000230"}, (-share * runs.TAIL_SHARE * own, -1e-18))
     if not fails:
-        assert gate_results(text)[0].rise.delay == pytest.approx(0.0649807, rel=1e-12)
+        assert gate_results(text, family="delay")[0].rise.delay == pytest.approx(0.0649807, rel=1e-12)
         return
+    with pytest.raises(CharacteriseError, match="supply current has not settled after the rising input"):
+        gate_results(text, family="delay")
+
+
+def test_a_threshold_gate_keeps_the_current_test_alone():
+    # the same small tail of charge that settles a delay cell leaves a threshold gate's moving current unsettled
+    text = canned({"i_high_early": "-0.000230"}, (-0.5 * runs.TAIL_SHARE * own_rise_charge(), -1e-18))
     with pytest.raises(CharacteriseError, match="supply current has not settled after the rising input"):
         gate_results(text)
 

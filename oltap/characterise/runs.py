@@ -329,16 +329,17 @@ def timing_results(text, cell, arc, runs, corner, waveform, thresholds, where, t
         if settled is not None:
             before = after = settled[state_name(whole_state(cell, state, arc.pin, 0))]
             high = settled[state_name(whole_state(cell, state, arc.pin, 1))]
-        # a cell whose static current is near the integrator's noise, and whose stacks' inner nodes leak back
-        # over tens of nanoseconds after they were pushed past a rail, settles where the supply's charge over
-        # the last quarter of the settling time is a small share of the edge's own
+        # a delay cell, whose static current is near the integrator's noise and whose stacks' inner nodes leak
+        # back over tens of nanoseconds after they were pushed past a rail, also settles where the supply's
+        # charge over the last quarter of the settling time is a small share of the edge's own; the other
+        # families keep the current test alone
         edges = (("rising input", "i_high", "rise", before, high), ("falling input", "i_after", "fall", high, after))
         for column, (label, reading, prefix, start, finish) in enumerate(edges):
             late, early = values[reading], values[f"{reading}_early"]
             if abs(late - early) <= STATIC_SHARE * abs(late) + STATIC_FLOOR_A:
                 continue
             own = own_charge(values, prefix, window, start, finish)
-            if tails is None or abs(tails[number][column]) > TAIL_SHARE * max(own, 0.0):
+            if cell.family != "delay" or tails is None or abs(tails[number][column]) > TAIL_SHARE * max(own, 0.0):
                 raise CharacteriseError(f"{here}: the supply current has not settled after the {label}")
         high_level = vdd if arc.positive else 0.0
         low_level = vdd - high_level
