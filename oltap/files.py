@@ -1,3 +1,4 @@
+import json
 import tomllib
 from pathlib import Path
 
@@ -14,6 +15,17 @@ def read_toml_text(path, what, error_class):
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
+        raise error_class(f"{what} {path} cannot be read: {error}") from None
+
+
+def read_json_record(path, what, writer, error_class):
+    """A JSON record that writer makes; a missing or unreadable one raises in one line."""
+    path = Path(path)
+    if not path.is_file():
+        raise error_class(f"{what} missing: {path} ({writer} writes it)")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise error_class(f"{what} {path} cannot be read: {error}") from None
 
 

@@ -3,7 +3,8 @@ from pathlib import Path
 
 from .cells import FunctionError, delay_nets, parse_function, read_cells, value_of
 from .characterise import CharacteriseError
-from .characterise.liberty import LibertyError, parse, read_table, simple
+from .characterise import liberty
+from .characterise.liberty import LibertyError, read_table, simple
 from .characterise.library import LIBRARY
 from .characterise.setup import read_corners
 
@@ -60,15 +61,7 @@ def code_of(when, cell, where):
 
 def read_library(path):
     path = Path(path)
-    if not path.is_file():
-        raise MonotonicError(f"{path}: Liberty file missing")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MonotonicError(f"{path}: cannot be read: {error}") from None
-    library = parse(text, path)
-    if library.kind != "library" or len(library.args) != 1:
-        raise MonotonicError(f"{path}:{library.line}: the top-level group is {library.kind}, not library (NAME)")
+    library = liberty.read_library(path)
     unit = simple(library, "time_unit", str(path))
     if unit.replace(" ", "") != "1ns":
         raise MonotonicError(f"{path}: time_unit is {unit!r}, where the check reads delays in 1ns")

@@ -251,8 +251,8 @@ def read_template(group, path):
     return Template(name, group.kind, tuple(variables), tuple(index))
 
 
-def read_kit(path):
-    """The units, thresholds, operating conditions and templates of one of the kit's Liberty files."""
+def read_library(path):
+    """The library group of a Liberty file; a missing, unreadable or garbled file raises in one line."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: Liberty file missing")
@@ -263,6 +263,13 @@ def read_kit(path):
     library = parse(text, path)
     if library.kind != "library" or len(library.args) != 1:
         raise LibertyError(f"{path}:{library.line}: the top-level group is {library.kind}, not library (NAME)")
+    return library
+
+
+def read_kit(path):
+    """The units, thresholds, operating conditions and templates of one of the kit's Liberty files."""
+    path = Path(path)
+    library = read_library(path)
     where = str(path)
 
     units = {}

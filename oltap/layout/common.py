@@ -16,6 +16,15 @@ class Context:
         return self.template.nm(table, key)
 
 
+def device_edges(ctx):
+    """The NMOS row's bottom and the PMOS row's top edge: inside the template's device bands, and far enough
+    from the rails that a contact's Metal1 keeps M1.b from them."""
+    r, t = ctx.rules, ctx.t
+    rail_half = t("rails", "width") // 2
+    reach = r.m1_space + r.m1_endcap_contact - r.active_over_contact
+    return max(t("bands", "nmos_bottom"), rail_half + reach), min(t("bands", "pmos_top"), ctx.template.height - rail_half - reach)
+
+
 class Drawing:
     """Shapes of one cell, with the Metal1 and poly helpers that the layout generators share."""
 

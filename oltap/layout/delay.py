@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from ..cells import delay_nets
 from ..devices import Finger, MosRow, Shapes, via1
-from .common import Drawing, LayoutError, check_widths, frame, round_up, tracks, via_window
+from .common import Drawing, LayoutError, check_widths, device_edges, frame, round_up, tracks, via_window
 
 TRY_STEPS = 96
 
@@ -42,12 +42,7 @@ class Plan:
 
     def __init__(self, ctx, cell, fields):
         r, t = ctx.rules, ctx.t
-        height = ctx.template.height
-        rail_half = t("rails", "width") // 2
-        self.rail_half = rail_half
-        self.n_edge = max(t("bands", "nmos_bottom"), rail_half + r.m1_space + r.m1_endcap_contact - r.active_over_contact)
-        self.p_edge = min(t("bands", "pmos_top"),
-                          height - rail_half - r.m1_space - r.m1_endcap_contact + r.active_over_contact)
+        self.n_edge, self.p_edge = device_edges(ctx)
         n_fields = [key for key in fields if key.endswith("_wn")]
         p_fields = [key for key in fields if key.endswith("_wp")]
         n_widest = max(n_fields, key=lambda key: nm(cell, key))
@@ -236,6 +231,15 @@ def input_contact(layout, unit, previous):
                  x + r.contact // 2, plan.low + r.contact // 2 + r.m1_endcap_contact)
 
 
+def draw_units(layout, cell, units):
+    """The chain of units, each taking its input from the one before, the first on the data pin."""
+    for k, unit in enumerate(units):
+        draw_unit(layout, cell, unit)
+        if k:
+            input_contact(layout, unit, units[k - 1])
+    data_pin(layout, cell, units[0], cell.inputs[0])
+
+
 def pin_on_track(ctx, x_min, x_max, prefer):
     """The x span of a pin's Metal1 over the track nearest prefer inside x_min..x_max, or None; the span
     holds a Via1 landing and the least Metal1 area at the landing's height."""
@@ -280,11 +284,7 @@ def draw_delay(ctx, cell):
 
     layout = Layout(ctx)
     frame(ctx, layout.shapes, width)
-    for k, unit in enumerate(units):
-        draw_unit(layout, cell, unit)
-        if k:
-            input_contact(layout, unit, units[k - 1])
-    data_pin(layout, cell, units[0], cell.inputs[0])
+    draw_units(layout, cell, units)
     output_pin(layout, cell, units[-1], width)
     return layout.shapes, width
 
@@ -389,9 +389,7 @@ class Wire:
 def mux_levels(ctx, cell):
     """The three phase lines on poly between the multiplexer's rows."""
     r, t = ctx.rules, ctx.t
-    n_edge = max(t("bands", "nmos_bottom"), t("rails", "width") // 2 + r.m1_space + r.m1_endcap_contact - r.active_over_contact)
-    p_edge = min(t("bands", "pmos_top"),
-                 ctx.template.height - t("rails", "width") // 2 - r.m1_space - r.m1_endcap_contact + r.active_over_contact)
+    n_edge, p_edge = device_edges(ctx)
     clear = max(r.poly_pad // 2 + r.poly_to_active, r.contact // 2 + r.poly_contact_to_active)
     step = r.poly_pad // 2 + r.gate_space + r.gate_length // 2
     first = round_up(n_edge + nm(cell, "mux_wn") + clear, r.grid)
@@ -525,7 +523,6 @@ def draw_programmable(ctx, cell, nets):
         raise LayoutError(f"{cell.where}: no placement in {TRY_STEPS} steps lets {cell.inputs[0]} reach a Metal2 track")
 
     # the multiplexer and its select strips, each break with pieces widened to hold them
-    strips = []
 
     def pieces_after(x_strap, specs):
         placed = []
@@ -625,12 +622,7 @@ def draw_programmable(ctx, cell, nets):
     layout = Layout(ctx)
     frame(ctx, layout.shapes, width)
 
-    # units
-    for k, unit in enumerate(units):
-        draw_unit(layout, cell, unit)
-        if k:
-            input_contact(layout, unit, units[k - 1])
-    data_pin(layout, cell, units[0], cell.inputs[0])
+    draw_units(layout, cell, units)
 
     # multiplexer
     for pair in (pair_a, pair_b, pair_c):

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from ..devices import Finger, MosRow
-from .common import Drawing, LayoutError, check_widths, frame, round_up, tracks
+from .common import Drawing, LayoutError, check_widths, device_edges, frame, round_up, tracks
 
 TRY_STEPS = 96
 
@@ -54,9 +54,7 @@ class Plan:
         height = ctx.template.height
         rail_half = t("rails", "width") // 2
         self.rail_half = rail_half
-        self.n_edge = max(t("bands", "nmos_bottom"), rail_half + r.m1_space + r.m1_endcap_contact - r.active_over_contact)
-        self.p_edge = min(t("bands", "pmos_top"),
-                          height - rail_half - r.m1_space - r.m1_endcap_contact + r.active_over_contact)
+        self.n_edge, self.p_edge = device_edges(ctx)
         self.n_contact = (self.n_edge + r.active_over_contact, self.n_edge + r.active_over_contact + r.contact)
         self.p_contact = (self.p_edge - r.active_over_contact - r.contact, self.p_edge - r.active_over_contact)
         line = r.m1_width

@@ -1,6 +1,6 @@
 from ..cells import WIRED_NODE
 from ..devices import Finger, MosRow, Shapes, poly_contact
-from .common import LayoutError, frame, round_up, tracks, via_window
+from .common import LayoutError, device_edges, frame, round_up, tracks, via_window
 
 TRY_STEPS = 96
 WIDTH_FIELDS = ("wn", "wp", "sense_wn", "sense_wp")
@@ -108,8 +108,7 @@ def draw_threshold(ctx, cell):
     p_field = tallest(cell, ["sense_wp", "wp"])
 
     # vertical plan
-    n_edge = max(t("bands", "nmos_bottom"), rail_half + r.m1_space + r.m1_endcap_contact - r.active_over_contact)
-    p_edge = min(t("bands", "pmos_top"), height - rail_half - r.m1_space - r.m1_endcap_contact + r.active_over_contact)
+    n_edge, p_edge = device_edges(ctx)
     n_tallest = max(f.width for f in n_fingers)
     p_tallest = max(f.width for f in p_fingers)
     if n_edge + n_tallest > t("bands", "nmos_top"):

@@ -1,5 +1,4 @@
 import itertools
-import json
 import re
 import shutil
 from dataclasses import dataclass
@@ -11,6 +10,7 @@ from ..characterise import CharacteriseError, liberty
 from ..characterise.library import COMPARISON, cell_size, kit_liberty
 from ..characterise.setup import read_waveform, typical
 from ..characterise.stimulus import Thresholds, edge, source_pwl
+from ..files import read_json_record
 from . import SizingError, ffdoc, opensta
 from .delay import (CELL, EDGES, KIT_BUFFER, KIT_GATES, RECORD, Circuit, chosen_columns, per_area, pick_corners,
                     pool_map, ratio, slowness, sta_run, table_lines, the_kit)
@@ -50,13 +50,7 @@ def listed(items):
 
 def read_record(path):
     """The sizing record; a missing, unreadable or shapeless record raises in one line."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"delay sizing record missing: {path} (oltap dlysize writes it)")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"delay sizing record {path} cannot be read: {error}") from None
+    record = read_json_record(path, "delay sizing record", "oltap dlysize", SizingError)
     if not isinstance(record, dict):
         raise SizingError(f"delay sizing record {path} is not a table of fields")
     for key, kind in (("cell", str), ("corners", list), ("candidates", list), ("chosen", str), ("outputs", list)):

@@ -1,5 +1,4 @@
 import itertools
-import json
 import re
 import shutil
 from dataclasses import asdict, dataclass
@@ -13,6 +12,7 @@ from ..characterise.model import unit
 from ..characterise.setup import read_waveform, typical
 from ..characterise.stimulus import Thresholds, edge
 from ..kit import Kit, KitError
+from ..files import read_json_record
 from . import SizingError, opensta
 from .flipflop import KINDS, KIT_CELL, pick_corners, write_file
 
@@ -388,13 +388,7 @@ def compare(table_columns, corners, folder, kit, waveform):
 # inputs
 
 def read_record(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"flip-flop sizing record missing: {path} (oltap ffsize writes it)")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"flip-flop sizing record {path} cannot be read: {error}") from None
+    record = read_json_record(path, "flip-flop sizing record", "oltap ffsize", SizingError)
     if not isinstance(record, dict) or not isinstance(record.get("cell"), str):
         raise SizingError(f"flip-flop sizing record {path}: field cell is missing or not a string")
     names = record.get("corners")
