@@ -23,7 +23,7 @@ The project needs these tools of the machine image on PATH: ngspice, Icarus Veri
 
 ## Sign-off
 
-`signoff run signoff/oltap.toml` judges the library against the locked specification, signoff/oltap.limits.toml. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met yet, with a reason for each row, and `make check` accepts it. SIGNOFF FAIL fails `make check`.
+`signoff run signoff/oltap.toml` judges the library against the locked specification, signoff/oltap.limits.toml. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met yet, with a reason for each row, and `make check` accepts it. SIGNOFF FAIL fails `make check`. Besides the gap benches, signoff runs the bench dff_history (benches/dff_history.py) at each corner: it finds olt_dff_1's setup time for D falling after a running 1.5 ns clock and after 200 ns of CLK high, and compares it with the Liberty by the rule of 5 % or 2 ps.
 
 ## Cells
 
@@ -48,7 +48,7 @@ A delay unit is an inverter of an NMOS and a PMOS stack followed by a plain inve
 | oltap/ | the generator: kit reader, row template, device primitives, layout, schematic, LEF and Verilog writers, DC report, and under oltap/characterise the characteriser |
 | cdl, lef, verilog, lib | committed views: CDL and LEF from `oltap draw`, Verilog and Liberty from `oltap characterise`; `make views` copies freshly built views over them |
 | block/ | the block olt_osf5: Verilog, SDC, the flow's configuration and its track, tap, dont_touch, timing and statistics scripts |
-| benches/ | SPICE decks of the specification rows, and under benches/studies the decks and runners of studies of parts not built yet |
+| benches/ | SPICE decks and the Python bench dff_history of the specification rows, and under benches/studies the decks and runners of studies of parts not built yet |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the plan, the design review and the reports |
 | tests/ | pytest tests, with tests/cases for inputs written here and tests/fixtures for files from elsewhere |
