@@ -747,3 +747,46 @@ The changed plan (sections Delay cells, Delay cell layout and the block's use of
      - The wall time of ``.ci/run`` is recorded on all cores and on two.
      - the closing note of the delay cells
 
+
+Found in clocked use
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CU1
+     - olt_dff_1's setup for D falling was 7 % short after a long high phase, because every run started with CLK held low.
+     - serious
+     - Each run also starts with CLK held high, and the larger is written.
+     - bench dff_history
+
+Review of the flip-flop's constraint runs
+-----------------------------------------
+
+The changed plan (the flip-flop's item in section Characterisation) was given, with the requirements it serves and the cause of CU1, to a fresh reviewer who read no other file of the repository. The reviewer built a stand-in flip-flop to the plan's description with the kit's models and widths of its own, drove it with straight ramps and ran ngspice at both corners in a folder of its own that is not kept, so its figures show mechanisms, not the drawn cell's numbers. It found no case where clocked use needed more than the plan's setup or hold by 5 % or 2 ps. It found no fault in the held-high start standing in for 200 ns of CLK high, in a long low phase (the stack node had not recovered after 20 ns), in the reference offset of 0.5 ns, or in D changing during the high phase. It ran no pulse width, and the bench compares none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A low phase shorter than the run's gives D falling a longer setup time. On the stand-in at slow_1p08V_125C, 0.23 ns of low phase gave 103.5 ps against 102.3 ps from the held-high start.
+     - minor
+     - Not changed. On the extracted olt_dff_1 at 18.6 ps slews, 20 ns of CLK high and then 0.25, 0.35 and 0.5 ns of low phase needed 93.65, 93.36 and 93.36 ps at slow_1p08V_125C and 53.96, 54.10 and 53.96 ps at typ_1p20V_25C, against 93.59 and 54.05 ps in the Liberty. These runs are not kept.
+     - the bench dff_history, whose long history has 0.75 ns of low phase
+   * - H2
+     - The bench compared only setup for D falling, while the held-high start also sets hold for both D edges and setup for D rising. On the stand-in, hold for D rising was -28.2 ps from the held-high start and after four clock cycles, and -32.2 ps from the held-low start.
+     - minor
+     - The bench also finds setup for D rising and hold for both D edges at the first index point after both histories, each in a row of its own.
+     - signoff's rows dff_setup_rise_history, dff_hold_rise_history and dff_hold_fall_history

@@ -23,3 +23,15 @@ class ShiftedKit:
 
     def __getattr__(self, name):
         return getattr(self.kit, name)
+
+
+def stepped_response(reference, boundary, inside, capture):
+    """A flip-flop's answer to a constraint run at an offset: it captures with the reference clock-to-Q
+    down to the boundary, with `inside` below it, and nothing below capture."""
+    def measure(offset):
+        if offset >= boundary:
+            return True, reference
+        if offset >= capture:
+            return True, inside
+        return False, None
+    return measure

@@ -12,6 +12,7 @@ from oltap.characterise.setup import read_corners, read_waveform
 from oltap.characterise.stimulus import Thresholds
 from oltap.sizing import SizingError
 from oltap.sizing import flipflop
+from helpers import stepped_response
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,15 +20,7 @@ REFERENCE = 0.200
 
 
 def response(boundary, inside, late_capture=0.0):
-    """A cell that captures with the reference clock-to-Q down to the boundary, with `inside` below it
-    and nothing below late_capture."""
-    def measure(offset):
-        if offset >= boundary:
-            return True, REFERENCE
-        if offset >= late_capture:
-            return True, inside
-        return False, None
-    return measure
+    return stepped_response(REFERENCE, boundary, inside, late_capture)
 
 
 # bisection

@@ -4,16 +4,18 @@ import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 
 import pytest
 
 from oltap import ROOT, spice, verilog
 from oltap.cells import read_cells
-from oltap.characterise import CharacteriseError, command, liberty, model, sequential, setup
+from oltap.characterise import CharacteriseError, command, liberty, model, runs, sequential, setup
 from oltap.characterise.constraint import PUSH_OUT, ConstraintError, constraint_time
-from oltap.characterise.library import COMPARISON, kit_liberty
+from oltap.characterise.library import COMPARISON, Grid, kit_liberty
 from oltap.characterise.runs import Point
-from oltap.characterise.stimulus import Thresholds, levels, placed, source_pwl
+from oltap.characterise.stimulus import Thresholds, levels, placed, source_pwl, tail
+from helpers import stepped_response
 
 CELL = "olt_dff_1"
 TYPICAL = "typ_1p20V_25C"
@@ -56,15 +58,7 @@ def waveform():
 # the bisection
 
 def response(boundary, inside, capture=-1.0):
-    """A cell that captures with the reference clock-to-Q down to the boundary, with `inside` below it
-    and nothing below capture."""
-    def measure(offset):
-        if offset >= boundary:
-            return True, REFERENCE
-        if offset >= capture:
-            return True, inside
-        return False, None
-    return measure
+    return stepped_response(REFERENCE, boundary, inside, capture)
 
 
 def test_hold_just_past_the_push_out_ends_at_the_boundary():
@@ -91,37 +85,94 @@ def test_a_pulse_that_always_captures_is_never_disturbed():
 
 # each edge's own table
 
-def record(kind, edge, data_slew, clock_slew, time, data=0):
-    return {"kind": kind, "edge": edge, "data": data, "data_slew": data_slew, "clock_slew": clock_slew, "time": time}
+def record(kind, edge, data_slew, clock_slew, time, data=0, held=0):
+    return {"kind": kind, "edge": edge, "data": data, "held": held, "data_slew": data_slew, "clock_slew": clock_slew,
+            "time": time}
 
 
 SLEWS = (0.0186, 0.51636)
 
+# each table's time from the clock held low and held high: the larger is once the one, once the other
+HELD_TIMES = {("setup", "rise"): (0.040, 0.041), ("setup", "fall"): (0.070, 0.069),
+              ("hold", "rise"): (-0.020, -0.019), ("hold", "fall"): (0.006, 0.004)}
+
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_each_data_edge_takes_its_own_constraints_in_either_order(order):
-    records = [record(kind, edge, d, c, {"rise": 0.040, "fall": 0.070}[edge] + (0.1 if kind == "hold" else 0))
-               for kind in ("setup", "hold") for edge in ("rise", "fall") for d in SLEWS for c in SLEWS][::order]
-    assert sequential.constraint_rows(records, "setup", "rise", SLEWS, SLEWS) == [[0.040] * 2] * 2
-    assert sequential.constraint_rows(records, "setup", "fall", SLEWS, SLEWS) == [[0.070] * 2] * 2
-    assert sequential.constraint_rows(records, "hold", "fall", SLEWS, SLEWS) == [[0.170] * 2] * 2
+    records = [record(kind, edge, d, c, times[held], held=held) for (kind, edge), times in HELD_TIMES.items()
+               for held in (0, 1) for d in SLEWS for c in SLEWS][::order]
+    for (kind, edge), times in HELD_TIMES.items():
+        assert sequential.constraint_rows(records, kind, edge, SLEWS, SLEWS) == [[max(times)] * 2] * 2
 
 
 def test_a_missing_or_doubled_bisection_fails():
-    records = [record("setup", "rise", d, c, 0.04) for d in SLEWS for c in SLEWS]
-    with pytest.raises(CharacteriseError, match="0 setup bisections of the data fall"):
+    records = [record("setup", "rise", d, c, 0.04, held=held) for d in SLEWS for c in SLEWS for held in (0, 1)]
+    with pytest.raises(CharacteriseError, match=r"0 setup bisections of the data fall at slews 0.0186 and 0.0186 ns "
+                                                r"\(none\), where one is wanted for each of: clock held low, clock held high"):
         sequential.constraint_rows(records, "setup", "fall", SLEWS, SLEWS)
-    with pytest.raises(CharacteriseError, match="2 setup bisections of the data rise"):
-        sequential.constraint_rows(records + records[:1], "setup", "rise", SLEWS, SLEWS)
+    with pytest.raises(CharacteriseError, match=r"1 setup bisections .* \(clock held low\), where one is wanted"):
+        sequential.constraint_rows([item for item in records if not item["held"]], "setup", "rise", SLEWS, SLEWS)
+    doubled = [dict(item, held=0) for item in records]
+    with pytest.raises(CharacteriseError, match=r"2 setup bisections .* \(clock held low, clock held low\)"):
+        sequential.constraint_rows(doubled, "setup", "rise", SLEWS, SLEWS)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_a_pulse_width_is_the_larger_over_both_data_levels(order):
-    records = [record("pulse", level, 0.0, slew, width, data)
-               for level, data, width in (("high", 0, 0.090), ("high", 1, 0.095), ("low", 0, 0.120), ("low", 1, 0.110))
+def test_a_pulse_width_is_the_larger_over_both_data_levels_and_held_levels(order):
+    widths = (("high", 0, 0, 0.090), ("high", 0, 1, 0.092), ("high", 1, 0, 0.096), ("high", 1, 1, 0.095),
+              ("low", 0, 1, 0.120), ("low", 1, 1, 0.110))
+    records = [record("pulse", level, 0.0, slew, width, data, held) for level, data, held, width in widths
                for slew in SLEWS][::order]
-    assert sequential.larger_pulses(records, SLEWS, "high") == [0.095, 0.095]
+    assert sequential.larger_pulses(records, SLEWS, "high") == [0.096, 0.096]
     assert sequential.larger_pulses(records, SLEWS, "low") == [0.120, 0.120]
+    with pytest.raises(CharacteriseError, match=r"3 pulse width bisections of high pulses at slew 0.0186 ns"):
+        sequential.larger_pulses([item for item in records if item["time"] != 0.092], SLEWS, "high")
+    with pytest.raises(CharacteriseError, match=r"where one is wanted for each of: data 0, clock held high, "
+                                                r"data 1, clock held high"):
+        sequential.larger_pulses(records + [record("pulse", "low", 0.0, 0.0186, 0.2, 0, 0)], SLEWS, "low")
+
+
+@pytest.mark.parametrize("kind, edge", [("setup", "fall"), ("hold", "rise"), ("pulse", "high")])
+def test_a_run_from_the_clock_held_high_starts_with_its_falling_edge(cell, pins, waveform, thresholds, kind, edge):
+    """From the clock held high, the falling edge ends MARGIN_NS before the run's other edges start, the
+    master is preset to the inverse of the old Q, and the timing after it is the held-low run's, shifted."""
+    slew = 0.51636
+    searches = [sequential.Search(kind, edge, 0.0 if kind == "pulse" else 0.0186, (slew,), held=held) for held in (0, 1)]
+    low, high = (sequential.plan(cell, pins, search, slew, waveform, thresholds) for search in searches)
+    assert (low.clock_start, low.fall, low.master) == (0, None, None)
+    assert (high.clock_start, high.master, high.old) == (1, 1 - high.old, low.old)
+    fall_end = high.fall + tail(waveform, slew, thresholds, False)
+    shift = high.first - low.first
+    assert shift == pytest.approx(fall_end + sequential.MARGIN_NS - runs.LEAD_NS)
+    assert (high.safe, high.unsafe, high.end - shift) == (low.safe, low.unsafe, pytest.approx(low.end))
+    # a pulse of no width at the unsafe end never leaves the low level
+    for offset in (high.safe,) if kind == "pulse" else (high.safe, high.unsafe):
+        clock, data = sequential.sources(searches[1], high, slew, offset, waveform, thresholds)
+        assert clock[0][1] == 1 and [share for t, share in clock if t <= fall_end][-1] == 0
+        # every later edge, of the clock or of D, leaves its level MARGIN_NS or more after the falling edge ends
+        moved = [t for t, share in clock if t > fall_end and share > 0] + [t for t, share in data if share != data[0][1]]
+        assert min(moved) > fall_end + sequential.MARGIN_NS
+
+
+def test_every_constraint_search_runs_from_both_held_levels(tmp_path, corner):
+    """Setup, hold and the high pulse run from the clock held low and held high, the low pulse from held
+    high alone, each search once."""
+    grids = {corner.name: Grid((0.0186, 0.05), (0.001, 0.005))}
+    constraints = {corner.name: (SLEWS, SLEWS)}
+    jobs = sequential.jobs_of([corner], grids, constraints, {corner.name: SLEWS}, {corner.name: (0.0186,)}, tmp_path)
+    found = Counter((job.payload.kind, job.payload.edge, job.payload.data_slew, job.payload.data, job.payload.held)
+                    for job in jobs if job.kind == "search")
+    wanted = [(kind, edge, slew, 0, held) for kind in ("setup", "hold") for edge in ("rise", "fall") for slew in SLEWS
+              for held in (0, 1)]
+    wanted += [("pulse", "high", 0.0, data, held) for data in (0, 1) for held in (0, 1)]
+    wanted += [("pulse", "low", 0.0, data, 1) for data in (0, 1)]
+    assert found == Counter(wanted)
+    assert len({job.folder for job in jobs}) == len(jobs)
+
+
+def test_a_low_pulse_from_the_clock_held_low_is_refused(cell, pins, waveform, thresholds):
+    with pytest.raises(CharacteriseError, match="a pulse search of low cannot start from CLK held low"):
+        sequential.plan(cell, pins, sequential.Search("pulse", "low", 0.0, (0.0186,), held=0), 0.0186, waveform, thresholds)
 
 
 def outcome():
@@ -316,8 +367,8 @@ def test_a_search_that_cannot_end_stops_naming_the_arc_and_point(monkeypatch, tm
     with pytest.raises(CharacteriseError) as error:
         sequential.run_search(cell, pins, NETLIST, corner, search, waveform, thresholds, tmp_path / "run")
     text = str(error.value)
-    point = ("min_pulse_width CLK high, D=0, CLK slew 0.51636 ns" if kind == "pulse" else
-             f"{sequential.KINDS[kind]} D {edge}, D slew 0.0186 ns, CLK slew 0.51636 ns")
+    point = ("min_pulse_width CLK high, D=0, CLK slew 0.51636 ns, CLK held low before" if kind == "pulse" else
+             f"{sequential.KINDS[kind]} D {edge}, D slew 0.0186 ns, CLK slew 0.51636 ns, CLK held low before")
     assert text.startswith(f"{CELL} at {TYPICAL}, {point}, offset ") and message in text
 
 
@@ -342,44 +393,80 @@ def test_a_missing_netlist_stops_with_one_line_and_leaves_the_previous_views(tmp
 
 # second simulations
 
-def scan_deck(cell, pins, corner, waveform, thresholds, data_slew, clock_slew, offsets, clock):
-    """D rising at each offset before a clock edge at `clock` ns, one run each, the slave preset low."""
+def scan_deck(cell, corner, waveform, thresholds, rising, slew, offsets, high_ns, step):
+    """D rising or falling at each offset before a capturing clock edge, one run each, both pins at one slew.
+
+    With high_ns None the run starts from the operating point with CLK low and the slave preset to the old
+    level, and the clock rises at 3 ns. Otherwise CLK rises at 0.3 ns to store the old level, stays high for
+    high_ns, and is low for 0.75 ns before the capturing edge."""
     vdd = corner.vdd
+    old = 0 if rising else 1
+    if high_ns is None:
+        clock, edges, preset = 3.0, [], f".ic v(xdut.s)={old * vdd:g}"
+    else:
+        clock, edges, preset = 0.3 + high_ns + 0.75, [(True, 0.3), (False, 0.3 + high_ns)], "*"
+    clock_pwl = levels(0, [placed(waveform, slew, thresholds, up, at) for up, at in edges]
+                       + [placed(waveform, slew, thresholds, True, clock)])
+    sense = "rise" if rising else "fall"
     lines = [f"* setup scan of {cell.name}", f".lib cornerMOSlv.lib {corner.models}", f".include {NETLIST}",
-             f".temp {corner.temp:g}", f".ic v(xdut.s)=0", f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0",
-             f"vclk CLK 0 pwl({source_pwl(levels(0, [placed(waveform, clock_slew, thresholds, True, clock)]), vdd)})",
-             "vd D 0 pwl(0 0 1n 0)", f"xdut D CLK Q VDD VSS {cell.name}", f"cload Q 0 {COMPARISON.load:g}p", ".control"]
+             f".temp {corner.temp:g}", preset, f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0",
+             f"vclk CLK 0 pwl({source_pwl(clock_pwl, vdd)})", f"vd D 0 pwl(0 {old * vdd:g} 1n {old * vdd:g})",
+             f"xdut D CLK Q VDD VSS {cell.name}", f"cload Q 0 {COMPARISON.load:g}p", ".control"]
+    settled = f"qe > {0.99 * vdd:g}" if rising else f"qe < {0.01 * vdd:g}"
     for number, offset in enumerate(offsets):
-        data = levels(0, [placed(waveform, data_slew, thresholds, True, clock - offset)])
-        lines += [f"alter @vd[pwl] = [ {source_pwl(data, vdd)} ]", f"tran 2p {clock + 1.5:g}n 0 2p",
-                  f"meas tran tc when v(CLK)={vdd / 2:g} rise=1", f"meas tran qe find v(Q) at={clock + 1.45:g}n",
-                  f"if qe > {0.99 * vdd:g}", f"meas tran tq when v(Q)={vdd / 2:g} rise=last", "else", "let tq = 0", "end",
-                  f"echo \"S {number} $&tc $&tq $&qe\""]
+        data = levels(old, [placed(waveform, slew, thresholds, rising, clock - offset)])
+        lines += [f"alter @vd[pwl] = [ {source_pwl(data, vdd)} ]", f"tran {step}p {clock + 1.5:g}n 0 {step}p",
+                  f"meas tran tc when v(CLK)={vdd / 2:g} rise=last", f"meas tran qe find v(Q) at={clock + 1.45:g}n",
+                  f"if {settled}", f"meas tran tq when v(Q)={vdd / 2:g} {sense}=last", "else", "let tq = 0", "end",
+                  "let cq = tq - tc", f"echo \"S {number} $&cq $&qe\""]
     return "\n".join([*lines, ".endc", ".end", ""])
 
 
-def test_setup_against_a_scan_of_the_offset(tmp_path, cell, pins, corner, waveform, thresholds):
-    """At D 516.36 ps and CLK 18.6 ps the two data edges' setup times lie about 10 ps apart, so the scan
-    tells a swapped edge as well as a factor of 2."""
-    data_slew, clock_slew = 0.51636, 0.0186
-    parsed = liberty.read_model(COMMITTED_LIBERTY.read_text(), COMMITTED_LIBERTY)
-    tables = {edge: liberty.interpolate(parsed["constraints"][(CELL, "D", "CLK", "setup_rising", f"{edge}_constraint")],
-                                        data_slew, clock_slew) for edge in ("rise", "fall")}
-    offsets = [2.0] + [round(0.210 - 0.002 * step, 3) for step in range(46)]
-    text = spice.run(scan_deck(cell, pins, corner, waveform, thresholds, data_slew, clock_slew, offsets, 3.0), tmp_path)
+def scan_setup(tmp_path, cell, corner, waveform, thresholds, rising, slew, offsets, high_ns, step):
+    """The offset read off a scan, from D long settled towards the clock, at the first step past the
+    push-out, interpolated between the two steps."""
+    text = spice.run(scan_deck(cell, corner, waveform, thresholds, rising, slew, offsets, high_ns, step), tmp_path,
+                     timeout=600)
     rows = [[float(value) for value in line.split()[2:]] for line in text.splitlines() if line.startswith("S ")]
     assert len(rows) == len(offsets)
-    delays = [(tq - tc) * 1e9 if qe > 0.99 * corner.vdd else math.inf for tc, tq, qe in rows]
+    captured = [qe > 0.99 * corner.vdd if rising else qe < 0.01 * corner.vdd for _, qe in rows]
+    delays = [cq * 1e9 if done else math.inf for (cq, _), done in zip(rows, captured)]
     limit = delays[0] * (1 + PUSH_OUT)
-
-    # from D long settled towards the clock, the first step past the push-out, read off between the two
-    found = None
     scan = list(zip(offsets[1:], delays[1:]))
     for (passing, slow), (failing, fast) in zip(scan, scan[1:]):
         if slow <= limit < fast:
-            found = passing if math.isinf(fast) else passing + (failing - passing) * (limit - slow) / (fast - slow)
-            break
-    assert found is not None, delays
+            return passing if math.isinf(fast) else passing + (failing - passing) * (limit - slow) / (fast - slow)
+    raise AssertionError(f"the scan never passes the push-out: {delays}")
+
+
+def setup_tables(slew):
+    parsed = liberty.read_model(COMMITTED_LIBERTY.read_text(), COMMITTED_LIBERTY)
+    return {edge: liberty.interpolate(parsed["constraints"][(CELL, "D", "CLK", "setup_rising", f"{edge}_constraint")],
+                                      slew, slew) for edge in ("rise", "fall")}
+
+
+SCAN_SLEW = 0.0186
+
+
+def test_setup_of_d_falling_after_a_long_high_phase_against_a_scan_of_the_offset(tmp_path, cell, corner, waveform,
+                                                                                 thresholds):
+    """After 20 ns of CLK high, the history that leaves the master's feedback stack node lowest, a scan of D
+    falling against the Liberty. At 18.6 ps on both pins the two data edges' setup times lie about 7 ps
+    apart, so the scan tells a swapped edge as well as a factor of 2."""
+    tables = setup_tables(SCAN_SLEW)
+    offsets = [0.5] + [round(0.070 - 0.001 * step, 3) for step in range(31)]
+    found = scan_setup(tmp_path, cell, corner, waveform, thresholds, False, SCAN_SLEW, offsets, 20.0, 5)
+    assert abs(found - tables["fall"]) < 0.002, (found, tables)
+    assert abs(found - tables["rise"]) > 0.004, (found, tables)
+
+
+def test_setup_of_d_rising_from_the_clock_held_low_against_a_scan_of_the_offset(tmp_path, cell, corner, waveform,
+                                                                               thresholds):
+    """From the operating point with CLK low and the slave preset, a scan of D rising against the Liberty,
+    at the same point."""
+    tables = setup_tables(SCAN_SLEW)
+    offsets = [2.0] + [round(0.070 - 0.001 * step, 3) for step in range(41)]
+    found = scan_setup(tmp_path, cell, corner, waveform, thresholds, True, SCAN_SLEW, offsets, None, 2)
     assert abs(found - tables["rise"]) < 0.002, (found, tables)
     assert abs(found - tables["fall"]) > 0.004, (found, tables)
 

@@ -13,8 +13,8 @@ module olt_dff_1 (D, CLK, Q);
   specify
     // the typical Liberty's clock-to-Q entry at 0.05 ns clock slew and 0.005 pF load; setup, hold and pulse widths interpolated at 0.05 ns on both pins
     (posedge CLK => (Q +: D)) = (0.216478, 0.231223);
-    $setuphold(posedge CLK, posedge D, 0.0505623, -0.0227264);
-    $setuphold(posedge CLK, negedge D, 0.0499771, 0.00259983);
+    $setuphold(posedge CLK, posedge D, 0.0511092, -0.0223447);
+    $setuphold(posedge CLK, negedge D, 0.0536127, 0.00325688);
     $width(posedge CLK, 0.115497);
     $width(negedge CLK, 0.121465);
   endspecify

@@ -35,6 +35,11 @@ LATE_SHARE = 0.25
 
 KINDS = {"setup": "setup_rising", "hold": "hold_rising"}
 
+# A run starts from the operating point of CLK held low or held high. Held low, a stack node of a clocked
+# inverter with both devices off sits at its leakage level. Held high, the clocked inverter that is on pulls
+# the node towards its output, where a long high phase of clocked use leaves it.
+HELD = {0: "low", 1: "high"}
+
 # the constraint's first index is the data pin's slew and its second the clock's; a pulse's is the clock's
 AXES = {"constraint": ("constrained_pin_transition", "related_pin_transition"),
         "pulse": ("constrained_pin_transition",), "passive": ("input_transition_time",)}
@@ -369,25 +374,34 @@ def pin_results(text, cell, pins, corner, slews, waveform, thresholds, static, w
 @dataclass(frozen=True)
 class Search:
     """One table's bisections: setup or hold of one data edge at one data slew over the clock slews, or a
-    pulse of one level with the data pin at one level over the clock slews."""
+    pulse of one level with the data pin at one level over the clock slews, each from the clock held at
+    `held` before the run."""
     kind: str
     edge: str
     data_slew: float
     clock_slews: tuple
     data: int = 0
+    held: int = 0
+
+
+def held_levels_of(kind, edge):
+    """The levels the clock is held at before a search's runs: both, but for a low pulse, which starts high."""
+    return (1,) if (kind, edge) == ("pulse", "low") else tuple(HELD)
 
 
 def search_where(cell, pins, corner, search, clock_slew):
+    held = f", {pins.clock} held {HELD[search.held]} before"
     if search.kind == "pulse":
         return (f"{cell.name} at {corner.name}, min_pulse_width {pins.clock} {search.edge}, {pins.data}={search.data}, "
-                f"{pins.clock} slew {clock_slew:g} ns")
+                f"{pins.clock} slew {clock_slew:g} ns{held}")
     return (f"{cell.name} at {corner.name}, {KINDS[search.kind]} {pins.data} {search.edge}, {pins.data} slew "
-            f"{search.data_slew:g} ns, {pins.clock} slew {clock_slew:g} ns")
+            f"{search.data_slew:g} ns, {pins.clock} slew {clock_slew:g} ns{held}")
 
 
 @dataclass(frozen=True)
 class Plan:
-    """The levels and edge timing of one bisection: offsets are ns between the two events' crossings."""
+    """The levels and edge timing of one bisection: offsets are ns between the two events' crossings.
+    fall is the crossing of the clock's falling edge that ends its held high level, or None."""
     data_before: int
     clock_start: int
     old: int
@@ -397,23 +411,34 @@ class Plan:
     unsafe: float
     first: float
     end: float
+    fall: float = None
 
 
 def plan(cell, pins, search, clock_slew, waveform, thresholds):
     """Where the events of one bisection lie and which levels they move between.
 
     The bracket keeps both edges apart at each end: at the safe end one edge has ended MARGIN_NS before
-    the other starts in the order that works, at the unsafe end in the order that fails."""
+    the other starts in the order that works, at the unsafe end in the order that fails. From the clock
+    held high, the run starts with the clock's falling edge, which ends MARGIN_NS before the other
+    events start. The flip-flop holds the old level throughout, its master holding the inverse."""
     t = thresholds
+    if search.held not in held_levels_of(search.kind, search.edge):
+        raise CharacteriseError(f"a {search.kind} search of {search.edge} cannot start from {pins.clock} held "
+                                f"{HELD.get(search.held, search.held)}")
+    fall, start = None, runs.LEAD_NS
+    # a low pulse's own first edge is the one that ends the held high level
+    if search.held and (search.kind, search.edge) != ("pulse", "low"):
+        fall = runs.LEAD_NS + head(waveform, clock_slew, t, False)
+        start = fall + tail(waveform, clock_slew, t, False) + MARGIN_NS
     if search.kind == "pulse":
         high = search.edge == "high"
         first = tail(waveform, clock_slew, t, high)
         second = head(waveform, clock_slew, t, not high)
         new = captured(cell, pins, search.data)
-        at = runs.LEAD_NS + head(waveform, clock_slew, t, high)
+        at = start + head(waveform, clock_slew, t, high)
         safe = PULSE_NS + first + second
-        return Plan(search.data, 0 if high else 1, 1 - new, new, None if high else new, safe, 0.0,
-                    at, at + safe + tail(waveform, clock_slew, t, not high) + WINDOW_NS)
+        return Plan(search.data, search.held, 1 - new, new, new if search.held else None, safe, 0.0,
+                    at, at + safe + tail(waveform, clock_slew, t, not high) + WINDOW_NS, fall)
     rising = search.edge == "rise"
     data_head, data_tail = head(waveform, search.data_slew, t, rising), tail(waveform, search.data_slew, t, rising)
     clock_head, clock_tail = head(waveform, clock_slew, t, True), tail(waveform, clock_slew, t, True)
@@ -424,9 +449,9 @@ def plan(cell, pins, search, clock_slew, waveform, thresholds):
         safe, unsafe = data_tail + clock_head + MARGIN_NS, -(data_head + clock_tail + MARGIN_NS)
     else:
         safe, unsafe = clock_tail + data_head + MARGIN_NS, -(data_tail + clock_head + MARGIN_NS)
-    clock = runs.LEAD_NS + data_head + data_tail + clock_head + MARGIN_NS
+    clock = start + data_head + data_tail + clock_head + MARGIN_NS
     end = clock + clock_tail + data_head + data_tail + MARGIN_NS + WINDOW_NS
-    return Plan(before, 0, 1 - new, new, None, safe, unsafe, clock, end)
+    return Plan(before, search.held, 1 - new, new, new if search.held else None, safe, unsafe, clock, end, fall)
 
 
 def search_deck(cell, pins, netlist, corner, search, first_plan, title):
@@ -443,14 +468,15 @@ def search_deck(cell, pins, netlist, corner, search, first_plan, title):
 
 def sources(search, at, clock_slew, offset, waveform, thresholds):
     """(clock, data) as (time, share) pairs for one run of a bisection."""
+    held = [] if at.fall is None else [placed(waveform, clock_slew, thresholds, False, at.fall)]
     if search.kind == "pulse":
         high = search.edge == "high"
         edges = [placed(waveform, clock_slew, thresholds, high, at.first),
                  placed(waveform, clock_slew, thresholds, not high, at.first + offset)]
-        return levels(at.clock_start, edges), levels(at.data_before, [])
+        return levels(at.clock_start, held + edges), levels(at.data_before, [])
     rising = search.edge == "rise"
     moved = at.first - offset if search.kind == "setup" else at.first + offset
-    clock = levels(0, [placed(waveform, clock_slew, thresholds, True, at.first)])
+    clock = levels(at.clock_start, held + [placed(waveform, clock_slew, thresholds, True, at.first)])
     data = levels(at.data_before, [placed(waveform, search.data_slew, thresholds, rising, moved)])
     return clock, data
 
@@ -474,14 +500,16 @@ def measure_run(session, cell, pins, corner, search, at, clock_slew, offset, wav
         data_sense = "rise" if search.edge == "rise" else "fall"
         commands += [f"meas tran tclock when v({pins.clock}_dut)={t.input_rise * vdd:.6g} rise=1",
                      f"meas tran tdata when v({pins.data}_dut)={(t.input_rise if search.edge == 'rise' else t.input_fall) * vdd:.6g} "
-                     f"{data_sense}=1"]
-        fields += ["tclock", "tdata"]
+                     f"{data_sense}=1",
+                     # differences are taken inside ngspice, since echo keeps six digits, 0.1 ps of a time past 10 ns
+                     "let skew = tclock - tdata"]
+        fields += ["skew"]
     printed = session.command(*commands, f"echo \"V 1 {' '.join(f'$&{name}' for name in fields)}\"")
     values = dict(zip(fields, runs.read_rows(printed, "V", 1, len(fields), here)[0]))
     if abs(values["qstart"] - at.old * vdd) > runs.SETTLED_SHARE * vdd:
         raise CharacteriseError(f"{here}: Q starts at {values['qstart']:.4g} V, not at the preset {at.old * vdd:g} V")
     if search.kind != "pulse":
-        found = (values["tdata"] - values["tclock"]) * 1e9 if search.kind == "hold" else (values["tclock"] - values["tdata"]) * 1e9
+        found = (-values["skew"] if search.kind == "hold" else values["skew"]) * 1e9
         if abs(found - offset) > OFFSET_AGREEMENT_NS:
             raise CharacteriseError(f"{here}: the edges cross {found:.5f} ns apart, not {offset:.5f} ns")
     if abs(values["qend"] - at.new * vdd) > runs.SETTLED_SHARE * vdd:
@@ -489,9 +517,10 @@ def measure_run(session, cell, pins, corner, search, at, clock_slew, offset, wav
 
     # the clock's last rising crossing is the edge that passed the value on to Q
     printed = session.command(f"meas tran tclock when v({pins.clock}_dut)={t.input_rise * vdd:.6g} rise=last",
-                              f"meas tran tq when v({out})={out_mid:.6g} {sense}=last", "echo \"Q 1 $&tclock $&tq\"")
-    (tclock, tq), = runs.read_rows(printed, "Q", 1, 2, here)
-    return True, (tq - tclock) * 1e9
+                              f"meas tran tq when v({out})={out_mid:.6g} {sense}=last", "let delay = tq - tclock",
+                              "echo \"Q 1 $&delay\"")
+    (delay,), = runs.read_rows(printed, "Q", 1, 1, here)
+    return True, delay * 1e9
 
 
 def run_search(cell, pins, netlist, corner, search, waveform, thresholds, folder, steps=STEPS):
@@ -510,7 +539,7 @@ def run_search(cell, pins, netlist, corner, search, waveform, thresholds, folder
 
                 result = constraint_time(measure, at.safe, at.unsafe, steps, here,
                                          push_out=None if search.kind == "pulse" else PUSH_OUT)
-                found.append({"kind": search.kind, "edge": search.edge, "data": search.data,
+                found.append({"kind": search.kind, "edge": search.edge, "data": search.data, "held": search.held,
                               "data_slew": search.data_slew, "clock_slew": slew, **asdict(result),
                               "trace": [list(item) for item in result.trace]})
     except spice.SpiceError as error:
@@ -612,40 +641,55 @@ def jobs_of(corners, grids, constraints, pulses, passives, folder):
         pin_slews = with_points(passives[corner.name], [COMPARISON.slew])
         jobs.append(Job("pins", corner, base / "pins", pin_slews, sum(pin_slews)))
         data_slews, clock_slews = constraints[corner.name]
-        for kind, edge, data_slew in itertools.product(KINDS, EDGE_NAMES, data_slews):
-            search = Search(kind, edge, data_slew, tuple(clock_slews))
-            cost = (STEPS + 2) * sum(2 * data_slew + slew + 0.3 for slew in clock_slews)
-            jobs.append(Job("search", corner, base / f"{kind}_{edge}_{data_slews.index(data_slew) + 1}", search, cost))
+        for kind, edge, data_slew, held in itertools.product(KINDS, EDGE_NAMES, data_slews, HELD):
+            search = Search(kind, edge, data_slew, tuple(clock_slews), held=held)
+            cost = (STEPS + 2) * sum(2 * data_slew + (1 + held) * slew + 0.3 for slew in clock_slews)
+            name = f"{kind}_{edge}_{data_slews.index(data_slew) + 1}_{HELD[held]}"
+            jobs.append(Job("search", corner, base / name, search, cost))
         for level, data in itertools.product(LEVELS, (0, 1)):
-            search = Search("pulse", level, 0.0, tuple(pulses[corner.name]), data)
-            cost = (STEPS + 2) * sum(slew + 0.3 for slew in pulses[corner.name])
-            jobs.append(Job("search", corner, base / f"pulse_{level}_{data}", search, cost))
+            for held in held_levels_of("pulse", level):
+                search = Search("pulse", level, 0.0, tuple(pulses[corner.name]), data, held)
+                cost = (STEPS + 2) * sum((1 + held) * slew + 0.3 for slew in pulses[corner.name])
+                jobs.append(Job("search", corner, base / f"pulse_{level}_{data}_{HELD[held]}", search, cost))
     return sorted(jobs, key=lambda job: -job.cost)
 
 
+def worst(found, wanted, what):
+    """The largest time of the bisections found, [(label, time)], which must hold one for each label wanted."""
+    labels = [label for label, _ in found]
+    if sorted(labels) != sorted(wanted):
+        raise CharacteriseError(f"{len(found)} {what} ({', '.join(labels) or 'none'}), where one is wanted for each "
+                                f"of: {', '.join(wanted)}")
+    return max(time for _, time in found)
+
+
+def held_label(record):
+    return f"clock held {HELD[record['held']]}"
+
+
 def larger_pulses(records, slews, level):
-    """Each pulse width as the larger over the two data levels, since the clock must pass either."""
+    """Each pulse width as the larger over the two data levels, since the clock must pass either, and over
+    the levels the clock is held at before."""
+    wanted = [f"data {data}, clock held {HELD[held]}" for data in (0, 1) for held in held_levels_of("pulse", level)]
     values = []
     for slew in slews:
-        found = [record["time"] for record in records if record["kind"] == "pulse" and record["edge"] == level
-                 and record["clock_slew"] == slew]
-        if len(found) != 2:
-            raise CharacteriseError(f"{len(found)} pulse width bisections of {level} pulses at slew {slew:g} ns, not 2")
-        values.append(max(found))
+        found = [(f"data {record['data']}, {held_label(record)}", record["time"]) for record in records
+                 if record["kind"] == "pulse" and record["edge"] == level and record["clock_slew"] == slew]
+        values.append(worst(found, wanted, f"pulse width bisections of {level} pulses at slew {slew:g} ns"))
     return values
 
 
 def constraint_rows(records, kind, edge, data_slews, clock_slews):
+    """Each setup or hold time as the larger over the levels the clock is held at before."""
     rows = []
     for data_slew in data_slews:
         row = []
         for clock_slew in clock_slews:
-            found = [record["time"] for record in records if (record["kind"], record["edge"], record["data_slew"],
-                                                              record["clock_slew"]) == (kind, edge, data_slew, clock_slew)]
-            if len(found) != 1:
-                raise CharacteriseError(f"{len(found)} {kind} bisections of the data {edge} at slews {data_slew:g} and "
-                                        f"{clock_slew:g} ns, not 1")
-            row.append(found[0])
+            found = [(held_label(record), record["time"]) for record in records
+                     if (record["kind"], record["edge"], record["data_slew"], record["clock_slew"])
+                     == (kind, edge, data_slew, clock_slew)]
+            row.append(worst(found, [f"clock held {HELD[held]}" for held in held_levels_of(kind, edge)],
+                             f"{kind} bisections of the data {edge} at slews {data_slew:g} and {clock_slew:g} ns"))
         rows.append(row)
     return rows
 

@@ -23,7 +23,7 @@ The project needs these tools of the machine image on PATH: ngspice, Icarus Veri
 
 ## Sign-off
 
-`signoff run signoff/oltap.toml` judges the library against the locked specification, signoff/oltap.limits.toml. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met yet, with a reason for each row, and `make check` accepts it. SIGNOFF FAIL fails `make check`. Besides the gap benches, signoff runs the bench dff_history (benches/dff_history.py) at each corner: it finds olt_dff_1's setup time for D falling after a running 1.5 ns clock and after 200 ns of CLK high, and compares it with the Liberty by the rule of 5 % or 2 ps.
+`signoff run signoff/oltap.toml` judges the library against the locked specification, signoff/oltap.limits.toml. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met yet, with a reason for each row, and `make check` accepts it. SIGNOFF FAIL fails `make check`. Besides the gap benches, signoff runs the bench dff_history (benches/dff_history.py) at each corner: it finds olt_dff_1's setup and hold times for both D edges after a running 1.5 ns clock and after 200 ns of CLK high, and compares them with the Liberty by the rule of 5 % or 2 ps.
 
 ## Cells
 

@@ -159,7 +159,7 @@ oltap characterise reads the netlists that `signoff extract` writes and never th
 - The load index is the kit's, with points added at the loads that the ring stages present (the next stage's input capacitance and, until the ring rows are routed, a Metal2 wire of one cell width and one row height at the technology LEF's area and edge capacitance, about 0.7 fF).
 - Internal energy excludes the static current of the settled input states, which is in leakage_power. leakage_power is given for every input state, and cell_leakage_power is their mean. The static current of the state before an edge is taken up to the input's 50 % crossing and that of the state after it from then on, and each Liberty header says so. One arc of olt_tg3of5_1 is compared with signoff's own figure and with a hand calculation from small-signal figures of W and Y. The same comparison on olt_tg5of5_1, whose two static currents differ by five orders of magnitude, comes when that gate is drawn.
 - olt_pdly4_1 has one A-to-X arc for each select code, with `when` and `sdf_cond`.
-- olt_dff_1 has clock-to-Q, setup and hold on D (bisection on a 10 % push-out of clock-to-Q, a fixed number of steps), and minimum pulse widths on CLK.
+- olt_dff_1 has clock-to-Q, setup and hold on D (bisection on a 10 % push-out of clock-to-Q, a fixed number of steps), and minimum pulse widths on CLK. Each setup, hold and high pulse bisection runs from the operating point with CLK held low and again from that with CLK held high, whose falling edge comes first, and the table takes the larger. Held low, a stack node of the master's feedback clocked inverter floats at its leakage level, where a running clock never leaves it. Held high, the node stands where a long high phase leaves it, which gives D falling a longer setup time. A low pulse starts from CLK held high. Signoff's bench dff_history compares setup and hold for both D edges after a 1.5 ns clock and after 200 ns of CLK high with the Liberty.
 - Pin capacitance is charge over swing.
 
 One ngspice process runs a whole table in a control loop, so the process count stays small. Each kind of figure that signoff does not simulate again (sizing figures, ring stage delays, the kit comparison) is compared once with a hand calculation or a second simulation in the tests, closely enough to catch a factor of 2 or a swapped edge.

@@ -40,8 +40,8 @@ OpenSTA reads the final netlist, SDC and parasitics with the kit's Liberty and o
 
 | Corner | Worst setup slack (ns) | Endpoint | Worst hold slack (ns) | Endpoint | Implied period (ns) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 0.587 | dout[0] | 0.169 | ch[2].win3/D | 0.913 |
-| slow_1p08V_125C | 0.243 | dout[0] | 0.307 | ch[2].win3/D | 1.257 |
+| typ_1p20V_25C | 0.587 | dout[0] | 0.168 | ch[2].win3/D | 0.913 |
+| slow_1p08V_125C | 0.243 | dout[0] | 0.306 | ch[2].win3/D | 1.257 |
 
 ## Latch-up
 
@@ -73,4 +73,4 @@ The first row is the run whose record this page reads. The other rows are runs m
 
 | Run | Cores | Wall time (s) |
 |---|---|---|
-| the flow in `oltap block` | 8 | 53 |
+| the flow in `oltap block` | 8 | 65 |
