@@ -6,8 +6,9 @@ history below: setup for D falling at the first two points of the table's index 
 on CLK), and setup for D rising and hold for both D edges at the first point. A setup or hold time is the
 Liberty header's: the offset between the 50 % crossings of D and CLK at which clock-to-Q has grown by 10 %
 over its value with D settled 0.5 ns beyond the capturing edge, with the same history. It is found by 12
-bisection steps between 0.5 ns and -0.1 ns. D and CLK are ideal sources shaped by [models] waveform, and
-Q carries 5 fF.
+bisection steps between 0.5 ns and -0.1 ns. The bench has its own bisection and offset check rather than
+the characteriser's, so that a fault there cannot move the Liberty and this figure alike. D and CLK are
+ideal sources shaped by [models] waveform, and Q carries 5 fF.
 
 In each history the first rising edge of CLK stores the level that Q leaves at the capturing edge:
 - clock: four cycles of a 1.5 ns clock (the block's period) at half duty, and the fifth rising edge

@@ -663,17 +663,17 @@ def worst(found, wanted, what):
     return max(time for _, time in found)
 
 
-def held_label(record):
-    return f"clock held {HELD[record['held']]}"
+def held_label(held):
+    return f"clock held {HELD[held]}"
 
 
 def larger_pulses(records, slews, level):
     """Each pulse width as the larger over the two data levels, since the clock must pass either, and over
     the levels the clock is held at before."""
-    wanted = [f"data {data}, clock held {HELD[held]}" for data in (0, 1) for held in held_levels_of("pulse", level)]
+    wanted = [f"data {data}, {held_label(held)}" for data in (0, 1) for held in held_levels_of("pulse", level)]
     values = []
     for slew in slews:
-        found = [(f"data {record['data']}, {held_label(record)}", record["time"]) for record in records
+        found = [(f"data {record['data']}, {held_label(record['held'])}", record["time"]) for record in records
                  if record["kind"] == "pulse" and record["edge"] == level and record["clock_slew"] == slew]
         values.append(worst(found, wanted, f"pulse width bisections of {level} pulses at slew {slew:g} ns"))
     return values
@@ -685,10 +685,10 @@ def constraint_rows(records, kind, edge, data_slews, clock_slews):
     for data_slew in data_slews:
         row = []
         for clock_slew in clock_slews:
-            found = [(held_label(record), record["time"]) for record in records
+            found = [(held_label(record["held"]), record["time"]) for record in records
                      if (record["kind"], record["edge"], record["data_slew"], record["clock_slew"])
                      == (kind, edge, data_slew, clock_slew)]
-            row.append(worst(found, [f"clock held {HELD[held]}" for held in held_levels_of(kind, edge)],
+            row.append(worst(found, [held_label(held) for held in held_levels_of(kind, edge)],
                              f"{kind} bisections of the data {edge} at slews {data_slew:g} and {clock_slew:g} ns"))
         rows.append(row)
     return rows
